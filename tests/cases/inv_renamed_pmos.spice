@@ -1,0 +1,5 @@
+* at_inv_example with its p device renamed
+.SUBCKT at_inv_example A Y VDD VSS
+xmp0 Y A VDD VDD sg13_lv_pmos w=640n l=130n ng=1 m=1
+xmn Y A VSS VSS sg13_lv_nmos w=420n l=130n ng=1 m=1
+.ENDS
