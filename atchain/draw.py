@@ -12,6 +12,7 @@ from . import rules as rule_table
 from . import template as tp
 from .stick import EMPTY, SHARED, SUPPLIES, StickError, read
 
+POSITION = r"([cs])(\d+)([+-]\d+(?:\.\d+)?)?"
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -273,7 +274,7 @@ class Drawing:
                 if y != points[-1][1]:
                     points.append([x, y])
                 continue
-            if not points and not re.fullmatch(r"[cs]\d+", element):
+            if not points and not re.fullmatch(POSITION, element):
                 stick.fail(item.line, f"{item.layer} {item.net} must start at a point or a column, not {element}")
             if element in stick.tracks:
                 y = stick.tracks[element]
@@ -282,13 +283,18 @@ class Drawing:
                 if points[-1][1] != y:
                     points.append([points[-1][0], y])
                 continue
-            match = re.fullmatch(r"([cs])(\d+)", element)
+            match = re.fullmatch(POSITION, element)
             if not match:
                 stick.fail(item.line, f"'{element}' is no point, track or column")
             number = int(match[2])
             if match[1] == "c" and not 1 <= number <= stick.columns or match[1] == "s" and not 0 <= number <= stick.columns:
                 stick.fail(item.line, f"there is no {element}")
             x = self.column_x(number) if match[1] == "c" else self.slot_x(number)
+            if match[3]:
+                offset = float(match[3]) * 1000
+                if abs(offset - round(offset / 5) * 5) > 1e-6:
+                    stick.fail(item.line, f"{element} is off the 5 nm grid")
+                x += round(offset)
             if not points:
                 points.append([x, None])
                 start = (None, None)

@@ -23,7 +23,7 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.49 1.41 7.67 1.57 ;
+        RECT 5.725 1.41 7.67 1.57 ;
     END
   END D
   PIN RESET_B
@@ -39,8 +39,13 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.32 0.55 0.58 1.15 ;
-        RECT 0.32 2.27 0.58 3.21 ;
+        RECT 0.32 0.55 0.58 1.04 ;
+        RECT 0.235 1.04 0.58 1.15 ;
+        RECT 0.235 1.15 0.53 1.2 ;
+        RECT 0.235 1.2 0.395 2.15 ;
+        RECT 0.235 2.15 0.32 2.31 ;
+        RECT 0.32 2.15 0.53 3.21 ;
+        RECT 0.53 2.27 0.58 3.21 ;
     END
   END Q
   PIN VDD
@@ -90,7 +95,6 @@ MACRO at_dffr_1
       RECT 2.345 1.015 2.635 1.04 ;
       RECT 5.405 1.015 5.695 1.04 ;
       RECT 1.39 1.04 7.975 1.2 ;
-      RECT 0.345 1.15 0.555 1.165 ;
       RECT 2.345 1.2 2.635 1.225 ;
       RECT 5.405 1.2 5.695 1.225 ;
       RECT 9.21 1.36 9.37 1.41 ;
@@ -101,7 +105,6 @@ MACRO at_dffr_1
       RECT 0.575 1.41 1.835 1.57 ;
       RECT 2.125 1.41 3.385 1.57 ;
       RECT 3.635 1.41 4.385 1.57 ;
-      RECT 6.425 1.41 6.49 1.57 ;
       RECT 7.67 1.41 7.735 1.57 ;
       RECT 6.425 1.57 6.715 1.595 ;
       RECT 7.445 1.57 7.735 1.595 ;
@@ -115,7 +118,6 @@ MACRO at_dffr_1
       RECT 5.675 1.78 6.935 1.94 ;
       RECT 3.365 1.94 3.655 1.965 ;
       RECT 2.105 2.15 9.55 2.31 ;
-      RECT 0.345 2.255 0.555 2.27 ;
       RECT 8.465 2.495 8.755 2.705 ;
       RECT 1.595 2.52 8.465 2.68 ;
       RECT 8.53 2.705 8.69 2.895 ;
@@ -146,12 +148,13 @@ MACRO at_dffr_1
       RECT 4.43 0.545 4.63 3.235 ;
       RECT 6.47 0.545 6.67 1.635 ;
       RECT 6.98 0.545 7.18 3.235 ;
-      RECT 8.51 0.545 8.71 2.745 ;
-      RECT 0.35 0.875 0.55 2.545 ;
+      RECT 8.255 0.59 8.755 0.79 ;
+      RECT 8.255 0.79 8.455 2.5 ;
       RECT 2.39 0.975 2.59 3.235 ;
       RECT 5.45 0.975 5.65 3.235 ;
       RECT 7.49 1.345 7.69 3.235 ;
       RECT 3.92 1.715 4.12 3.235 ;
+      RECT 8.255 2.5 8.755 2.7 ;
   END
 END at_dffr_1
 

@@ -240,3 +240,15 @@ def test_dffr_gds(dffr_gds):
         assert name in labels
         point = labels[name]
         assert not pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), name
+
+
+# POSITION OFFSETS
+
+def test_offset_moves_the_wire():
+    drawing = compile_case("inv_offset.stick")
+    pin = [shape.box for shape in drawing.shapes if shape.layer == tp.METAL1_PIN and shape.net == "A"]
+    assert min(box.left for box in pin) == drawing.column_x(1) - 300 - 80
+
+
+def test_offset_off_the_grid_fails():
+    fails_at("fault_offset_off_grid.stick", 8, "c1-0.3013 is off the 5 nm grid")

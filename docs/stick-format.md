@@ -65,8 +65,11 @@ A wire is a list of elements. Points have both coordinates, tracks give a height
 | `g4`, `g4p`, `g4n` | the gate contact of column 4, or of its p or n part |
 | `t2` | track 2 |
 | `c5`, `s5` | the position of column 5, or of slot 5 |
+| `s0-0.135` | a position moved by so many um, on the 5 nm grid |
 
 A wire starts at a point, or at a column followed by a track. A track moves the wire up or down to it, a column moves it across, and a point moves it across along the current track and then up or down onto the point. A wire that leaves a strap must head for a track, and meets the strap no nearer its ends than the centre of an end contact. For example, `m1 m n2 t1 g15n` runs from the n strap of slot 2 up to t1 and along t1 to the contact of column 15.
+
+In at_dffr_1, `pin Q p0 t5 s0-0.135 t2 n0` runs the output 0.135 um left of its slot, so that the Q inverter's gate contact keeps M1.b from it.
 
 `m2 sx n3 p3` runs Metal2 from the n strap of slot 3 to the p strap, with a Via1 on each. `via sx s3 t2` adds a third Via1 where that Metal2 crosses track t2. Metal2 inside a cell becomes an obstruction in its LEF.
 
