@@ -5,7 +5,7 @@ The plan's design review raised nine findings (R1 to R9). Each row names the tes
 | Finding | Shown by | Last result |
 |---|---|---|
 | R1 Characterisation does not fit its budget | the process and copy counts that `make characterise` prints, timed on two cores | not built yet (`plan:characterise`) |
-| R2 Whole CI over 60 minutes | `.ci/run` prints each stage's time; one whole run on a clean clone under `taskset -c 0,1` | 63 s at one cell, see below; re-measured as stages grow |
+| R2 Whole CI over 60 minutes | `.ci/run` prints each stage's time; one whole run on a clean clone under `taskset -c 0,1` | 65 s at one cell, see below; re-measured as stages grow |
 | R3 ORFS ignores ADDITIONAL_LIBS for timing | a test on the block's timing report for a path from an at_dffr_1 CLK pin | not built yet (`plan:block`) |
 | R4 Pin-access points cannot be counted from the database | the pin-access report and its test against a hand count from the LEF | not built yet (`plan:reports:pin-access`) |
 | R5 The planted off-track pin could not fail the report | the `pin_off_track` fault | not built yet (`plan:faults:pin_off_track`) |
@@ -20,16 +20,16 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
 
 | Stage | Budget | Measured |
 |---|---|---|
-| Debian packages and venvs | 3 min | 34 s |
-| netlists, rule table, layouts, LEF (extraction runs inside signoff) | 2 min | 3 s |
+| Debian packages and venvs | 3 min | 39 s |
+| netlists, rule table, layouts, LEF (extraction runs inside signoff) | 2 min | 2 s |
 | characterisation | 12 min | not built yet |
 | pytest | 2 min | 1 s |
 | pin-access report | 2 min | not built yet |
 | routed block | 10 min | not built yet |
 | pads, seal ring and merge | 1 min | not built yet |
-| signoff atchain | 14 min | 25 s |
+| signoff atchain | 14 min | 23 s |
 | signoff testchip | 8 min | not built yet |
-| total | 54 min | 63 s |
+| total | 54 min | 65 s |
 
 ## Second review of the plan
 
