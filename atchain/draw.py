@@ -232,7 +232,7 @@ class Drawing:
     # WIRES
 
     def point(self, element, line):
-        """(x, low y, high y, kind) of a point element, or None for a track or a column."""
+        """(net, x, lowest y, highest y) of a point element, or None for a track or a column."""
         stick = self.stick
         match = re.fullmatch(r"([pn])(\d+)", element)
         if match:
@@ -241,7 +241,7 @@ class Drawing:
                 stick.fail(line, f"{element} is no contacted slot")
             net, strap = self.straps[key]
             inset = strap_inset(self.rules)
-            return net, strap.center().x, strap.bottom + inset, strap.top - inset, "slot"
+            return net, strap.center().x, strap.bottom + inset, strap.top - inset
         match = re.fullmatch(r"g(\d+)([pn]?)", element)
         if match:
             key = (int(match[1]), match[2])
@@ -250,7 +250,7 @@ class Drawing:
                 hint = f"; its parts are {', '.join(f'g{key[0]}{part}' for part in parts)}" if parts else ""
                 stick.fail(line, f"{element} is no gate contact{hint}")
             net, x, y = self.gates[key]
-            return net, x, y, y, "gate"
+            return net, x, y, y
         return None
 
     def waypoints(self, item):
@@ -258,7 +258,7 @@ class Drawing:
         for element in item.elements:
             found = self.point(element, item.line)
             if found:
-                net, x, low, high, kind = found
+                net, x, low, high = found
                 if net != item.net:
                     stick.fail(item.line, f"{element} is net {net}, not {item.net}")
                 if not points:
@@ -332,7 +332,7 @@ class Drawing:
                 layers = [tp.METAL1] + ([tp.METAL1_PIN] if item.layer == "pin" else [])
                 boxes = segments(points, m1, m1 // 2)
                 if len(points) == 1:
-                    boxes = [self.landing_at(points[0])]
+                    boxes = [self.landing_at(points[0], item)]
                 for layer in layers:
                     for box in boxes:
                         self.add(layer, box, item.net, item.line)
@@ -348,7 +348,7 @@ class Drawing:
                 self.via(x, y, item)
 
     def via(self, x, y, item):
-        """Via1 with its Metal1 landing and, where no Metal2 wire ends on it, an upright Metal2 landing."""
+        """Via1 with its Metal1 landing. A lone via statement also gets an upright Metal2 landing of its own."""
         rules = self.rules
         half = rules.nm("V1.a") // 2
         self.add(tp.VIA1, db.Box(x - half, y - half, x + half, y + half), item.net, item.line)
@@ -358,11 +358,11 @@ class Drawing:
             self.add(tp.METAL2, db.Box(x - max(side, rules.nm("Mn.a") // 2), y - end, x + max(side, rules.nm("Mn.a") // 2), y + end),
                      item.net, item.line)
 
-    def landing_at(self, point):
+    def landing_at(self, point, item):
         for shape in self.shapes:
             if shape.layer == tp.METAL1 and shape.box.contains(db.Point(*point)):
                 return shape.box
-        return db.Box(point[0], point[1], point[0], point[1])
+        self.stick.fail(item.line, f"{item.layer} {item.net} has no Metal1 under its point")
 
     def via_landing(self, x, y):
         """Metal1 under a Via1: upright on a diffusion strap, else along the track."""

@@ -30,12 +30,15 @@ def expression(function, names):
             text += f" {take()} {inner()}"
         return text
 
+    def whole():
+        return binary("|", lambda: binary("^", lambda: binary("&", unary)))
+
     def unary():
         token = take()
         if token == "!":
             return "!" + unary()
         if token == "(":
-            text = binary("|", lambda: binary("^", lambda: binary("&", unary)))
+            text = whole()
             take(")")
             return f"({text})"
         if token == "IQ":
@@ -44,7 +47,7 @@ def expression(function, names):
             return token
         raise ValueError(f"cannot read function '{function}': '{token}' is no input")
 
-    text = binary("|", lambda: binary("^", lambda: binary("&", unary)))
+    text = whole()
     if position != len(tokens):
         raise ValueError(f"cannot read function '{function}'")
     return text
