@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import rules as rule_table
 from . import template as tp
-from .stick import EMPTY, SHARED, SUPPLIES, StickError, read
+from .stick import EMPTY, SHARED, SUPPLIES, StickError, grid_nm, read
 
 POSITION = r"([cs])(\d+)([+-]\d+(?:\.\d+)?)?"
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -291,10 +291,7 @@ class Drawing:
                 stick.fail(item.line, f"there is no {element}")
             x = self.column_x(number) if match[1] == "c" else self.slot_x(number)
             if match[3]:
-                offset = float(match[3]) * 1000
-                if abs(offset - round(offset / 5) * 5) > 1e-6:
-                    stick.fail(item.line, f"{element} is off the 5 nm grid")
-                x += round(offset)
+                x += grid_nm(stick, match[3], item.line, f"{element}: offset")
             if not points:
                 points.append([x, None])
                 start = (None, None)

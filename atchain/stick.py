@@ -130,20 +130,23 @@ def sites(stick, keyword, words, line):
     stick.sites = int(words[0])
 
 
+def grid_nm(stick, word, line, what):
+    """A length in um, as whole nm on the 5 nm drawing grid."""
+    try:
+        nm = float(word) * 1000
+    except ValueError:
+        nm = math.nan
+    if not math.isfinite(nm):
+        stick.fail(line, f"{what} '{word}' is not a number")
+    if abs(nm - round(nm / 5) * 5) > 1e-6:
+        stick.fail(line, f"{what} {word} is off the 5 nm grid")
+    return round(nm)
+
+
 def tracks(stick, keyword, words, line):
     if not words:
         stick.fail(line, "tracks takes their heights in um")
-    heights = []
-    for word in words:
-        try:
-            nm = float(word) * 1000
-        except ValueError:
-            nm = math.nan
-        if not math.isfinite(nm):
-            stick.fail(line, f"track height '{word}' is not a number")
-        if abs(nm - round(nm / 5) * 5) > 1e-6:
-            stick.fail(line, f"track height {word} is off the 5 nm grid")
-        heights.append(round(nm))
+    heights = [grid_nm(stick, word, line, "track height") for word in words]
     if heights != sorted(set(heights)):
         stick.fail(line, "tracks must rise from bottom to top")
     stick.tracks = {f"t{number}": height for number, height in enumerate(heights, 1)}

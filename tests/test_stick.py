@@ -251,4 +251,8 @@ def test_offset_moves_the_wire():
 
 
 def test_offset_off_the_grid_fails():
-    fails_at("fault_offset_off_grid.stick", 8, "c1-0.3013 is off the 5 nm grid")
+    fails_at("fault_offset_off_grid.stick", 8, "c1-0.3013: offset -0.3013 is off the 5 nm grid")
+
+
+def test_single_point_pin_needs_metal():
+    fails_at("fault_pin_on_bare_point.stick", 8, "pin A has no Metal1 under its point")
