@@ -200,8 +200,7 @@ class Drawing:
 
     def poly(self):
         rules, stick = self.rules, self.stick
-        endcap, pad, contact = rules.nm("poly_endcap"), rules.nm("poly_pad"), rules.nm("Cnt.a")
-        landing = contact // 2 + rules.nm("m1_contact_end")
+        endcap, pad = rules.nm("poly_endcap"), rules.nm("poly_pad")
         self.gates = {}
         contacts = {(item.column, item.part): item for item in stick.contacts}
         for column in range(1, stick.columns + 1):
@@ -216,18 +215,33 @@ class Drawing:
                 for side, gate in zip(sides, gates):
                     low, high = self.band(side, self.gate_width(gate))
                     bottom, top = min(bottom, low - endcap), max(top, high + endcap)
-                line = gates[0].line
-                self.add(tp.GATPOLY, db.Box(x - half, bottom, x + half, top), net, line)
-                if item.shift:
-                    # Moved off the column, with an upright landing, to clear Metal1 in the slot on the other side.
-                    x += item.shift * (rules.nm("M1.a") + rules.nm("M1.b") - self.pitch // 2)
-                    box = db.Box(x - contact // 2, y - landing, x + contact // 2, y + landing)
-                else:
-                    box = db.Box(x - landing, y - contact // 2, x + landing, y + contact // 2)
-                self.add(tp.GATPOLY, db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2), net, item.line)
-                self.add(tp.CONT, db.Box(x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2), net, item.line)
-                self.add(tp.METAL1, box, net, item.line)
-                self.gates[(column, part)] = (net, x, y)
+                self.add(tp.GATPOLY, db.Box(x - half, bottom, x + half, top), net, gates[0].line)
+                self.gate_contact(item, x, y, (column, part))
+
+        # A column with no gate carries a poly line between its contacts, which joins their Metal1.
+        for column, items in stick.jumpers().items():
+            x, half = self.column_x(column), rules.nm("Gat.a") // 2
+            heights = [stick.tracks[item.track] for item in items]
+            self.add(tp.GATPOLY, db.Box(x - half, min(heights) - pad // 2, x + half, max(heights) + pad // 2),
+                     items[0].net, items[0].line)
+            for item in items:
+                self.gate_contact(item, x, stick.tracks[item.track], (column, "", item.track))
+
+    def gate_contact(self, item, x, y, key):
+        rules = self.rules
+        pad, contact = rules.nm("poly_pad"), rules.nm("Cnt.a")
+        landing = contact // 2 + rules.nm("m1_contact_end")
+        if item.shift:
+            # Moved off the column, with an upright landing, to clear Metal1 in the slot on the other side.
+            x += item.shift * (rules.nm("M1.a") + rules.nm("M1.b") - self.pitch // 2)
+            box = db.Box(x - contact // 2, y - landing, x + contact // 2, y + landing)
+        else:
+            box = db.Box(x - landing, y - contact // 2, x + landing, y + contact // 2)
+        self.add(tp.GATPOLY, db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2), item.net, item.line)
+        self.add(tp.CONT, db.Box(x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2), item.net, item.line)
+        self.add(tp.METAL1, box, item.net, item.line)
+        self.gates[key] = (item.net, x, y)
+        self.gates[key[:2] + (item.track,)] = (item.net, x, y)
 
     # WIRES
 
@@ -242,9 +256,11 @@ class Drawing:
             net, strap = self.straps[key]
             inset = strap_inset(self.rules)
             return net, strap.center().x, strap.bottom + inset, strap.top - inset
-        match = re.fullmatch(r"g(\d+)([pn]?)", element)
+        match = re.fullmatch(r"g(\d+)([pn]?)(?:@(t\d+))?", element)
         if match:
-            key = (int(match[1]), match[2])
+            key = (int(match[1]), match[2]) + ((match[3],) if match[3] else ())
+            if key not in self.gates and key[0] in stick.jumpers() and not match[3]:
+                stick.fail(line, f"{element} is a jumper with several contacts; name one, as in {element}@t2")
             if key not in self.gates:
                 parts = stick.parts(key[0]) if 1 <= key[0] <= stick.columns else {}
                 hint = f"; its parts are {', '.join(f'g{key[0]}{part}' for part in parts)}" if parts else ""

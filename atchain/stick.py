@@ -1,4 +1,4 @@
-"""Stick diagram reader. The grammar is in docs/stick-format.md."""
+"""Stick diagram reader, for the grammar of the stick format note."""
 
 import math
 import re
@@ -82,6 +82,14 @@ class Stick:
         if p and n and p.net == n.net:
             return {"": p.net}
         return {side: gate.net for side, gate in (("p", p), ("n", n)) if gate}
+
+    def jumpers(self):
+        """{column: [Contact]} of the columns that have no gate in either row but carry poly contacts."""
+        found = {}
+        for contact in self.contacts:
+            if not self.parts(contact.column):
+                found.setdefault(contact.column, []).append(contact)
+        return found
 
     def nets(self):
         found = set(SUPPLIES.values())
@@ -202,6 +210,21 @@ HANDLERS = {"cell": cell, "sites": sites, "tracks": tracks, "p": row, "n": row, 
 
 # STRUCTURE
 
+def jumper(stick, contact, nets, contacted):
+    """A contact on a column with no gate: one of the ends of a poly jumper."""
+    if contact.part:
+        stick.fail(contact.line, f"column {contact.column} has no gate, so it has no {contact.part} part")
+    if contact.net not in nets:
+        stick.fail(contact.line, f"unknown net {contact.net}")
+    first = stick.jumpers()[contact.column][0]
+    if contact.net != first.net:
+        stick.fail(contact.line, f"jumper column {contact.column} carries {first.net} (line {first.line}), not {contact.net}")
+    key = (contact.column, "", contact.track)
+    if key in contacted:
+        stick.fail(contact.line, f"column {contact.column} has a contact on {contact.track} already")
+    contacted.add(key)
+
+
 def check(stick):
     for keyword in ("cell", "sites", "tracks", "p", "n"):
         if keyword not in stick.lines:
@@ -236,14 +259,17 @@ def check(stick):
     for contact in stick.contacts:
         if not 1 <= contact.column <= stick.columns:
             stick.fail(contact.line, f"there is no column {contact.column}")
+        if contact.track not in stick.tracks:
+            stick.fail(contact.line, f"unknown track {contact.track}")
         parts = stick.parts(contact.column)
+        if not parts:
+            jumper(stick, contact, nets, contacted)
+            continue
         if contact.part not in parts:
-            wanted = " or ".join(f"{contact.column}{part}" for part in parts) or "nothing, it has no gate"
+            wanted = " or ".join(f"{contact.column}{part}" for part in parts)
             stick.fail(contact.line, f"column {contact.column}{contact.part} is not a poly part; use {wanted}")
         if parts[contact.part] != contact.net:
             stick.fail(contact.line, f"column {contact.column}{contact.part} carries {parts[contact.part]}, not {contact.net}")
-        if contact.track not in stick.tracks:
-            stick.fail(contact.line, f"unknown track {contact.track}")
         key = (contact.column, contact.part)
         if key in contacted:
             stick.fail(contact.line, f"column {contact.column}{contact.part} has a contact already")
@@ -253,6 +279,9 @@ def check(stick):
             if (column, part) not in contacted:
                 gate = stick.gate(part or "p", column)
                 stick.fail(gate.line, f"column {column}{part} ({net}) has no gate contact")
+    for column, items in stick.jumpers().items():
+        if len(items) < 2:
+            stick.fail(items[0].line, f"column {column} has no gate, so its poly is a jumper and needs two contacts")
 
     for item in stick.straps:
         if item.net not in nets:

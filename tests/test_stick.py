@@ -218,6 +218,28 @@ def test_row_refuses_device_past_limit(rule_file, kind, side, limit):
     assert f"the {side} row holds {limit / 1000:g} um" in str(caught.value)
 
 
+# POLY JUMPERS
+
+def test_jumper_joins_its_contacts(tmp_path):
+    drawing = compile_case("inv_jumper.stick")
+    x = drawing.column_x(2)
+    poly = [shape.box for shape in drawing.shapes if shape.layer == tp.GATPOLY and shape.box.center().x == x]
+    line = max(poly, key=lambda box: box.height())
+    assert line.bottom <= 1120 - 150 and line.top >= 2400 + 150
+    contacts = [shape.box.center().y for shape in drawing.shapes if shape.layer == tp.CONT and shape.box.center().x == x]
+    assert sorted(contacts) == [1120, 2400]
+
+
+@pytest.mark.parametrize("name, line, words", [
+    ("inv_jumper_part.stick", 8, ["column 2 has no gate, so it has no p part"]),
+    ("inv_jumper_two_nets.stick", 8, ["jumper column 2 carries Y (line 7), not A"]),
+    ("inv_jumper_one_contact.stick", 7, ["needs two contacts"]),
+    ("inv_jumper_unnamed.stick", 10, ["g2 is a jumper with several contacts", "g2@t2"]),
+])
+def test_jumper_fault(name, line, words):
+    fails_at(name, line, *words)
+
+
 # REAL CELL
 
 def test_dffr_gds(dffr_gds):
@@ -228,7 +250,7 @@ def test_dffr_gds(dffr_gds):
 
     boundary = db.Region(top.shapes(layout.layer(*tp.BOUNDARY))).bbox()
     assert (boundary.left, boundary.bottom) == (0, 0)
-    assert boundary.width() == 21 * 480 == 10080
+    assert boundary.width() == 23 * 480 == 11040
     assert boundary.height() == 3780
 
     pins = db.Region(top.shapes(layout.layer(*tp.METAL1_PIN)))
