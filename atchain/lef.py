@@ -21,14 +21,32 @@ def microns(value):
 
 
 def rectangles(region):
-    boxes = []
+    """Rectangles that cover a Manhattan region exactly. Each horizontal slice of a polygon is grown up
+    and down, then sideways, as far as the polygon allows, so a routing tool sees whole wires instead
+    of slivers; the rectangles may overlap."""
+    boxes = set()
     for polygon in region.merged().each():
+        shape = db.Region(polygon)
+        heights = sorted({point.y for point in polygon.each_point_hull()})
+        sides = sorted({point.x for point in polygon.each_point_hull()})
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.area() != box.area():
                 raise LefError(f"non-rectangular piece {piece}")
-            boxes.append(box)
-    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+            bottoms = [y for y in heights if y <= box.bottom]
+            tops = [y for y in heights if y >= box.top]
+            bottom = min(y for y in bottoms if inside(shape, db.Box(box.left, y, box.right, box.top)))
+            top = max(y for y in tops if inside(shape, db.Box(box.left, bottom, box.right, y)))
+            left = min(x for x in sides if x <= box.left and inside(shape, db.Box(x, bottom, box.right, top)))
+            right = max(x for x in sides if x >= box.right and inside(shape, db.Box(left, bottom, x, top)))
+            boxes.add(db.Box(left, bottom, right, top))
+    kept = [box for box in boxes if not any(other != box and other.contains(box.p1) and other.contains(box.p2)
+                                            for other in boxes)]
+    return sorted(kept, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def inside(shape, box):
+    return (db.Region(box) - shape).is_empty()
 
 
 def abstract(gds, name, directions):
@@ -65,6 +83,15 @@ def abstract(gds, name, directions):
     extra = set(found) - set(directions) - set(SUPPLY_USE)
     if extra:
         raise LefError(f"{gds}: labels {', '.join(sorted(extra))} are no pins of {name}")
+
+    # A signal pin takes all the Metal1 that touches its pin shape, such as the landings of its contacts
+    # and vias, so that no sliver of its own net is left as an obstruction beside it.
+    metal1 = db.Region(cell.shapes(layout.layer(*tp.METAL1))).merged()
+    for net in directions:
+        found[net] = metal1.interacting(found[net]) + found[net]
+    pins = db.Region()
+    for region in found.values():
+        pins += region
 
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {microns(top.width())} BY {microns(top.height())} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]

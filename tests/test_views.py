@@ -83,7 +83,7 @@ def test_dffr_lef(dffr_gds, tmp_path):
     assert text.startswith("# written by python -m atchain.lef")
     macro = re.search(r"^MACRO at_dffr_1\n(.*?)^END at_dffr_1$", text, re.M | re.S)[1]
     assert "  CLASS CORE ;\n" in macro
-    assert "  SIZE 10.08 BY 3.78 ;\n" in macro
+    assert "  SIZE 11.04 BY 3.78 ;\n" in macro
     assert "  SITE CoreSite ;\n" in macro
 
     blocks = pin_blocks(macro)
@@ -96,6 +96,29 @@ def test_dffr_lef(dffr_gds, tmp_path):
     assert "USE GROUND ;" in blocks["VSS"]
     for pin, block in blocks.items():
         assert re.search(r"LAYER Metal1 ;\n\s+RECT ", block), pin
+
+
+def test_rectangles_cover_exactly_without_slivers():
+    region = db.Region()
+    region.insert(db.Box(0, 0, 1000, 160))        # a wire
+    region.insert(db.Box(420, -105, 710, 185))    # a via landing 0.025 um proud of it above and below
+    boxes = lef.rectangles(region)
+    cover = db.Region()
+    for box in boxes:
+        cover.insert(box)
+    assert (cover ^ region.merged()).is_empty()
+    assert min(min(box.width(), box.height()) for box in boxes) >= 160
+
+
+def test_dffr_pins_take_their_landings(dffr_gds):
+    text = lef.abstract(dffr_gds, "at_dffr_1", cells.cell("at_dffr_1").directions())
+    obstruction = text[text.index("  OBS"):]
+    metal1 = obstruction[:obstruction.find("LAYER Metal2")]
+    sizes = [(round(float(r) - float(l), 3), round(float(t) - float(b), 3))
+             for l, b, r, t in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", metal1)]
+    assert min(min(size) for size in sizes) >= 0.16
+    d_pin = pin_blocks(text)["D"]
+    assert "RECT 7.415 1.385 7.705 1.595 ;" in d_pin   # the Via1 landing where D's Metal2 meets its bar
 
 
 # VERILOG
