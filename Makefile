@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 
 # CELLS
 DRAWN := at_dffr_1
+KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1
 
 # VENVS
 VENV := .venv
@@ -18,23 +19,27 @@ SPICE := $(DRAWN:%=build/spice/%.spice)
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
+PIN_ACCESS := $(DRAWN:%=build/doc/pin-access/%.tsv)
+PIN_ACCESS_SOURCES := $(wildcard atchain/pinaccess/*.py atchain/pinaccess/*.tcl) doc/pin-access-misses.tsv
 
 define stage
 @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all check venvs views update test signoff extract clean
+.PHONY: all check venvs views update test pin-access pin-access-kit pin-access-full signoff extract clean
 .DELETE_ON_ERROR:
 
 all:
 	$(call stage,venvs)
 	$(call stage,views)
+	$(call stage,pin-access)
 	$(call stage,signoff)
 
 check:
 	$(call stage,venvs)
 	$(call stage,views)
 	$(call stage,test)
+	$(call stage,pin-access)
 	$(call stage,signoff)
 
 venvs: $(VENV)/ready $(VENV_HDL21)/ready
@@ -68,18 +73,38 @@ build/lef/%.lef: build/gds/%.gds atchain/lef.py atchain/cells.py
 build/verilog/%.v: atchain/verilog.py atchain/cells.py $(VENV)/ready
 	$(PY) -m atchain.verilog $* --out build/verilog
 
+# PIN ACCESS
+# Every row cell at 28 placements, judged together against the accepted misses.
+pin-access: build/doc/pin-access/judged
+
+build/doc/pin-access/judged: $(LEF) $(PIN_ACCESS_SOURCES) $(VENV)/ready
+	$(PY) -m atchain.pinaccess $(DRAWN) --lef $(LEF) --out build/doc/pin-access \
+		--misses doc/pin-access-misses.tsv --command "make pin-access"
+	touch $@
+
+# The kit does not change with our sources, so its rows are made once and committed.
+pin-access-kit: $(VENV)/ready
+	$(PY) -m atchain.pinaccess $(KIT_COMPARED) --out doc/pin-access/kit --work build/pin-access/kit \
+		--command "make pin-access-kit"
+
+# All 112 placements: the four row phases of each orientation too.
+pin-access-full: $(LEF) $(VENV)/ready
+	$(PY) -m atchain.pinaccess $(DRAWN) --lef $(LEF) --full --out doc/pin-access/full --work build/pin-access/full \
+		--misses doc/pin-access-misses.tsv --command "make pin-access-full"
+
 # Copies the views just built over the committed ones, after a change to their sources.
-update: views
-	mkdir -p tech spice lef verilog
+update: views pin-access
+	mkdir -p tech spice lef verilog doc/pin-access
 	cp $(RULES) tech/
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+	cp $(PIN_ACCESS) doc/pin-access/
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
-signoff: views
+signoff: views pin-access
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/atchain.toml

@@ -1,0 +1,309 @@
+import os
+import re
+import stat
+
+import pytest
+
+from atchain import cells as cell_table
+from atchain.pinaccess import __main__ as command
+from atchain.pinaccess import floorplan, macros, report, run
+from atchain.pinaccess.floorplan import Placement
+from conftest import CASES
+
+PROBES = CASES / "pinaccess" / "probes.lef"
+PROBE_CELLS = ["at_probe_tracks", "at_probe_one", "at_probe_none"]
+HEADER = "\t".join(report.MISS_COLUMNS) + "\n"
+
+
+def rows_of(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# written by ")
+    table = [line.split("\t") for line in lines[1:]]
+    assert table[0] == report.COLUMNS
+    return {(cells[1], cells[2], cells[3], cells[4]): dict(zip(report.COLUMNS, cells)) for cells in table[1:]}
+
+
+def misses_file(tmp_path, *lines):
+    path = tmp_path / "misses.tsv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def make_row(pin, placement, points, tracks=None):
+    return report.Row("at_dffr_1", pin, placement, (500, 1860), points, min(points, 2) if tracks is None else tracks)
+
+
+# OPENROAD ON THE PROBE CELLS
+
+@pytest.fixture(scope="module")
+def probe_report(tmp_path_factory):
+    out = tmp_path_factory.mktemp("probe")
+    code = command.main(PROBE_CELLS + ["--lef", str(PROBES), "--out", str(out / "rows"), "--work", str(out / "work")])
+    assert code == 0
+    return {cell: rows_of(out / "rows" / f"{cell}.tsv") for cell in PROBE_CELLS}
+
+
+def hand_count(box, pitch=420, reach=145):
+    """Tracks at placement N/0 (multiples of the pitch in the cell) with a Via1_XX landing inside the box."""
+    left, _, right, _ = box
+    return sum(1 for x in range(0, right + pitch, pitch) if left <= x - reach and x + reach <= right)
+
+
+@pytest.mark.parametrize("pin, expected", [("A", "1"), ("B", "2+")])
+def test_track_count_matches_hand_count(probe_report, pin, expected):
+    box = macros.read(PROBES, ["at_probe_tracks"])["at_probe_tracks"].boxes[pin][0]
+    counted = hand_count(box)
+    assert (str(counted) if counted < 2 else "2+") == expected
+    assert probe_report["at_probe_tracks"][(pin, "N", "0", "0")]["tracks"] == expected
+
+
+def test_every_placement_has_a_row(probe_report):
+    rows = probe_report["at_probe_tracks"]
+    assert len(rows) == 2 * 28
+    assert {key[1] for key in rows} == set(floorplan.ORIENTATIONS)
+
+
+def test_pin_with_one_point_is_a_miss(probe_report):
+    row = probe_report["at_probe_one"][("A", "N", "0", "0")]
+    assert (row["access_x"], row["points"]) == ("0.840", "1")
+
+
+def test_pin_with_no_point_is_a_zero_row(probe_report):
+    row = probe_report["at_probe_none"][("A", "N", "0", "0")]
+    assert (row["access_x"], row["points"], row["tracks"]) == ("-", "0", "0")
+
+
+@pytest.mark.parametrize("cell, line", [
+    ("at_probe_one", "pin-access: miss at_probe_one A N/0/0: one access point on a Metal2 track"),
+    ("at_probe_none", "pin-access: zero at_probe_none A N/0/0: no access point at all (DRT-0073)"),
+])
+def test_judged_probe_fails(tmp_path, monkeypatch, capsys, cell, line):
+    monkeypatch.setitem(cell_table.BY_NAME, cell, None)
+    code = command.main([cell, "--lef", str(PROBES), "--out", str(tmp_path / "rows"), "--work", str(tmp_path / "work"),
+                         "--misses", str(misses_file(tmp_path))])
+    output = capsys.readouterr().out
+    assert code == 1
+    assert line in output
+    assert output.rstrip().endswith("pin-access: FAIL")
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_lef(tmp_path, capsys):
+    code = command.main(["at_dffr_1", "--lef", str(tmp_path / "absent.lef"), "--out", str(tmp_path)])
+    assert code == 1
+    assert "absent.lef: cannot read" in capsys.readouterr().out
+
+
+def test_our_cell_missing_from_the_given_lef(tmp_path, capsys):
+    code = command.main(["at_dffr_1", "--lef", str(PROBES), "--out", str(tmp_path)])
+    assert code == 1
+    assert "no given LEF holds at_dffr_1" in capsys.readouterr().out
+
+
+def test_unknown_kit(tmp_path, capsys):
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path), "--kit", "nokit"])
+    assert code == 1
+    assert "no platform nokit" in capsys.readouterr().out
+
+
+def test_missing_openroad(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows")])
+    assert code == 1
+    assert "openroad is not on PATH" in capsys.readouterr().out
+
+
+def fake_openroad(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "openroad"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("body, words", [
+    ("echo 'Segmentation fault'\nexit 3\n", "openroad failed"),
+    ("echo '[ERROR DRT-0073] No access point for u99/A (pa_u99).'\nexit 3\n", "no pin of this run"),
+    ("echo 'ap u0 A twelve 40' > \"$PA_OUT\"\nexit 0\n", "cannot read 'ap u0 A twelve 40'"),
+    ("exit 0\n", "ended without writing its access points"),
+    (": > \"$PA_OUT\"\nexit 0\n", "no line for u0/A"),
+])
+def test_openroad_output_it_cannot_read(tmp_path, monkeypatch, capsys, body, words):
+    fake_openroad(tmp_path, monkeypatch, body)
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
+                         "--work", str(tmp_path / "work"), "--jobs", "1"])
+    assert code == 1
+    assert words in capsys.readouterr().out
+
+
+def test_point_off_the_pin(tmp_path, monkeypatch, capsys):
+    fake_openroad(tmp_path, monkeypatch, "for name in $(sed -n 's/^- \\(u[0-9]*\\) .*/\\1/p' \"$PA_DEF\"); do\n"
+                  "  echo \"ap $name A 3000 3000\"\ndone > \"$PA_OUT\"\nexit 0\n")
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
+                         "--work", str(tmp_path / "work"), "--jobs", "1"])
+    assert code == 1
+    assert "lies off the pin" in capsys.readouterr().out
+
+
+# JUDGEMENT
+
+N0, N1, FS3 = Placement("N", 0, 0), Placement("N", 1, 0), Placement("FS", 3, 0)
+
+
+def library(passing, missing):
+    """Rows of passing + missing pins at two placements; each missing pin has one point at N/1."""
+    rows = []
+    for number in range(passing + missing):
+        rows.append(make_row(f"P{number}", N0, 2))
+        rows.append(make_row(f"P{number}", N1, 1 if number >= passing else 2))
+    misses = {("at_dffr_1", f"P{number}", N1.name): "listed" for number in range(passing, passing + missing)}
+    return rows, misses
+
+
+def test_share_just_over_the_limit_passes():
+    rows, misses = library(28, 3)   # 90.3%
+    assert report.judge(rows, misses) == []
+
+
+def test_share_just_under_the_limit_fails():
+    rows, misses = library(26, 3)   # 89.7%
+    failures = report.judge(rows, misses)
+    assert failures == ["share: 26 of 29 signal pins have two access points at every placement, under 90%"]
+
+
+def test_unlisted_miss_fails():
+    failures = report.judge([make_row("D", N0, 2), make_row("D", FS3, 1)] + library(20, 0)[0], {})
+    assert "miss at_dffr_1 D FS/3/0: one access point on a Metal2 track, not in the accepted misses" in failures
+
+
+def test_listed_zero_still_fails():
+    rows = [make_row("D", N0, 0)] + library(20, 0)[0]
+    failures = report.judge(rows, {("at_dffr_1", "D", N0.name): "listed"})
+    assert any(failure.startswith("zero at_dffr_1 D N/0/0") for failure in failures)
+
+
+def test_off_track_point_counts_as_zero():
+    failures = report.judge([report.Row("at_dffr_1", "D", N0, (510, 1860), 0, 0)], {})
+    assert "zero at_dffr_1 D N/0/0: no access point on a Metal2 track" in failures
+
+
+def test_listed_miss_that_passes_is_stale():
+    rows = library(20, 0)[0]
+    failures = report.judge(rows, {("at_dffr_1", "P3", N1.name): "listed"})
+    assert failures == ["stale at_dffr_1 P3 N/1/0: listed as a miss (listed) but has two access points"]
+
+
+@pytest.mark.parametrize("order", [(N0, N1), (N1, N0)])
+def test_fewest_points_in_either_order(order):
+    points = {N0: 2, N1: 1}
+    rows = [make_row("D", placement, points[placement]) for placement in order]
+    assert report.summary(rows) == [("at_dffr_1", "D", 1, 1, 1, "N/1/0")]
+
+
+@pytest.mark.parametrize("order", [(N0, FS3), (FS3, N0)])
+def test_fewest_tracks_in_either_order(order):
+    tracks = {N0: 2, FS3: 1}
+    rows = [make_row("D", placement, 2, tracks=tracks[placement]) for placement in order]
+    assert report.summary(rows) == [("at_dffr_1", "D", 2, 1, 0, "FS/3/0")]
+
+
+# ACCEPTED MISSES
+
+@pytest.mark.parametrize("text, words", [
+    ("cell\tpin\treason\n", "the first line must be the header"),
+    (HEADER + "at_dffr_1\tD\tN\t0\t0\n", "needs 6 tab-separated fields"),
+    (HEADER + "at_dffr_1\tD\tN\t0\t0\t \n", "and a reason"),
+    (HEADER + "at_dffr_1\tD\tE\t0\t0\tsideways\n", "names no placement"),
+    (HEADER + "at_dffr_1\tD\tN\t7\t0\tseventh phase\n", "names no placement"),
+    (HEADER + "at_dffr_1\tD\tN\t1\t0\tone\nat_dffr_1\tD\tN\t1\t0\tagain\n", "listed twice"),
+])
+def test_garbled_misses(tmp_path, text, words):
+    path = tmp_path / "misses.tsv"
+    path.write_text(text)
+    with pytest.raises(report.ReportError, match=words):
+        report.read_misses(path)
+
+
+def test_missing_misses_file(tmp_path):
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.read_misses(tmp_path / "absent.tsv")
+
+
+def test_misses_read(tmp_path):
+    path = misses_file(tmp_path, "# one known miss", "at_dffr_1\tQ\tS\t6\t2\tthe output strap is narrow there")
+    assert report.read_misses(path) == {("at_dffr_1", "Q", "S/6/2"): "the output strap is narrow there"}
+
+
+# SEARCH STATE AND GEOMETRY
+
+def test_search_moves_from_tracks_to_landings():
+    search = run.Search(points=[(840, 1920, True)])
+    search.nothing_found()
+    assert (search.tracks_done, search.exhausted) == (True, False)
+    search.nothing_found()
+    assert search.exhausted and search.finished()
+
+
+def test_search_without_track_point_is_exhausted_at_once():
+    search = run.Search(points=[(810, 1920, False)])
+    search.nothing_found()
+    assert search.exhausted
+
+
+def test_two_tracks_finish_the_search():
+    assert run.Search(points=[(840, 1920, True), (1260, 1920, True)]).finished()
+    assert not run.Search(points=[(840, 1920, True), (840, 1440, True)]).finished()
+
+
+def test_blockages_follow_the_mode():
+    platform = run.Platform(None, None, None, 0, 420, 200)
+    macro = macros.read(PROBES, ["at_probe_tracks"])["at_probe_tracks"]
+    search = run.Search(points=[(840, 1920, True), (950, 1700, False)])
+    assert run.blockages(search, platform, macro) == [(740, 0, 940, 3780), (850, 1600, 1050, 1800)]
+    search.tracks_done = True
+    assert run.blockages(search, platform, macro) == [(740, 1820, 940, 2020), (850, 1600, 1050, 1800)]
+
+
+@pytest.mark.parametrize("orientation, expected", [("N", (100, 200)), ("FN", (3260, 200)),
+                                                   ("FS", (100, 3580)), ("S", (3260, 3580))])
+def test_points_return_to_cell_coordinates(orientation, expected):
+    macro = macros.read(PROBES, ["at_probe_tracks"])["at_probe_tracks"]
+    assert run.to_cell((100, 200), orientation, macro) == expected
+
+
+@pytest.mark.parametrize("lines, words", [
+    (["ap u0 A 10"], "cannot read"),
+    (["ap u9 A 10 20"], "no pin of this floorplan"),
+    (["ap u0 B 10 20"], "no pin of this floorplan"),
+    (["ap u0 A 10 20", "none u0 A"], "two access points"),
+    ([], "no line for u0/A"),
+])
+def test_garbled_points(tmp_path, lines, words):
+    out = tmp_path / "access.txt"
+    out.write_text("".join(line + "\n" for line in lines))
+    with pytest.raises(run.AccessError, match=words):
+        run.parse_points(out, {"u0": "A"})
+
+
+def test_copy_adds_metal2_obstructions():
+    macro = macros.read(PROBES, ["at_probe_one"])["at_probe_one"]
+    text = macro.copy("pa_u0", [(700, 1800, 900, 2000)])
+    assert text.startswith("MACRO pa_u0\n") and text.rstrip().endswith("END pa_u0")
+    assert re.search(r"  OBS\n    LAYER Metal2 ;\n      RECT 0.700 1.800 0.900 2.000 ;\n  END\n", text)
+
+
+def test_pin_without_metal1(tmp_path):
+    path = tmp_path / "bad.lef"
+    path.write_text(PROBES.read_text().replace("LAYER Metal1 ;\n        RECT 0.76 1.78 0.92 1.94 ;",
+                                               "LAYER Metal2 ;\n        RECT 0.76 1.78 0.92 1.94 ;"))
+    with pytest.raises(macros.MacroError, match="pin A of at_probe_one has no Metal1 rectangle"):
+        macros.read(path, ["at_probe_one"])
+
+
+def test_placements():
+    assert len(floorplan.placements()) == 28
+    assert len(floorplan.placements(full=True)) == 112
+    rows = {placement.row_index for placement in floorplan.placements(full=True)}
+    assert rows == {floorplan.ROW_SPREAD * row for row in range(8)}
