@@ -27,7 +27,7 @@ class at_dffr_1:
     mfp, mfn, mrn, sfp, sfn, sn = h.Signals(6)  # series stacks
 
     # CLOCK AND RESET INVERTERS
-    mp_clkn = pmos(550 * n)(d=clkn, g=CLK, s=VDD, b=VDD)
+    mp_clkn = pmos(480 * n)(d=clkn, g=CLK, s=VDD, b=VDD)  # 0.48 keeps Cnt.e from the clkn jumper
     mn_clkn = nmos(420 * n)(d=clkn, g=CLK, s=VSS, b=VSS)
     mp_clkp = pmos(550 * n)(d=clkp, g=clkn, s=VDD, b=VDD)
     mn_clkp = nmos(420 * n)(d=clkp, g=clkn, s=VSS, b=VSS)

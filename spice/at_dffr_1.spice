@@ -6,7 +6,7 @@
 xmp_clkn
 + clkn CLK VDD VDD 
 + sg13_lv_pmos
-+ w='550n' l='130n' ng='1' m='1' 
++ w='480n' l='130n' ng='1' m='1' 
 
 xmn_clkn
 + clkn CLK VSS VSS 
