@@ -1,4 +1,4 @@
-"""The row template, in nm. Kit facts are measured values (see docs/template.md), the rest follows from the rules."""
+"""The row template, in nm. Kit facts are measured values (see the row template note), the rest follows from the rules."""
 
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)

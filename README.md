@@ -11,6 +11,7 @@ Both commands set up everything on a fresh machine of this workplace. They need:
 
 - `signoff`, the sign-off command, on PATH. It is the project's sign-off, and a library or release is signed off only when the last line of `signoff run signoff/atchain.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which `make signoff` prints first.
 - the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout, Magic, Netgen, ngspice and Icarus Verilog, which `signoff` runs.
+- OpenROAD (`openroad` on PATH) and OpenROAD-flow-scripts under `$FLOW_HOME`, whose ihp-sg13g2 platform the pin-access report reads.
 - Python 3.11 or newer with venv, and GNU make. The Makefile builds `.venv` (KLayout's Python module, pytest) and `.venv-hdl21` (hdl21 and ihp-hdl21 7.0.0) from the requirement files.
 
 CI runs `.ci/run`, which installs the Debian packages it needs and calls `make check`. Each stage prints its time.
@@ -24,6 +25,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make c
 | Layout | `cells/CELL.stick` through `atchain/draw.py` | never | `build/gds/` |
 | LEF | `atchain/lef.py`, from the layout | `lef/` | `build/lef/` |
 | Verilog | `atchain/verilog.py`, from the cell table | `verilog/` | `build/verilog/` |
+| Pin-access report | `atchain/pinaccess/`, OpenROAD's `pin_access` on the LEF | `doc/pin-access/` | `build/doc/pin-access/` |
 
 The build writes only under `build/`. After a change to a source, `make update` copies the built views over the committed ones, and `signoff` checks on every run that the two agree.
 
@@ -31,6 +33,14 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 21 (38.10 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`) | drawn and signed off but for Liberty |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 23 (41.73 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`) | drawn, every pin reachable at every placement, signed off but for Liberty |
 
-The other cells of the plan, the Liberty files, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`. The stick format is described in `docs/stick-format.md`, the row template in `docs/template.md`, and the design review's findings with the runs that answer them in `docs/review.md`.
+The other cells of the plan, the Liberty files, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
+
+## Pin access
+
+`make pin-access` places every row cell at 28 placements (seven offsets to the Metal2 tracks in each of N, FN, FS and S) and runs OpenROAD's `pin_access` on the platform's tracks. A pin passes at a placement when OpenROAD offers two access points on Metal2 tracks. The report fails on a pin with no such point, on any miss that `doc/pin-access-misses.tsv` does not list, and when fewer than 90% of the signal pins pass everywhere. `make pin-access-full` sweeps all 112 placements, and `make pin-access-kit` writes the same rows for the nearest kit flip-flops. The method and the figures are in the pin-access note.
+
+## Documents
+
+The `doc/` folder holds the stick format, the row template, the pin-access note and `design_review.rst`, the table of review findings with the test or run that covers each.

@@ -1,0 +1,76 @@
+# Pin access
+
+A cell is only as good as a router's reach into it. We judge every signal pin by what OpenROAD's `pin_access` offers on the ihp-sg13g2 platform as installed: the technology LEF, the platform's `make_tracks.tcl` (vertical Metal2 tracks every 0.42 um from x = 0, horizontal Metal1 tracks every 0.48 um from y = 0) and `set_routing_layers -signal Metal2-Metal5`. A pin passes at a placement when OpenROAD finds two access points whose x lies on a Metal2 track.
+
+## Placements
+
+The site is 0.48 um and the Metal2 pitch 0.42 um, so a cell sees seven offsets to the Metal2 tracks as it moves along a row (site phase 0 to 6, an offset of 0.06 um times the phase). Rows repeat their offset to the Metal1 tracks every eight rows, and rows of orientation N and FS take four offsets each (row phase 0 to 3). Detailed placement mirrors cells, so N, FN, FS and S all occur.
+
+| Run | Placements per cell | Command |
+|---|---|---|
+| CI | 28: seven site phases in N, FN, FS and S, row phase 0 | `make pin-access` |
+| Full sweep | 112: the four row phases as well | `make pin-access-full` |
+| Kit comparison | 28, on sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1 | `make pin-access-kit` |
+
+## Counting by exclusion
+
+OpenROAD keeps only the chosen access point of a pin, so the report asks again with that point blocked. Every pin at every placement is an instance of its own, a renamed copy of the cell's LEF macro with only that pin on a net. OpenROAD groups instances by master, orientation and offset to the tracks, and it ignores routing blockages in `pin_access`, so the blockage of a round is added to the copy as a Metal2 obstruction.
+
+- Round 1 records the chosen point.
+- While fewer than two distinct tracks are known, the next round blocks each found track with a 0.2 um Metal2 strip over the cell's height, and the landing of each point off the tracks with a 0.2 um square.
+- Once no other track is left, the rounds block only the 0.2 um square over each found point, which leaves the rest of its track open, so a second point on the same track can still be found.
+- A pin is done when it has two points on tracks and either two distinct tracks or none left to find. The report counts points and tracks up to two, and gives up after ten rounds with a note on the row.
+
+`pin_access` runs with `-min_access_points 1`, which stops its search at the first valid point. The validity of a point is unchanged, and the next round asks for the next one.
+
+`pin_access` stops with DRT-0073 when a pin has no access point. The log names every such pin, so the report records each as found nothing in that round, drops its instance (which carries no other pin) and runs the floorplan again. Each floorplan holds eight pins and placements, so a DRT-0073 costs one more run of eight at most.
+
+OpenROAD also offers points just off a pin, where the via landing still overlaps it. Those count like any other. A point more than half a track pitch from its pin stops the report, because it can only come from a wrong transformation.
+
+## Judgement
+
+The report fails:
+
+- on a pin with no access point on a track at any placement, listed or not, because detailed routing stops on it;
+- on any pin and placement with one point on a track that `doc/pin-access-misses.tsv` does not list, and on a listed miss that now has two;
+- when fewer than 90% of the library's signal pins have two points at every placement.
+
+## Figures
+
+Figures come from `make pin-access`, `make pin-access-full` and `make pin-access-kit` on this tree. Points and tracks are the fewest over the placements of the run.
+
+at_dffr_1 is 23 sites wide. Every pin has two points on tracks at every one of the 112 placements.
+
+| Cell | Pin | Fewest points, 28 placements | Fewest tracks, 28 placements | Fewest points, 112 placements | Fewest tracks, 112 placements |
+|---|---|---|---|---|---|
+| at_dffr_1 | CLK | 2 | 2 | 2 | 2 |
+| at_dffr_1 | D | 2 | 2 | 2 | 2 |
+| at_dffr_1 | RESET_B | 2 | 2 | 2 | 2 |
+| at_dffr_1 | Q | 2 | 1 | 2 | 1 |
+
+Q has a second track at 16 of the 28 placements. It is the output strap at the cell's left edge and cannot widen further without moving the Q inverter's gate contact.
+
+The kit's flip-flops at the same 28 placements (rows in `doc/pin-access/kit/`) have an access point for every pin, but many of those points are off the Metal2 tracks.
+
+| Cell | Pin | Fewest points on tracks | Placements under two |
+|---|---|---|---|
+| sg13g2_dfrbpq_1 | CLK | 1 | 28 |
+| sg13g2_dfrbpq_1 | D | 0 | 20 |
+| sg13g2_dfrbpq_1 | RESET_B | 1 | 20 |
+| sg13g2_dfrbpq_1 | Q | 0 | 4 |
+| sg13g2_sdfrbpq_1 | CLK | 1 | 24 |
+| sg13g2_sdfrbpq_1 | D | 0 | 26 |
+| sg13g2_sdfrbpq_1 | SCD | 1 | 2 |
+| sg13g2_sdfrbpq_1 | SCE | 0 | 28 |
+| sg13g2_sdfrbpq_1 | RESET_B | 1 | 20 |
+| sg13g2_sdfrbpq_1 | Q | 2 | 0 |
+
+## Drawing for access
+
+The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 links, and OpenROAD found no point for CLK or D at 64 of 112 placements. Probes with one pin and chosen obstructions (run with this report) gave the rules the redrawn cell follows:
+
+- A Metal1 bar of 0.6 um or more on a track has points on two tracks at every placement, with wires on the tracks next to it.
+- A Metal2 link that crosses the bar's track kills the points within about 0.4 um of it. The bar passes when its usable part ends 0.1 um or more from the link, and when two links bound it, they must be 1.43 um or more apart.
+- A Metal2 link that stops 0.3 um or more short of the bar's track does no harm.
+
+at_dffr_1 therefore spreads the two RESET_B gates over two empty columns, runs D on t3 and CLK on t4 over the columns between D's last Metal2 link and the clock inverters, and joins clkn's n and p halves through the poly of a gateless column instead of a Metal2 link. That jumper's contact on t6 keeps Cnt.e only with the CLK inverter's p device at 0.48 um, down from 0.55 um.
