@@ -90,7 +90,7 @@ Each finding of the plan's design review has a row here with the case that fails
    * - C1
      - DRT-0073 stops ``pin_access`` at a pin with no point, which blanks the whole report.
      - high
-     - The report records the named pin as found nothing, drops its instance and runs again.
+     - Each pin is asked for alone, DRT-0073 is caught, and the pin is recorded as found nothing.
      - ``test_pin_with_one_point_is_a_miss`` and ``test_pin_with_no_point_is_a_zero_row`` on probe cells, and ``test_judged_probe_fails``
    * - C2
      - OpenROAD sees 112 placements per cell, not 14.

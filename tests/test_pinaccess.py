@@ -125,7 +125,7 @@ def fake_openroad(tmp_path, monkeypatch, body):
 
 @pytest.mark.parametrize("body, words", [
     ("echo 'Segmentation fault'\nexit 3\n", "openroad failed"),
-    ("echo '[ERROR DRT-0073] No access point for u99/A (pa_u99).'\nexit 3\n", "no pin of this run"),
+    ("echo 'ap u99 A 840 1920' > \"$PA_OUT\"\nexit 0\n", "u99/A is no pin of this floorplan"),
     ("echo 'ap u0 A twelve 40' > \"$PA_OUT\"\nexit 0\n", "cannot read 'ap u0 A twelve 40'"),
     ("exit 0\n", "ended without writing its access points"),
     (": > \"$PA_OUT\"\nexit 0\n", "no line for u0/A"),

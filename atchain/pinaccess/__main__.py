@@ -65,7 +65,7 @@ def main(argv=None):
     print(f"{'cell':<18} {'pin':<8} {'points':>6} {'tracks':>6} {'under 2':>7}  fewest at")
     for cell, pin, points, tracks, under, fewest in report.summary([item for items in rows.values() for item in items]):
         print(f"{cell:<18} {pin:<8} {points:>6} {tracks:>6} {under:>7}  {fewest}")
-    runs = sum(1 for _ in work.glob("round*/floorplan*/attempt*"))
+    runs = sum(1 for _ in work.glob("round*/floorplan*"))
     print(f"pin-access: {len(units)} pins and placements, {runs} OpenROAD runs, {time.monotonic() - start:.0f} s")
     if misses is None:
         return 0

@@ -12,8 +12,7 @@ from . import floorplan
 SCRIPT = Path(__file__).with_name("access.tcl")
 TRACK_LIMIT = 2      # distinct tracks are counted up to this many
 ROUND_LIMIT = 10     # rounds of pin_access per pin and placement
-CHUNK = 8            # pins and placements in one floorplan
-NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) ")
+CHUNK = 16           # pins and placements in one floorplan
 
 
 class AccessError(Exception):
@@ -173,43 +172,29 @@ def located(point, unit, spots, macros, platform):
 
 
 def one_round(units, searches, macros, platform, folder):
-    """{unit: (x, y, on_track) in the cell's own coordinates, or None}. Each DRT-0073 drops the
-    instance it names, which carries no other pin, and the floorplan runs again."""
+    """{unit: (x, y, on_track) in the cell's own coordinates, or None where DRT-0073 found nothing}."""
     spots, die = floorplan.place(sorted(units, key=lambda unit: (unit[2].row_index, unit)),
                                  {cell: macro.width for cell, macro in macros.items()})
-    remaining = {f"u{number}": unit for number, unit in enumerate(units)}
-    result = {}
-    attempt = 0
-    while remaining:
-        attempt += 1
-        masters, instances = [], {}
-        for name, unit in remaining.items():
-            cell, pin, placement = unit
-            macro = macros[cell]
-            masters.append(macro.copy(f"pa_{name}", blockages(searches[unit], platform, macro)))
-            instances[name] = (f"pa_{name}", placement.orientation, pin, unit)
-        lef_text = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + "\n".join(masters) + "\nEND LIBRARY\n"
-        code, log, out = run_openroad(folder / f"attempt{attempt}", platform, lef_text,
-                                      floorplan.def_text(instances, spots, die))
-        if code == 0:
-            points = parse_points(out, {name: unit[1] for name, unit in remaining.items()})
-            for name, point in points.items():
-                result[remaining[name]] = located(point, remaining[name], spots, macros, platform) if point else None
-            break
-        stopped = [(match[1], match[2]) for match in NO_ACCESS.finditer(log)]
-        if code != 3 or not stopped:
-            tail = "\n".join(log.splitlines()[-5:])
-            raise AccessError(f"openroad failed in {folder / f'attempt{attempt}'} (exit {code}):\n{tail}")
-        for name, pin in stopped:
-            if name not in remaining or remaining[name][1] != pin:
-                raise AccessError(f"{folder / f'attempt{attempt}'}: DRT-0073 names {name}/{pin}, no pin of this run")
-            result[remaining.pop(name)] = None
-    return result
+    names = {f"u{number}": unit for number, unit in enumerate(units)}
+    masters, instances = [], {}
+    for name, unit in names.items():
+        cell, pin, placement = unit
+        macro = macros[cell]
+        masters.append(macro.copy(f"pa_{name}", blockages(searches[unit], platform, macro)))
+        instances[name] = (f"pa_{name}", placement.orientation, pin, unit)
+    lef_text = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + "\n".join(masters) + "\nEND LIBRARY\n"
+    code, log, out = run_openroad(folder, platform, lef_text, floorplan.def_text(instances, spots, die))
+    if code != 0:
+        tail = "\n".join(log.splitlines()[-5:])
+        raise AccessError(f"openroad failed in {folder} (exit {code}):\n{tail}")
+    points = parse_points(out, {name: unit[1] for name, unit in names.items()})
+    return {names[name]: located(point, names[name], spots, macros, platform) if point else None
+            for name, point in points.items()}
 
 
 def search(units, macros, platform, folder, jobs):
-    """{unit: Search} for units of (cell, pin, placement), after as many rounds as they need. Each
-    round runs in floorplans of CHUNK units, so that a DRT-0073 reruns only its own floorplan."""
+    """{unit: Search} for units of (cell, pin, placement), after as many rounds as they need. The
+    floorplans of a round, CHUNK units each, share the jobs."""
     searches = {unit: Search() for unit in units}
     open_units = list(units)
     with ThreadPoolExecutor(jobs) as pool:

@@ -23,7 +23,7 @@ OpenROAD keeps only the chosen access point of a pin, so the report asks again w
 
 `pin_access` runs with `-min_access_points 1`, which stops its search at the first valid point. The validity of a point is unchanged, and the next round asks for the next one.
 
-`pin_access` stops with DRT-0073 when a pin has no access point. The log names every such pin, so the report records each as found nothing in that round, drops its instance (which carries no other pin) and runs the floorplan again. Each floorplan holds eight pins and placements, so a DRT-0073 costs one more run of eight at most.
+`pin_access` stops with DRT-0073 at a pin with no access point. The script therefore connects one pin at a time, calls `pin_access` for it alone, catches DRT-0073 and records that pin as found nothing in that round, and goes on with the next pin in the same OpenROAD process. One bad pin costs no other pin a rerun and hides no other row. Any other error stops the report.
 
 OpenROAD also offers points just off a pin, where the via landing still overlaps it. Those count like any other. A point more than half a track pitch from its pin stops the report, because it can only come from a wrong transformation.
 
