@@ -116,4 +116,43 @@ Each finding of the plan's design review has a row here with the case that fails
 CI time on two cores
 --------------------
 
-TIMES
+The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone, with the library at one cell (at_dffr_1, 23 sites) and no Liberty. The Debian packages were already installed, so their stage took no time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Budget on 2 cores
+     - Measured
+   * - Debian packages and venvs
+     - 3 min
+     - 24 s
+   * - netlists, rule table, layouts, LEF
+     - 2 min
+     - 2 s
+   * - characterisation
+     - 10 min
+     - not built yet
+   * - pytest
+     - 2 min
+     - 11 s
+   * - pin-access report, 28 placements per cell
+     - 5 min
+     - 67 s
+   * - routed block
+     - 10 min
+     - not built yet
+   * - pads, seal ring and merge
+     - 1 min
+     - not built yet
+   * - signoff atchain, with its faults
+     - 13 min
+     - 146 s, of which the ``pin_off_track`` fault 127 s
+   * - signoff testchip
+     - 8 min
+     - not built yet
+   * - total
+     - 54 min
+     - 250 s
+
+The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.

@@ -40,9 +40,7 @@ class Row:
 
 def row(cell, pin, placement, search):
     first = search.points[0][:2] if search.points else None
-    note = ""
-    if search.stopped:
-        note = "search stopped at the round limit"
+    note = "search stopped at the round limit" if search.stopped else ""
     return Row(cell, pin, placement, first, min(len(search.on_track), 2), min(len(search.tracks), TRACK_LIMIT), note)
 
 
