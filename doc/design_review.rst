@@ -155,4 +155,6 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - 54 min
      - 250 s
 
+A second run of the same command, on a clean clone beside the shared folders so that the lock check ran too, took 366 s: venvs 29 s, views 1 s, pytest 17 s, pin-access report 78 s, and signoff 241 s, of which the fault 218 s. The two runs differ that much on the same tree, so the stage figures are good to about a factor of 1.7.
+
 The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
