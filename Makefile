@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 # CELLS
 DRAWN := at_dffr_1
 KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 # VENVS
 VENV := .venv
@@ -19,6 +20,10 @@ SPICE := $(DRAWN:%=build/spice/%.spice)
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/atchain_%.lib)
+TYPICAL := build/lib/atchain_typ_1p20V_25C.lib
+CHARACTERISE_SOURCES := $(wildcard atchain/characterise/*.py) atchain/cells.py
 PIN_ACCESS := $(DRAWN:%=build/doc/pin-access/%.tsv)
 PIN_ACCESS_SOURCES := $(wildcard atchain/pinaccess/*.py atchain/pinaccess/*.tcl) doc/pin-access-misses.tsv
 
@@ -26,18 +31,21 @@ define stage
 @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all check venvs views update test pin-access pin-access-kit pin-access-full signoff extract clean
+.PHONY: all check venvs views liberty characterise update test pin-access pin-access-kit pin-access-full signoff \
+	extract clean
 .DELETE_ON_ERROR:
 
 all:
 	$(call stage,venvs)
 	$(call stage,views)
+	$(call stage,liberty)
 	$(call stage,pin-access)
 	$(call stage,signoff)
 
 check:
 	$(call stage,venvs)
 	$(call stage,views)
+	$(call stage,liberty)
 	$(call stage,test)
 	$(call stage,pin-access)
 	$(call stage,signoff)
@@ -56,7 +64,7 @@ $(VENV_HDL21)/ready: netlists/requirements.txt
 	$(VENV_HDL21)/bin/pip install --quiet --disable-pip-version-check -r netlists/requirements.txt
 	touch $@
 
-views: $(RULES) $(SPICE) $(GDS) $(LEF) $(VERILOG)
+views: $(RULES) $(SPICE) $(GDS) $(LEF) $(EXTRACTED)
 
 $(RULES): atchain/rules.py $(VENV)/ready
 	$(PY) -m atchain.rules $@
@@ -70,8 +78,21 @@ build/gds/%.gds: cells/%.stick build/spice/%.spice $(RULES) atchain/draw.py atch
 build/lef/%.lef: build/gds/%.gds atchain/lef.py atchain/cells.py
 	$(PY) -m atchain.lef $* --gds $< --out $@
 
-build/verilog/%.v: atchain/verilog.py atchain/cells.py $(VENV)/ready
-	$(PY) -m atchain.verilog $* --out build/verilog
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	$(SIGNOFF) extract signoff/atchain.toml $*
+
+# LIBERTY AND VERILOG
+# The build checks the committed constraints, two copies a point; make characterise searches where they are stale.
+liberty: $(LIBERTY) $(VERILOG)
+
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISE_SOURCES) $(wildcard lib/*.lib) $(VENV)/ready
+	$(PY) -m atchain.characterise $(DRAWN) --command "make characterise"
+
+characterise: $(EXTRACTED) $(LEF) $(VENV)/ready
+	$(PY) -m atchain.characterise $(DRAWN) --full --command "make characterise"
+
+build/verilog/%.v: atchain/verilog.py atchain/cells.py $(TYPICAL) $(VENV)/ready
+	$(PY) -m atchain.verilog $* --liberty $(TYPICAL) --out build/verilog
 
 # PIN ACCESS
 # Every row cell at 28 placements, judged together against the accepted misses.
@@ -93,24 +114,24 @@ pin-access-full: $(LEF) $(VENV)/ready
 		--misses doc/pin-access-misses.tsv --command "make pin-access-full"
 
 # Copies the views just built over the committed ones, after a change to their sources.
-update: views pin-access
-	mkdir -p tech spice lef verilog doc/pin-access
+update: views liberty pin-access
+	mkdir -p tech spice lef lib verilog doc/pin-access
 	cp $(RULES) tech/
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 	cp $(PIN_ACCESS) doc/pin-access/
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
-signoff: views pin-access
+signoff: views liberty pin-access
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/atchain.toml
 
-extract: views
-	$(SIGNOFF) extract signoff/atchain.toml $(DRAWN)
+extract: $(EXTRACTED)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Verilog models of the flip-flops, with the function taken from the cell table."""
+"""Verilog models of the flip-flops: the function from the cell table, the specify block from the typical Liberty."""
 
 import argparse
 import re
@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 from . import cells
+from .characterise import corners, liberty
+
+SPECIFY_LOAD = 0.006       # pF; the table's nearest load is taken
 
 
 def expression(function, names):
@@ -61,7 +64,86 @@ def asserted(condition):
     return ("negedge" if match[1] else "posedge"), match[2]
 
 
-def model(entry):
+def nearest(indices, wanted):
+    return min(range(len(indices)), key=lambda index: (abs(indices[index] - wanted), index))
+
+
+def table_value(group, kind, slew=corners.SLEWS[0], load=SPECIFY_LOAD):
+    """A table's value at the given slew and the load nearest the given one, from its own indices."""
+    found = group.find(kind)
+    if not found:
+        raise liberty.LibertyError(f"no {kind} table")
+    table = found[0]
+    rows = liberty.values(table)
+    first = [float(value) for value in table.attributes.get("index_1", [",".join(map(str, corners.SLEWS))])[0].split(",")]
+    second = [float(value) for value in table.attributes.get("index_2", [",".join(map(str, corners.LOADS))])[0].split(",")]
+    row = rows[nearest(first, slew)] if len(rows) > 1 else rows[0]
+    return row[nearest(second, load)] if len(row) > 1 else row[0]
+
+
+def timing(library, entry):
+    """{name: ns} of the specify block, at the table point of the fastest slews."""
+    group = liberty.cell(library, entry.name)
+    control = (entry.clear or entry.preset).lstrip("!")
+
+    def arcs(pin, related, timing_type):
+        pins = group.find("pin", pin)
+        for timing_group in pins[0].groups if pins else []:
+            if timing_group.kind == "timing" and timing_group.attributes.get("related_pin") == related \
+                    and timing_group.attributes.get("timing_type") == timing_type:
+                return timing_group
+        raise liberty.LibertyError(f"{entry.name}: no {timing_type} timing of {pin} on {related}")
+
+    clock_q = arcs(entry.output, entry.clock, "rising_edge")
+    control_q = arcs(entry.output, control, "clear" if entry.clear else "preset")
+    setup = arcs("D", entry.clock, "setup_rising")
+    hold = arcs("D", entry.clock, "hold_rising")
+    recovery = arcs(control, entry.clock, "recovery_rising")
+    removal = arcs(control, entry.clock, "removal_rising")
+    clock_width = arcs(entry.clock, entry.clock, "min_pulse_width")
+    control_width = arcs(control, control, "min_pulse_width")
+    forced = "fall" if entry.clear else "rise"
+    release = "rise" if control_q.attributes.get("timing_sense") == "positive_unate" else "fall"
+    return {
+        "clock_rise": table_value(clock_q, "cell_rise"),
+        "clock_fall": table_value(clock_q, "cell_fall"),
+        "control": table_value(control_q, f"cell_{forced}"),
+        "setup_rise": table_value(setup, "rise_constraint"),
+        "setup_fall": table_value(setup, "fall_constraint"),
+        "hold_rise": table_value(hold, "rise_constraint"),
+        "hold_fall": table_value(hold, "fall_constraint"),
+        "recovery": table_value(recovery, f"{release}_constraint"),
+        "removal": table_value(removal, f"{release}_constraint"),
+        "high": table_value(clock_width, "rise_constraint"),
+        "low": table_value(clock_width, "fall_constraint"),
+        "control_width": table_value(control_width, f"{'fall' if release == 'rise' else 'rise'}_constraint"),
+        "control_pin": control,
+        "release": "posedge" if release == "rise" else "negedge",
+    }
+
+
+def specify(entry, values):
+    """The specify block; the control's path carries its one delay both ways, as only one of them occurs."""
+    clock, output, control = entry.clock, entry.output, values["control_pin"]
+    assertion = "negedge" if values["release"] == "posedge" else "posedge"
+    level = "1'b0" if entry.clear else "1'b1"
+
+    def ns(name):
+        return f"{values[name]:.4g}"
+
+    return ("  specify\n"
+            f"    (posedge {clock} => ({output} : D)) = ({ns('clock_rise')}, {ns('clock_fall')});\n"
+            f"    ({assertion} {control} => ({output} : {level})) = ({ns('control')}, {ns('control')});\n"
+            f"    $setuphold(posedge {clock}, posedge D, {ns('setup_rise')}, {ns('hold_rise')});\n"
+            f"    $setuphold(posedge {clock}, negedge D, {ns('setup_fall')}, {ns('hold_fall')});\n"
+            f"    $recrem({values['release']} {control}, posedge {clock}, {ns('recovery')}, {ns('removal')});\n"
+            f"    $width(posedge {clock}, {ns('high')});\n"
+            f"    $width(negedge {clock}, {ns('low')});\n"
+            f"    $width({assertion} {control}, {ns('control_width')});\n"
+            "  endspecify\n\n")
+
+
+def model(entry, values=None):
     inputs = ", ".join(entry.inputs)
     edges = [f"posedge {entry.clock}"]
     branches = []
@@ -73,7 +155,8 @@ def model(entry):
             branches.append(f"if ({test}) iq <= {value};")
     branches.append(f"iq <= {expression(entry.next_state, entry.inputs)};")
     body = "    " + "\n    else ".join(branches)
-    return (f"// {entry.name}: {entry.function}. Written by python -m atchain.verilog from the cell table.\n"
+    source = "the cell table and the typical Liberty" if values else "the cell table"
+    return (f"// {entry.name}: {entry.function}. Written by python -m atchain.verilog from {source}.\n"
             "`timescale 1ns / 1ps\n"
             "`celldefine\n"
             f"module {entry.name} ({', '.join(entry.pins)});\n"
@@ -82,7 +165,8 @@ def model(entry):
             "  reg iq;\n\n"
             f"  always @({' or '.join(edges)})\n"
             f"{body}\n\n"
-            f"  assign {entry.output} = iq;\n"
+            f"  assign {entry.output} = iq;\n\n"
+            f"{specify(entry, values) if values else ''}"
             "endmodule\n"
             "`endcelldefine\n")
 
@@ -91,14 +175,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atchain.verilog")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", nargs="+", required=True, help="folders to write CELL.v into")
+    parser.add_argument("--liberty", help="the typical Liberty, for the specify block")
     arguments = parser.parse_args(argv)
     try:
+        library = liberty.parse(Path(arguments.liberty).read_text()) if arguments.liberty else None
         for name in arguments.cells:
-            text = model(cells.cell(name))
+            entry = cells.cell(name)
+            text = model(entry, timing(library, entry) if library else None)
             for folder in arguments.out:
                 Path(folder).mkdir(parents=True, exist_ok=True)
                 (Path(folder) / f"{name}.v").write_text(text)
-    except (KeyError, ValueError) as error:
+    except (KeyError, ValueError, OSError, liberty.LibertyError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     return 0

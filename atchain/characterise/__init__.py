@@ -1,0 +1,1 @@
+"""Liberty for the library's cells from ngspice runs on their extracted netlists."""

@@ -1,0 +1,448 @@
+"""Setup, hold, recovery, removal and pulse width: copies that pass or fail at an offset, in one deck per table."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+from . import corners, state
+from .bench import Run, execute
+from .deck import Copy, Wave
+
+PUSHOUT = 0.25       # Q may cross 50% this share of the fastest CLK to Q delay later than its own
+RAIL = 0.1           # share of the swing Q may be from its rail at the end of the window
+SETTLE_WINDOW = 1.5  # ns that Q must hold after the last ramp ends
+LEAD = 0.3           # ns between the preparation and the first stimulus edge
+SAFE = 0.5           # ns of setup and hold that are never in question
+HIGH = 0.6           # ns the clock stays high before a low pulse
+SWEEP = 1            # copies per point and level of a full search
+CHECK_ROUNDS = 24    # check decks per table in a full search
+COPY_LIMIT = 1500    # copies per table in a full search
+WIDEN = 3            # times a search range may be widened
+NOISE = 0.0005       # ns; a crossing moves by up to 0.4 ps with the other copies of its deck, so the
+                     # committed copy may cross this late and the tighter one must cross this much later
+WIDTH_SLEWS = corners.SLEWS[:2]    # a scalar pulse width holds at each of these slews
+MAX_STEP = 10        # ps; with ngspice's default 100 ps a copy alone in its deck resolves a slow output
+                     # 10 ps late, because no other copy keeps the time step short
+
+
+class ConstraintError(Exception):
+    pass
+
+
+class StaleError(ConstraintError):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    timing_type: str     # Liberty timing_type
+    pin: str             # constrained pin
+    sense: str           # rise_constraint or fall_constraint
+    kind: str            # setup hold recovery removal high low control
+
+    @property
+    def name(self):
+        return f"{self.timing_type}_{self.pin}_{self.sense}"
+
+    @property
+    def scalar(self):
+        return self.timing_type == "min_pulse_width"
+
+
+@dataclass(frozen=True)
+class Point:
+    table: Table
+    slew: float          # constrained pin, ns
+    related: float       # clock, ns
+
+    def label(self, cell):
+        if self.table.scalar:
+            return f"{cell.name} {self.table.name}"
+        return f"{cell.name} {self.table.name} at {self.table.pin} slew {self.slew} ns, clock slew {self.related} ns"
+
+
+def tables(cell):
+    control, asserted, _ = state.control(cell)
+    release = "rise" if asserted == 0 else "fall"
+    assertion = "fall" if asserted == 0 else "rise"
+    clock = cell.clock
+    return [
+        Table("setup_rising", state.DATA, "rise", "setup"),
+        Table("setup_rising", state.DATA, "fall", "setup"),
+        Table("hold_rising", state.DATA, "rise", "hold"),
+        Table("hold_rising", state.DATA, "fall", "hold"),
+        Table("recovery_rising", control, release, "recovery"),
+        Table("removal_rising", control, release, "removal"),
+        Table("min_pulse_width", clock, "rise", "high"),
+        Table("min_pulse_width", clock, "fall", "low"),
+        Table("min_pulse_width", control, assertion, "control"),
+    ]
+
+
+def points(table):
+    if table.scalar:
+        return [Point(table, state.FAST, state.FAST)]
+    return [Point(table, slew, related) for slew in corners.CONSTRAINT_SLEWS for related in corners.CONSTRAINT_SLEWS]
+
+
+class Variant(NamedTuple):
+    stored: int          # value the copy must end up holding
+    slew: float = None   # edge slew of a pulse width copy, ns
+    side: tuple = ()     # (pin, level) of the other inputs during a control pulse
+
+
+def variants(cell, table):
+    """The copies of one offset: a removal copy keeps the forced value, and a pulse width is taken at both
+    stored values, at each of WIDTH_SLEWS, and for a control pulse at every level of clock and data."""
+    _, _, forced = state.control(cell)
+    if table.kind == "setup":
+        return [Variant(1 if table.sense == "rise" else 0)]
+    if table.kind == "hold":
+        return [Variant(0 if table.sense == "rise" else 1)]
+    if table.kind == "recovery":
+        return [Variant(1 - forced)]
+    if table.kind == "removal":
+        return [Variant(forced)]
+    if table.kind == "control":
+        return [Variant(forced, slew, ((cell.clock, clock), (state.DATA, data)))
+                for slew in WIDTH_SLEWS for clock in (0, 1) for data in (0, 1)]
+    return [Variant(stored, slew) for slew in WIDTH_SLEWS for stored in (0, 1)]
+
+
+def smallest(point, variant=None):
+    """The least offset in ps a copy can be drawn at, or None where any offset can."""
+    if not point.table.scalar:
+        return None
+    slews = [variant.slew] if variant else WIDTH_SLEWS
+    return math.ceil(corners.ramp(max(slews)) * 1000) + 1
+
+
+# COPIES
+@dataclass
+class Plan:
+    point: Point
+    variant: Variant
+    offset: int          # ps
+    lead: float = 0.0    # ns from the preparation to the capture edge
+    trail: float = 0.0   # ns from the capture edge to the last ramp's end
+
+    @property
+    def stored(self):
+        return self.variant.stored
+
+    @property
+    def slews(self):
+        """(constrained, related) slews in ns."""
+        if self.variant.slew is not None:
+            return self.variant.slew, self.variant.slew
+        return self.point.slew, self.point.related
+
+
+def extent(cell, plan):
+    """(lead, trail) of a copy, in ns around its capture edge."""
+    offset = plan.offset / 1000
+    constrained, clock = (corners.ramp(slew) for slew in plan.slews)
+    fast = corners.ramp(state.FAST)
+    kind = plan.point.table.kind
+    if kind in ("setup", "recovery"):
+        return max(clock / 2, offset + constrained / 2), max(clock / 2, -offset + constrained / 2)
+    if kind in ("hold", "removal"):
+        return SAFE + fast + max(clock / 2, -offset + constrained / 2), max(clock / 2, offset + constrained / 2)
+    if kind == "high":
+        return SAFE + fast + clock / 2, offset + clock / 2
+    if kind == "low":
+        return clock + HIGH + offset, clock / 2
+    return SAFE + 2 * fast + constrained / 2, offset + constrained / 2
+
+
+def build(cell, plan, capture):
+    """The copy's waves with its capture edge (or the control's edge) at capture ns."""
+    offset = plan.offset / 1000
+    kind = plan.point.table.kind
+    slew, related = plan.slews
+    control, asserted, forced = state.control(cell)
+    stored = plan.stored
+    waves, ready = state.prepare(cell, forced if kind in ("recovery", "removal") else 1 - stored)
+    early = ready + LEAD
+    data, clock = waves[state.DATA], waves[cell.clock]
+    if kind == "setup":
+        data.to(capture - offset, slew, stored)
+        clock.to(capture, related, 1)
+    elif kind == "hold":
+        data.to(early, state.FAST, stored).to(capture + offset, slew, 1 - stored)
+        clock.to(capture, related, 1)
+    elif kind in ("recovery", "removal"):
+        waves[state.DATA] = Wave(1 - forced)
+        release = capture - offset if kind == "recovery" else capture + offset
+        waves[control] = Wave(asserted).to(release, slew, 1 - asserted)
+        clock.to(capture, related, 1)
+    elif kind == "high":
+        data.to(early, state.FAST, stored)
+        clock.to(capture, related, 1).to(capture + offset, related, 0)
+    elif kind == "low":
+        first = early + corners.ramp(related) / 2
+        data.to(first + SAFE / 2, state.FAST, stored)
+        clock.to(first, related, 1).to(capture - offset, related, 0).to(capture, related, 1)
+    else:
+        # clock first, so that a clock edge loads the held value before data moves
+        levels = dict(plan.variant.side)
+        if levels[cell.clock] != clock.final:
+            clock.to(early, state.FAST, levels[cell.clock])
+        if levels[state.DATA] != data.final:
+            data.to(early + corners.ramp(state.FAST) + 0.1, state.FAST, levels[state.DATA])
+        waves[control].to(capture, slew, asserted).to(capture + offset, slew, 1 - asserted)
+    return Copy(waves, corners.CONSTRAINT_LOAD), ready
+
+
+def deck(cell, corner, name, plans):
+    """One deck of copies whose capture edges share one time, so that none waits on another's ramps."""
+    for plan in plans:
+        plan.lead, plan.trail = extent(cell, plan)
+    _, latest = state.prepare(cell, 1)
+    capture = latest + LEAD + max(plan.lead for plan in plans)
+    end = capture + max(plan.trail for plan in plans) + SETTLE_WINDOW
+    run = Run(name, [], end, max_step=MAX_STEP)
+    half = corners.DELAY_LEVEL * corner.vdd
+    for plan in plans:
+        copy, ready = build(cell, plan, capture)
+        index = run.add(copy)
+        run.measure(index, f".meas tran q_start_{{k}} find v(q_{{k}}) at={ready + LEAD / 2:.6g}n")
+        run.measure(index, f".meas tran q_end_{{k}} find v(q_{{k}}) at={end:.6g}n")
+        if plan.point.table.kind == "removal":
+            extreme = "max" if plan.stored == 0 else "min"
+            start = capture - corners.ramp(plan.slews[1]) / 2
+            run.measure(index, f".meas tran q_peak_{{k}} {extreme} v(q_{{k}}) from={start:.6g}n to={end:.6g}n")
+        else:
+            run.measure(index, f".meas tran q_cross_{{k}} when v(q_{{k}})={half:.6g} cross=LAST", may_fail=True)
+    return run, capture
+
+
+def passes(cell, corner, plan, index, values, capture, window):
+    """Whether copy index ended with its value in the window, the ns after capture by which Q must cross 50%."""
+    vdd = corner.vdd
+    start_level = plan.stored if plan.point.table.kind == "removal" else 1 - plan.stored
+    start = values[f"q_start_{index}"]
+    if abs(start - start_level * vdd) > RAIL * vdd:
+        raise ConstraintError(f"{plan.point.label(cell)}: copy at {plan.offset} ps starts with Q at {start:.3f} V, "
+                              f"not at its prepared {start_level}")
+    settled = abs(values[f"q_end_{index}"] - plan.stored * vdd) <= RAIL * vdd
+    if plan.point.table.kind == "removal":
+        peak = values[f"q_peak_{index}"]
+        return settled and (peak < vdd / 2 if plan.stored == 0 else peak > vdd / 2)
+    cross = values[f"q_cross_{index}"]
+    if not settled:
+        return False
+    if cross is None:
+        raise ConstraintError(f"{plan.point.label(cell)}: copy at {plan.offset} ps ends at its value "
+                              "but its 50% crossing was not measured")
+    return cross * 1e9 <= capture + window
+
+
+# NOMINAL DELAYS
+def interpolate(slews, values, slew):
+    if slew <= slews[0]:
+        return values[0]
+    for index in range(1, len(slews)):
+        if slew <= slews[index]:
+            share = (slew - slews[index - 1]) / (slews[index] - slews[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window(cell, plan, delays):
+    """ns after the capture edge by which Q must cross 50%: the cell's own CLK or control to Q delay at the
+    constraint load and the copy's slew, and PUSHOUT of that delay at the fastest slew.
+
+    The margin is not a share of the delay at the copy's own slew, because at a 2.5 ns clock that would put
+    the limit 170 ps into the latch's metastable tail, where no two decks agree on the crossing.
+    delays is {("clock" or "control", sense): 7 by 7 rows} from the delay decks."""
+    sense = "rise" if plan.stored == 1 else "fall"
+    source = "control" if plan.point.table.kind == "control" else "clock"
+    slew = plan.slews[0] if source == "control" else plan.slews[1]
+    rows = delays[(source, sense)]
+    column = corners.LOADS.index(corners.CONSTRAINT_LOAD)
+    delay = interpolate(corners.SLEWS, [row[column] for row in rows], slew)
+    return delay + PUSHOUT * rows[0][column]
+
+
+# CHECK AND SEARCH
+@dataclass
+class Outcome:
+    runs: int = 0
+    copies: int = 0
+    values: dict = field(default_factory=dict)    # Point -> ps
+
+
+def simulate(cell, corner, netlist, folder, name, plans, delays, slacks=None):
+    """Whether each copy passes, with its window widened by its slack in ns (narrowed where negative)."""
+    run, capture = deck(cell, corner, name, plans)
+    values = execute(run, cell, corner, netlist, folder)
+    slacks = slacks or [0.0] * len(plans)
+    return [passes(cell, corner, plan, index, values, capture, window(cell, plan, delays) + slack)
+            for index, (plan, slack) in enumerate(zip(plans, slacks))]
+
+
+def check_plans(cell, values):
+    plans = []
+    for point, value in values.items():
+        for variant in variants(cell, point.table):
+            plans.append(Plan(point, variant, value))
+            if smallest(point, variant) is None or value - 1 >= smallest(point, variant):
+                plans.append(Plan(point, variant, value - 1))
+    return plans
+
+
+def bracket(cell, point, value, results):
+    """(holds, tighter passes) at value and value - 1 ps over the point's variants."""
+    at_value = [ok for plan, ok in results if plan.point == point and plan.offset == value]
+    tighter = [ok for plan, ok in results if plan.point == point and plan.offset == value - 1]
+    return all(at_value), bool(tighter) and all(tighter)
+
+
+def check(cell, corner, netlist, folder, table, values, delays, outcome, name="check"):
+    """{point: None if the pair brackets, else 'loose' or 'fails'} for the table's check deck."""
+    plans = check_plans(cell, values)
+    slacks = [NOISE if plan.offset == values[plan.point] else -NOISE for plan in plans]
+    results = list(zip(plans, simulate(cell, corner, netlist, folder, f"{table.name}/{name}", plans, delays, slacks)))
+    outcome.runs += 1
+    outcome.copies += len(plans)
+    verdicts = {}
+    for point, value in values.items():
+        holds, tighter = bracket(cell, point, value, results)
+        verdicts[point] = None if holds and not tighter else ("fails" if not holds else "loose")
+    return verdicts
+
+
+def confirm(cell, corner, netlist, folder, table, values, delays):
+    """CI's check of committed values: a pair that does not bracket is a stale Liberty."""
+    outcome = Outcome(values=dict(values))
+    verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome)
+    stale = [f"{point.label(cell)}: {values[point] / 1000:.3f} ns {'fails' if verdict == 'fails' else 'passes 1 ps tighter'}"
+             for point, verdict in verdicts.items() if verdict]
+    if stale:
+        raise StaleError(f"stale Liberty at {corner.name}: " + "; ".join(stale))
+    return outcome
+
+
+def initial_range(point, variant=None):
+    if point.table.scalar:
+        return smallest(point, variant), 1500
+    span = round((corners.ramp(point.slew) + corners.ramp(point.related)) / 2 * 1000) + 500
+    return -span, span + 500
+
+
+def narrow(tried):
+    """(largest failing offset, least passing offset above it) of [(offset, passed)]; None where there is none.
+    A pass below a failure does not count, so a rare early pass cannot make a value too small."""
+    failing = [offset for offset, ok in tried if not ok]
+    largest = max(failing) if failing else None
+    passing = [offset for offset, ok in tried if ok and (largest is None or offset > largest)]
+    return largest, min(passing) if passing else None
+
+
+def worst(found, point, point_variants):
+    """A point's value: the greatest of its variants' least passing offsets."""
+    return max(found[(point, variant)] for variant in point_variants)
+
+
+def sweep(cell, corner, netlist, folder, table, wanted, delays, outcome):
+    """Least passing offset in ps of each (point, stored), by levels of SWEEP copies between a failing
+    and a passing bound. A bound that turns out wrong moves the range, at most WIDEN times."""
+    ranges = {key: initial_range(*key) for key in wanted}
+    untried = {key: True for key in wanted}      # whether the bounds themselves still need copies
+    moves = {key: 0 for key in wanted}
+    known = {}
+    level = 0
+    while len(known) < len(wanted):
+        open_keys = [key for key in wanted if key not in known]
+        plans = []
+        for key in open_keys:
+            low, high = ranges[key]
+            offsets = {low + (high - low) * step // (SWEEP + 1) for step in range(1, SWEEP + 1)} - {low, high}
+            if untried[key]:
+                offsets |= {low, high}
+            plans += [Plan(key[0], key[1], offset) for offset in sorted(offsets)]
+        outcome.copies += len(plans)
+        if outcome.copies > COPY_LIMIT:
+            raise ConstraintError(f"{cell.name} {table.name} at {corner.name}: the search passed {COPY_LIMIT} copies")
+        results = simulate(cell, corner, netlist, folder, f"{table.name}/search{level}", plans, delays)
+        outcome.runs += 1
+        level += 1
+        for key in open_keys:
+            tried = sorted((plan.offset, ok) for plan, ok in zip(plans, results) if (plan.point, plan.variant) == key)
+            low, high = ranges[key]
+            if not untried[key]:
+                tried = [(low, False)] + tried + [(high, True)]
+            untried[key] = False
+            failing, passing = narrow(tried)
+            if failing is None and key[0].table.scalar and low == smallest(*key):
+                known[key] = low
+            elif failing is None or passing is None:
+                moves[key] += 1
+                if moves[key] > WIDEN:
+                    raise ConstraintError(f"{key[0].label(cell)}: no failing and passing offsets within "
+                                          f"{WIDEN} moves of the search range")
+                span = high - low
+                ranges[key] = (low - 2 * span, low) if failing is None else (high, high + 2 * span)
+                untried[key] = True
+            else:
+                ranges[key] = (failing, passing)
+                if passing - failing <= 1:
+                    known[key] = passing
+    return known
+
+
+def search(cell, corner, netlist, folder, table, committed, delays):
+    """Values in ps for every point of the table, each confirmed by the check deck in which it is written."""
+    outcome = Outcome()
+    values = {point: committed[point] for point in points(table) if point in committed}
+    stale = set(points(table)) - set(values)
+    if values:
+        verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome, "committed")
+        stale |= {point for point, verdict in verdicts.items() if verdict}
+    if stale:
+        wanted = [(point, variant) for point in sorted(stale, key=points(table).index)
+                  for variant in variants(cell, table)]
+        found = sweep(cell, corner, netlist, folder, table, wanted, delays, outcome)
+        for point in stale:
+            values[point] = worst(found, point, variants(cell, table))
+    steps = {point: 1 for point in values}
+    moves = {point: 0 for point in values}
+    turned = set()
+    for round_number in range(CHECK_ROUNDS):
+        verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome, f"check{round_number}")
+        if not any(verdicts.values()):
+            outcome.values = values
+            return outcome
+        for point, verdict in verdicts.items():
+            if not verdict:
+                continue
+            direction = 1 if verdict == "fails" else -1
+            if moves[point] == -direction:
+                steps[point] = max(1, steps[point] // 2)
+                turned.add(point)
+            elif moves[point] == direction and point not in turned:
+                steps[point] *= 2
+            moves[point] = direction
+            values[point] += direction * steps[point]
+            if smallest(point) is not None:
+                values[point] = max(values[point], smallest(point))
+    raise ConstraintError(f"{cell.name} {table.name} at {corner.name}: no values bracket in one check deck "
+                          f"after {CHECK_ROUNDS} rounds")
+
+
+def characterise(cell, corner, netlist, folder, committed, delays, full):
+    """{table: Outcome} for every constraint table; committed is {Point: ps}."""
+    def one(table):
+        if full:
+            return search(cell, corner, netlist, folder, table, committed, delays)
+        values = {point: committed[point] for point in points(table) if point in committed}
+        missing = [point.label(cell) for point in points(table) if point not in committed]
+        if missing:
+            raise StaleError(f"no committed value at {corner.name} for " + "; ".join(missing))
+        return confirm(cell, corner, netlist, folder, table, values, delays)
+
+    with ThreadPoolExecutor(len(tables(cell))) as pool:
+        futures = {table: pool.submit(one, table) for table in tables(cell)}
+        return {table: future.result() for table, future in futures.items()}

@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "Circuit: * deck"
+kill -SEGV $$
