@@ -16,7 +16,7 @@ Each finding of the plan's design review has a row here with the case that fails
      - One ngspice process per bisection step needs 15 to 30 minutes of characterisation on 2 cores, against 10.
      - high
      - Table points as instances in one deck, 3 by 3 constraint tables, about 50 CPU-seconds per cell and corner.
-     - not built yet (``plan:characterise``)
+     - ``make liberty`` under ``taskset -c 0,1``, see `Characterisation on two cores`_; the projected miss stands as ``plan:budget:characterise``
    * - R2
      - The stage budgets add up to more than 60 minutes of CI.
      - high
@@ -76,7 +76,7 @@ Each finding of the plan's design review has a row here with the case that fails
      - A full search per constraint point needs 750 to 1,375 CPU-seconds per scan cell and corner.
      - high
      - Start from the committed Liberty value and check it and 1 ps tighter; search in full only where that pair does not bracket.
-     - not built yet (``plan:characterise``)
+     - ``make liberty`` checks every committed constraint with two copies; ``test_committed_values_that_bracket`` and ``test_search_from_nothing``
    * - P1
      - The first at_dffr_1 had no access point for CLK or D at 64 of 112 placements (DRT-0073), so a block could not route.
      - high
@@ -101,12 +101,12 @@ Each finding of the plan's design review has a row here with the case that fails
      - A first run or a stale value costs about 30 copies per constraint point, which passes 60 minutes.
      - high
      - One capture edge per copy; in CI a point that does not bracket fails as a stale Liberty.
-     - not built yet (``plan:characterise``)
+     - ``test_pair_missing_the_bracket_by_one_ps`` (both sides); ``make liberty`` in CI
    * - C4
      - Copies in one deck share the time step, so a value found in a full search can miss the check deck.
      - medium
      - Each value is confirmed in the check composition before it is written.
-     - not built yet (``plan:characterise``)
+     - ``tests/test_fresh_liberty.py::test_characterise_without_committed_liberty``, which searches at_dffr_1 from nothing and compares with ``lib/``
    * - C5
      - Stub wiring is 30 to 40% of a CLK pin's load, so a loaded ring measures pin and wire together.
      - medium
@@ -132,7 +132,7 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - 2 s
    * - characterisation
      - 10 min
-     - not built yet
+     - not built yet (see `Characterisation on two cores`_)
    * - pytest
      - 2 min
      - 11 s
@@ -158,3 +158,8 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
 A second run of the same command, on a clean clone beside the shared folders so that the lock check ran too, took 366 s: venvs 29 s, views 1 s, pytest 17 s, pin-access report 78 s, and signoff 241 s, of which the fault 218 s. The two runs differ that much on the same tree, so the stage figures are good to about a factor of 1.7.
 
 The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
+
+Characterisation on two cores
+-----------------------------
+
+``taskset -c 0,1 make liberty`` on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C took 200 s (372 CPU-seconds) in 30 ngspice processes and 688 copies, about 186 CPU-seconds per cell and corner against the plan's 50. One constraint copy costs 0.32 s (``python -m atchain.characterise.cost at_dffr_1`` under the same ``taskset``, a 2-copy and an 18-copy deck). Projected to ten cells at three corners this is about 53 minutes on two cores against 10, of which the constraints of C3 (about 5,100 copies) are 1,630 CPU-seconds and the delay, slew and energy decks about 4,400. The miss stands as ``plan:budget:characterise``. A full search from nothing (``make characterise`` with no ``lib/``) took 677 s for the two corners, and runs in CI only in the test of C4. The breakdown is in the characterisation note.

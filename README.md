@@ -10,7 +10,7 @@ atchain is a library of flip-flops for IHP SG13G2, and a scan-chain test chip th
 Both commands set up everything on a fresh machine of this workplace. They need:
 
 - `signoff`, the sign-off command, on PATH. It is the project's sign-off, and a library or release is signed off only when the last line of `signoff run signoff/atchain.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which `make signoff` prints first.
-- the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout, Magic, Netgen, ngspice and Icarus Verilog, which `signoff` runs.
+- the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout, Magic, Netgen, ngspice and Icarus Verilog, which `signoff` runs. The characteriser runs the same ngspice.
 - OpenROAD (`openroad` on PATH) and OpenROAD-flow-scripts under `$FLOW_HOME`, whose ihp-sg13g2 platform the pin-access report reads.
 - Python 3.11 or newer with venv, and GNU make. The Makefile builds `.venv` (KLayout's Python module, pytest) and `.venv-hdl21` (hdl21 and ihp-hdl21 7.0.0) from the requirement files.
 
@@ -24,18 +24,24 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make c
 | Schematic | `netlists/CELL.py` through `netlists/export.py` | `spice/` | `build/spice/` |
 | Layout | `cells/CELL.stick` through `atchain/draw.py` | never | `build/gds/` |
 | LEF | `atchain/lef.py`, from the layout | `lef/` | `build/lef/` |
-| Verilog | `atchain/verilog.py`, from the cell table | `verilog/` | `build/verilog/` |
+| Extracted netlist | `signoff extract`, from the layout | never | `build/extracted/` |
+| Liberty | `atchain/characterise/`, ngspice on the extracted netlist | `lib/` | `build/lib/` |
+| Verilog | `atchain/verilog.py`, from the cell table and the typical Liberty | `verilog/` | `build/verilog/` |
 | Pin-access report | `atchain/pinaccess/`, OpenROAD's `pin_access` on the LEF | `doc/pin-access/` | `build/doc/pin-access/` |
 
 The build writes only under `build/`. After a change to a source, `make update` copies the built views over the committed ones, and `signoff` checks on every run that the two agree.
+
+## Liberty
+
+`make` and `make check` characterise every cell at typ_1p20V_25C and slow_1p08V_125C with ngspice, and check each committed setup, hold, recovery, removal and pulse width with two copies: the committed value must pass and one 1 ps tighter must fail. A pair that does not bracket stops the build as a stale Liberty. `make characterise` then searches those points in full, and `make update` copies the result to `lib/`. The definitions, the benches and the run budget are in the characterisation note.
 
 ## Cells
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 23 (41.73 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`) | drawn, every pin reachable at every placement, signed off but for Liberty |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 23 (41.73 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`) | drawn, every pin reachable at every placement, characterised at the typical and slow corners |
 
-The other cells of the plan, the Liberty files, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
+The other cells of the plan, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Pin access
 
@@ -43,4 +49,4 @@ The other cells of the plan, the Liberty files, the routed block and the test ch
 
 ## Documents
 
-The `doc/` folder holds the stick format, the row template, the pin-access note and `design_review.rst`, the table of review findings with the test or run that covers each.
+The `doc/` folder holds the stick format, the row template, the pin-access note, the characterisation note and `design_review.rst`, the table of review findings with the test or run that covers each.
