@@ -50,7 +50,7 @@ def text(title, cell, netlist, corner, copies, end_ns, analysis=None, max_step=1
              f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
              f'.include "{netlist}"',
              f".temp {corner.temp}",
-             ".option noinit klu method=gear reltol=1e-3",
+             ".option noinit klu method=gear reltol=1e-3 seed=1",
              ""]
     for index, copy in enumerate(copies):
         missing = set(cell.inputs) - set(copy.inputs)

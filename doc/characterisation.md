@@ -19,7 +19,7 @@ Units and thresholds are the kit's: ns, pF, pJ and pW, delay at 50% and slew fro
 
 ## Benches
 
-A deck holds many copies of the cell, each with its own supply source, input sources and load, so that one ngspice process gives a whole table. A copy is named by its index (`x12`, `clk_12`, `q_12`), and every deck is written into its own run folder under `build/characterise/CELL/CORNER/`, where it can be rerun with `ngspice -b deck.sp`. Every process runs with one thread (`set num_threads=1` beside the kit's `.spiceinit`), and the pool runs as many processes as the machine offers cores.
+A deck holds many copies of the cell, each with its own supply source, input sources and load, so that one ngspice process gives a whole table. A copy is named by its index (`x12`, `clk_12`, `q_12`), and every deck is written into its own run folder under `build/characterise/CELL/CORNER/`, where it can be rerun with `ngspice -b deck.sp`. Every process runs with one thread (`set num_threads=1` beside the kit's `.spiceinit`) and `seed=1`, and no more processes run at once than the machine offers cores. The two corners run side by side.
 
 Every copy starts from a DC solution with RESET_B asserted, which fixes every node, and RESET_B is released at 50 ps. A copy that must hold a one then takes it from a clock pulse at 0.2 ns with D high. No internal node of the cell is named, so the same preparation serves every cell of the table.
 
