@@ -116,7 +116,7 @@ Each finding of the plan's design review has a row here with the case that fails
 CI time on two cores
 --------------------
 
-The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone, with the library at one cell (at_dffr_1, 23 sites) and no Liberty. The Debian packages were already installed, so their stage took no time.
+The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6d7864e beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1, 23 sites) characterised at two corners. The Debian packages were already installed, so their stage took no time. The run passed in 1,269 s with ``SIGNOFF OPEN``, open on routed only.
 
 .. list-table::
    :header-rows: 1
@@ -126,19 +126,19 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - Measured
    * - Debian packages and venvs
      - 3 min
-     - 24 s
-   * - netlists, rule table, layouts, LEF
+     - 28 s
+   * - netlists, rule table, layouts, LEF, extraction
      - 2 min
-     - 2 s
+     - 3 s
    * - characterisation
      - 10 min
-     - not built yet (see `Characterisation on two cores`_)
+     - 240 s for one cell at two corners (``make liberty``)
    * - pytest
      - 2 min
-     - 11 s
+     - 676 s, of which about 640 s the full search of C4
    * - pin-access report, 28 placements per cell
      - 5 min
-     - 67 s
+     - 73 s
    * - routed block
      - 10 min
      - not built yet
@@ -147,17 +147,19 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - not built yet
    * - signoff atchain, with its faults
      - 13 min
-     - 146 s, of which the ``pin_off_track`` fault 127 s
+     - 249 s, of which the ``pin_off_track`` fault 224 s
    * - signoff testchip
      - 8 min
      - not built yet
    * - total
      - 54 min
-     - 250 s
+     - 1,269 s
 
-A second run of the same command, on a clean clone beside the shared folders so that the lock check ran too, took 366 s: venvs 29 s, views 1 s, pytest 17 s, pin-access report 78 s, and signoff 241 s, of which the fault 218 s. The two runs differ that much on the same tree, so the stage figures are good to about a factor of 1.7.
+Two earlier runs of the same command before characterisation, on commit 506f4ad and its parent, took 250 s and 366 s, so the stage figures are good to about a factor of 1.7.
 
-The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
+The pytest stage misses its 2 minutes, because the test of C4 searches every constraint of at_dffr_1 at both corners from nothing. It grows with each cell that is characterised, so a later issue must either move it out of every landing or make the search cheaper. Its cost is part of the characterisation miss below.
+
+The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1 in the first run, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
 
 Characterisation on two cores
 -----------------------------
