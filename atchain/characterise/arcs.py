@@ -33,9 +33,8 @@ def levels(corner):
 def output_measures(run, index, sense, start, corner, prefix):
     """Delay from an input edge whose 50% point is at start, and the output's slew."""
     half, low, high = levels(corner)
-    edge = "rise" if sense == "rise" else "fall"
     q = "v(q_{k})"
-    run.measure(index, f".meas tran {prefix}_delay_{{k}} trig at={start:.6g}n targ {q} val={half:.6g} {edge}=1")
+    run.measure(index, f".meas tran {prefix}_delay_{{k}} trig at={start:.6g}n targ {q} val={half:.6g} {sense}=1")
     if sense == "rise":
         run.measure(index, f".meas tran {prefix}_slew_{{k}} trig {q} val={low:.6g} rise=1 targ {q} val={high:.6g} rise=1")
     else:

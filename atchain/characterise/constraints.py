@@ -347,7 +347,7 @@ def worst(found, point, point_variants):
 
 
 def sweep(cell, corner, netlist, folder, table, wanted, delays, outcome):
-    """Least passing offset in ps of each (point, stored), by levels of SWEEP copies between a failing
+    """Least passing offset in ps of each (point, variant), by levels of SWEEP copies between a failing
     and a passing bound. A bound that turns out wrong moves the range, at most WIDEN times."""
     ranges = {key: initial_range(*key) for key in wanted}
     untried = {key: True for key in wanted}      # whether the bounds themselves still need copies
