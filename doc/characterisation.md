@@ -55,7 +55,7 @@ Note that a path timed at its setup limit can see a CLK to Q up to a quarter of 
 | min_pulse_width on CLK, fall | low pulse | both stored values, at both slews |
 | min_pulse_width on RESET_B, fall | low pulse | every level of CLK and D, at both slews |
 
-A pulse width is a scalar, so it is the greatest of its copies' limits. With CLK high, a RESET_B pulse must clear the master too, and that case sets the value.
+A pulse width is a scalar, so it is the greatest of its copies' limits. A first version took RESET_B's pulse with CLK low and every pulse at 18.6 ps only, and `signoff run` found both too short: with CLK high a RESET_B pulse must clear the master as well, and signoff takes a scalar pulse at 50 ps edges.
 
 **Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less the load's C V^2 where the supply charged the load (Q rising). The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
 
