@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import cells
-from .characterise import corners, liberty
+from .characterise import corners, liberty, state
 
 SPECIFY_LOAD = 0.006       # pF; the table's nearest load is taken
 
@@ -68,23 +68,38 @@ def nearest(indices, wanted):
     return min(range(len(indices)), key=lambda index: (abs(indices[index] - wanted), index))
 
 
-def table_value(group, kind, slew=corners.SLEWS[0], load=SPECIFY_LOAD):
-    """A table's value at the given slew and the load nearest the given one, from its own indices."""
+def indices(library, table):
+    """(index_1, index_2) of a table, its own or else its template's; a scalar or 1-D axis is [0]."""
+    name = table.arguments[0] if table.arguments else "scalar"
+    if name == "scalar":
+        return [0.0], [0.0]
+    templates = [group for group in library.groups if group.kind in ("lu_table_template", "power_lut_template")
+                 and group.arguments[:1] == [name]]
+    found = []
+    for axis in ("index_1", "index_2"):
+        text = table.attributes.get(axis) or (templates[0].attributes.get(axis) if templates else None)
+        found.append([float(value) for value in text[0].split(",")] if text else [0.0])
+    if found[0] == [0.0] and not templates:
+        raise liberty.LibertyError(f"{table.kind}: no indices and no template {name}")
+    return found
+
+
+def table_value(library, group, kind, slew=corners.SLEWS[0], load=SPECIFY_LOAD):
+    """A table's value at the index nearest the given slew and the load nearest the given one."""
     found = group.find(kind)
     if not found:
         raise liberty.LibertyError(f"no {kind} table")
-    table = found[0]
-    rows = liberty.values(table)
-    first = [float(value) for value in table.attributes.get("index_1", [",".join(map(str, corners.SLEWS))])[0].split(",")]
-    second = [float(value) for value in table.attributes.get("index_2", [",".join(map(str, corners.LOADS))])[0].split(",")]
-    row = rows[nearest(first, slew)] if len(rows) > 1 else rows[0]
-    return row[nearest(second, load)] if len(row) > 1 else row[0]
+    first, second = indices(library, found[0])
+    rows = liberty.values(found[0])
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise liberty.LibertyError(f"{kind}: {len(rows)} rows for {len(first)} indices")
+    return rows[nearest(first, slew)][nearest(second, load)]
 
 
 def timing(library, entry):
     """{name: ns} of the specify block, at the table point of the fastest slews."""
     group = liberty.cell(library, entry.name)
-    control = (entry.clear or entry.preset).lstrip("!")
+    control = state.control(entry)[0]
 
     def arcs(pin, related, timing_type):
         pins = group.find("pin", pin)
@@ -105,18 +120,18 @@ def timing(library, entry):
     forced = "fall" if entry.clear else "rise"
     release = "rise" if control_q.attributes.get("timing_sense") == "positive_unate" else "fall"
     return {
-        "clock_rise": table_value(clock_q, "cell_rise"),
-        "clock_fall": table_value(clock_q, "cell_fall"),
-        "control": table_value(control_q, f"cell_{forced}"),
-        "setup_rise": table_value(setup, "rise_constraint"),
-        "setup_fall": table_value(setup, "fall_constraint"),
-        "hold_rise": table_value(hold, "rise_constraint"),
-        "hold_fall": table_value(hold, "fall_constraint"),
-        "recovery": table_value(recovery, f"{release}_constraint"),
-        "removal": table_value(removal, f"{release}_constraint"),
-        "high": table_value(clock_width, "rise_constraint"),
-        "low": table_value(clock_width, "fall_constraint"),
-        "control_width": table_value(control_width, f"{'fall' if release == 'rise' else 'rise'}_constraint"),
+        "clock_rise": table_value(library, clock_q, "cell_rise"),
+        "clock_fall": table_value(library, clock_q, "cell_fall"),
+        "control": table_value(library, control_q, f"cell_{forced}"),
+        "setup_rise": table_value(library, setup, "rise_constraint"),
+        "setup_fall": table_value(library, setup, "fall_constraint"),
+        "hold_rise": table_value(library, hold, "rise_constraint"),
+        "hold_fall": table_value(library, hold, "fall_constraint"),
+        "recovery": table_value(library, recovery, f"{release}_constraint"),
+        "removal": table_value(library, removal, f"{release}_constraint"),
+        "high": table_value(library, clock_width, "rise_constraint"),
+        "low": table_value(library, clock_width, "fall_constraint"),
+        "control_width": table_value(library, control_width, f"{'fall' if release == 'rise' else 'rise'}_constraint"),
         "control_pin": control,
         "release": "posedge" if release == "rise" else "negedge",
     }

@@ -225,12 +225,37 @@ def test_pin_capacitance_is_the_greater_sense(rise, fall):
     assert "      capacitance : 0.003;" in text
 
 
-@pytest.mark.parametrize("indices", [(0.001, 0.009), (0.009, 0.001)])
-def test_specify_load_is_the_nearest(indices):
-    group = liberty.parse('t () { cell_rise (x) { index_1 ("0.0186"); index_2 ("%s, %s"); values ("1, 2"); } }'
-                          % indices)
-    expected = 1 if indices[0] == 0.009 else 2
-    assert verilog.table_value(group, "cell_rise") == expected
+@pytest.mark.parametrize("loads", [(0.001, 0.009), (0.009, 0.001)])
+def test_specify_load_is_the_nearest(loads):
+    library = liberty.parse('t () { cell (c) { cell_rise (x) { index_1 ("0.0186"); index_2 ("%s, %s"); '
+                            'values ("1, 2"); } } }' % loads)
+    expected = 1 if loads[0] == 0.009 else 2
+    assert verilog.table_value(library, library.groups[0], "cell_rise") == expected
+
+
+@pytest.mark.parametrize("slews", [(0.0186, 0.3), (0.3, 0.0186)])
+def test_specify_takes_its_indices_from_the_template(slews):
+    library = liberty.parse('t () { lu_table_template (c3) { index_1 ("%s, %s"); index_2 ("0.0186, 0.3"); } '
+                            'cell (c) { rise_constraint (c3) { values ("1, 2", "3, 4"); } } }' % slews)
+    expected = 1 if slews[0] == 0.0186 else 3
+    assert verilog.table_value(library, library.groups[1], "rise_constraint") == expected
+
+
+def test_specify_table_without_indices():
+    library = liberty.parse('t () { cell (c) { rise_constraint (c3) { values ("1, 2"); } } }')
+    with pytest.raises(liberty.LibertyError, match="no template c3"):
+        verilog.table_value(library, library.groups[0], "rise_constraint")
+
+
+@pytest.mark.parametrize("expression, levels, value", [
+    ("!A&B|C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("!A&B|C", {"A": 0, "B": 1, "C": 0}, 1),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1),
+    ("!(A|B)", {"A": 0, "B": 0}, 1),
+    ("(SCD&SCE)|(D&!SCE)", {"SCD": 0, "SCE": 0, "D": 1}, 1),
+])
+def test_cell_function_levels(expression, levels, value):
+    assert state.evaluate(expression, levels) == value
 
 
 # CONSTRAINT CHECK AND SEARCH, WITH A STAND-IN SIMULATOR

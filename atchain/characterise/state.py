@@ -14,18 +14,28 @@ DATA = "D"
 
 
 def evaluate(expression, levels):
-    """A cell table function with levels {name: 0 or 1}."""
-    python = re.sub(r"!", " not ", expression).replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    return int(bool(eval(python, {}, dict(levels))))
+    """A cell table function with levels {name: 0 or 1}. Python's ~ & ^ | bind as the table's ! & ^ | do."""
+    return eval(expression.replace("!", "~"), {}, dict(levels)) & 1
 
 
-def control(cell):
-    """(pin, level that asserts it, stored value it forces) of the asynchronous control."""
+def controls(cell):
+    """(pin, level that asserts it, stored value it forces) of each asynchronous control, clear first."""
+    found = []
     for expression, value in ((cell.clear, 0), (cell.preset, 1)):
         if expression:
             match = re.fullmatch(r"(!?)(\w+)", expression)
-            return match[2], 0 if match[1] else 1, value
-    raise ValueError(f"{cell.name} has no asynchronous control")
+            if not match:
+                raise ValueError(f"{cell.name}: cannot read control '{expression}'")
+            found.append((match[2], 0 if match[1] else 1, value))
+    return found
+
+
+def control(cell):
+    """The control that prepares every copy."""
+    found = controls(cell)
+    if not found:
+        raise ValueError(f"{cell.name} has no asynchronous control")
+    return found[0]
 
 
 def sides(cell, data=DATA):
@@ -41,12 +51,7 @@ def sides(cell, data=DATA):
 
 def extra_controls(cell):
     """Controls past the first, held released."""
-    found = []
-    for expression, value in ((cell.clear, 0), (cell.preset, 1)):
-        if expression:
-            match = re.fullmatch(r"(!?)(\w+)", expression)
-            found.append((match[2], 0 if match[1] else 1, value))
-    return found[1:]
+    return controls(cell)[1:]
 
 
 def prepare(cell, stored):
