@@ -398,3 +398,13 @@ def test_check_widens_the_committed_copy_and_narrows_the_tighter(monkeypatch):
     values = {point: 37 for point in constraints.points(table)}
     constraints.check(CELL, TYPICAL, "net", "folder", table, values, {}, constraints.Outcome())
     assert set(seen) == {(37, constraints.NOISE), (36, -constraints.NOISE)}
+
+
+# AREA
+
+def test_area_from_the_lef():
+    from atchain.characterise.__main__ import area
+    from conftest import ROOT
+    assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(41.7312)
+    with pytest.raises(KeyError, match="holds no macro at_dffr_9"):
+        area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_9")

@@ -1,24 +1,23 @@
 import argparse
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cells as cell_table
+from ..pinaccess import macros
 from . import arcs, bench, constraints, corners, liberty, ngspice
 
 ERRORS = (arcs.ArcError, constraints.ConstraintError, liberty.LibertyError, ngspice.SimulationError,
-          KeyError, ValueError, OSError)
+          macros.MacroError, KeyError, ValueError, OSError)
 
 
 def area(lef, name):
-    text = Path(lef).read_text()
-    block = re.search(rf"^MACRO {name}\b(.*?)^END {name}", text, re.M | re.S)
-    size = block and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
-    if not size:
-        raise KeyError(f"{lef} gives no SIZE for {name}")
-    return float(size[1]) * float(size[2])
+    """um2 from the cell's LEF, as the pin-access report reads it."""
+    found = macros.read(lef, [name])
+    if name not in found:
+        raise KeyError(f"{lef} holds no macro {name}")
+    return found[name].width * found[name].height / 1e6
 
 
 def committed_values(folder, corner, cell):
