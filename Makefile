@@ -5,6 +5,10 @@ SIGNOFF ?= signoff
 
 # CELLS
 DRAWN := at_dffr_1
+NEAREST := $(shell $(PYTHON) -m atchain.cells nearest $(DRAWN))
+ifeq ($(NEAREST),)
+$(error the cell table names no nearest kit cell for $(DRAWN))
+endif
 KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
@@ -21,18 +25,22 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 VERILOG := $(DRAWN:%=build/verilog/%.v)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(NEAREST:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/atchain_%.lib)
 TYPICAL := build/lib/atchain_typ_1p20V_25C.lib
 CHARACTERISE_SOURCES := $(wildcard atchain/characterise/*.py) atchain/cells.py
 PIN_ACCESS := $(DRAWN:%=build/doc/pin-access/%.tsv)
 PIN_ACCESS_SOURCES := $(wildcard atchain/pinaccess/*.py atchain/pinaccess/*.tcl) doc/pin-access-misses.tsv
+COMPARE := $(DRAWN:%=build/compare/%.tsv)
+COMPARE_SOURCES := atchain/compare.py $(wildcard benches/compare/*.sp) $(CHARACTERISE_SOURCES)
+DATASHEETS := $(DRAWN:%=build/doc/cells/%.md)
 
 define stage
 @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all check venvs views liberty characterise update test pin-access pin-access-kit pin-access-full signoff \
-	extract clean
+.PHONY: all check venvs views liberty characterise datasheets update test pin-access pin-access-kit pin-access-full compare \
+	signoff extract clean
 .DELETE_ON_ERROR:
 
 all:
@@ -64,7 +72,7 @@ $(VENV_HDL21)/ready: netlists/requirements.txt
 	$(VENV_HDL21)/bin/pip install --quiet --disable-pip-version-check -r netlists/requirements.txt
 	touch $@
 
-views: $(RULES) $(SPICE) $(GDS) $(LEF) $(EXTRACTED)
+views: $(RULES) $(SPICE) $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED)
 
 $(RULES): atchain/rules.py $(VENV)/ready
 	$(PY) -m atchain.rules $@
@@ -81,9 +89,13 @@ build/lef/%.lef: build/gds/%.gds atchain/lef.py atchain/cells.py
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	$(SIGNOFF) extract signoff/atchain.toml $*
 
+# The kit's cells do not change with our sources, so they are extracted once, from the kit's own views.
+$(KIT_EXTRACTED): build/extracted/%.spice:
+	$(SIGNOFF) extract signoff/atchain.toml $*
+
 # LIBERTY AND VERILOG
 # The build checks the committed constraints, two copies a point; make characterise searches where they are stale.
-liberty: $(LIBERTY) $(VERILOG)
+liberty: $(LIBERTY) $(VERILOG) datasheets
 
 $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISE_SOURCES) $(wildcard lib/*.lib) $(VENV)/ready
 	$(PY) -m atchain.characterise $(DRAWN) --command "make characterise"
@@ -93,6 +105,23 @@ characterise: $(EXTRACTED) $(LEF) $(VENV)/ready
 
 build/verilog/%.v: atchain/verilog.py atchain/cells.py $(TYPICAL) $(VENV)/ready
 	$(PY) -m atchain.verilog $* --liberty $(TYPICAL) --out build/verilog
+
+# DATASHEETS
+# Pin access comes from the committed reports, because the full sweep and the kit's rows are not rerun in CI.
+# The rule is a static pattern, so that make names a missing input rather than the datasheet.
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS): build/doc/cells/%.md: build/lef/%.lef build/compare/%.tsv doc/pin-access/%.tsv doc/pin-access/full/%.tsv \
+		$(wildcard doc/pin-access/kit/*.tsv) $(LIBERTY) atchain/datasheet.py atchain/cells.py $(VENV)/ready
+	$(PY) -m atchain.datasheet $* --liberty $(LIBERTY) --lef build/lef --compare build/compare \
+		--pin-access doc/pin-access --out build/doc/cells --command "make datasheets"
+
+# KIT COMPARISON
+# Each drawn cell beside its nearest kit cell at both corners, for the datasheets.
+compare: $(COMPARE)
+
+$(COMPARE) &: $(EXTRACTED) $(KIT_EXTRACTED) $(COMPARE_SOURCES) $(VENV)/ready
+	$(PY) -m atchain.compare $(DRAWN) --out build/compare --command "make compare"
 
 # PIN ACCESS
 # Every row cell at 28 placements, judged together against the accepted misses.
@@ -114,14 +143,17 @@ pin-access-full: $(LEF) $(VENV)/ready
 		--misses doc/pin-access-misses.tsv --command "make pin-access-full"
 
 # Copies the views just built over the committed ones, after a change to their sources.
+# The datasheets read the committed pin-access reports, so they are made again once those are copied.
 update: views liberty pin-access
-	mkdir -p tech spice lef lib verilog doc/pin-access
+	mkdir -p tech spice lef lib verilog doc/pin-access doc/cells
 	cp $(RULES) tech/
 	cp $(SPICE) spice/
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 	cp $(PIN_ACCESS) doc/pin-access/
+	$(MAKE) --no-print-directory datasheets
+	cp $(DATASHEETS) doc/cells/
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q tests

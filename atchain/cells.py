@@ -1,5 +1,6 @@
 """The cell table: every cell of the library, written once."""
 
+import sys
 from dataclasses import dataclass
 
 
@@ -72,3 +73,21 @@ def cell(name):
     if name not in BY_NAME:
         raise KeyError(f"{name} is not in the cell table")
     return BY_NAME[name]
+
+
+def main(argv):
+    """python -m atchain.cells nearest CELL ...: the nearest kit cell of each cell, for the Makefile."""
+    if len(argv) < 2 or argv[0] != "nearest":
+        print("usage: python -m atchain.cells nearest CELL ...", file=sys.stderr)
+        return 2
+    try:
+        kit = [cell(name).nearest for name in argv[1:]]
+    except KeyError as error:
+        print(f"cells: {error.args[0]}", file=sys.stderr)
+        return 1
+    print(" ".join(sorted(set(kit))))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

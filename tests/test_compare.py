@@ -1,0 +1,258 @@
+import dataclasses
+import os
+import re
+import shutil
+
+import pytest
+
+from atchain import cells, compare
+from atchain.characterise import arcs, corners, liberty, ngspice
+from conftest import CASES, ROOT
+from test_crosscheck import first_value, group
+
+CELL = cells.cell("at_dffr_1")
+TYPICAL = corners.corner("typ_1p20V_25C")
+STUBS = str(CASES / "compare" / "{cell}.spice")
+LOG = (CASES / "compare" / "clock.txt").read_text()
+MEASURED = ngspice.measures(LOG, compare.CLOCK_MEASURES)
+NETLIST = ROOT / "build" / "extracted" / "at_dffr_1.spice"
+
+
+def run(tmp_path, *extra):
+    return compare.main(["at_dffr_1", "--netlist", STUBS, "--out", str(tmp_path / "out"),
+                         "--corners", "typ_1p20V_25C", *extra])
+
+
+def fake_ngspice(tmp_path, monkeypatch, script, log=None):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(script, folder / "ngspice")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    if log is not None:
+        (tmp_path / "fake.log").write_text(log)
+        monkeypatch.setenv("COMPARE_LOG", str(tmp_path / "fake.log"))
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_kit_netlist(tmp_path, capsys):
+    shutil.copy(CASES / "compare" / "at_dffr_1.spice", tmp_path)
+    code = compare.main(["at_dffr_1", "--netlist", str(tmp_path / "{cell}.spice"), "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert "signoff extract signoff/atchain.toml sg13g2_dfrbpq_1" in capsys.readouterr().out
+
+
+def test_nearest_cell_that_the_kit_lacks():
+    entry = dataclasses.replace(CELL, nearest="nokit")
+    with pytest.raises(compare.CompareError, match="no cell nokit"):
+        compare.netlists(entry, STUBS)
+
+
+def test_failed_measure(tmp_path, monkeypatch, capsys):
+    failed = LOG.replace("clk_q_rise          =  2.498834e-10 targ=  1.824988e-08 trig=  1.800000e-08",
+                         "Error: measure  clk_q_rise  trig : out of interval\n"
+                         " .meas tran clk_q_rise trig at=18n targ v(q_dq) val=0.6 rise=1 td=18n failed!")
+    assert failed != LOG
+    fake_ngspice(tmp_path, monkeypatch, CASES / "compare" / "ngspice.sh", failed)
+    assert run(tmp_path) == 1
+    assert "measure clk_q_rise failed" in capsys.readouterr().out
+
+
+def test_garbled_log(tmp_path, monkeypatch, capsys):
+    garbled = LOG.replace("-8.56397e-14", "-8.56#97e-14")
+    assert garbled != LOG
+    fake_ngspice(tmp_path, monkeypatch, CASES / "compare" / "ngspice.sh", garbled)
+    assert run(tmp_path) == 1
+    assert "measure supply_low reads" in capsys.readouterr().out
+
+
+def test_truncated_log(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, CASES / "compare" / "ngspice.sh", LOG[:LOG.index("No. of Data Rows")])
+    assert run(tmp_path) == 1
+    assert "did not finish" in capsys.readouterr().out
+
+
+def test_ngspice_crash(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, CASES / "characterise" / "crash.sh")
+    assert run(tmp_path) == 1
+    assert "exited with -11" in capsys.readouterr().out
+
+
+def test_signoff_mode_without_its_variables(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    assert run(tmp_path, "--signoff") == 1
+    assert "--signoff needs SIGNOFF_CORNER" in capsys.readouterr().out
+
+
+def test_slew_just_past_the_range():
+    compare.stimulus(CELL, compare.MAX_SLEW)
+    with pytest.raises(compare.CompareError, match="outside the bench's range"):
+        compare.stimulus(CELL, compare.MAX_SLEW + 0.001)
+
+
+# PORTS
+
+def test_kit_ports_connected_by_name():
+    ports = compare.subckt_ports(STUBS.format(cell="sg13g2_dfrbpq_1"), "sg13g2_dfrbpq_1")
+    assert ports == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert compare.connections(CELL, ports, "sg13g2_dfrbpq_1") == ["q", "clk", "d", "control", "vdd", "vss"]
+
+
+def test_kit_cell_without_our_control():
+    with pytest.raises(compare.CompareError, match="no port RESET_B"):
+        compare.connections(CELL, ["Q", "CLK", "D", "SET_B", "VDD", "VSS"], "other")
+
+
+def test_kit_cell_with_a_port_we_lack():
+    with pytest.raises(compare.CompareError, match="ports SCE"):
+        compare.connections(CELL, ["Q", "CLK", "D", "RESET_B", "SCE", "VDD", "VSS"], "other")
+
+
+# FIGURES
+
+@pytest.mark.parametrize("ours, kit, expected", [(100.0, 200.0, 0.5), (200.0, 100.0, 2.0)])
+def test_ratio_is_ours_over_the_kits(ours, kit, expected):
+    rows = compare.compared({name: ours for name, _, _ in compare.FIGURES},
+                            {name: kit for name, _, _ in compare.FIGURES})
+    assert all(row == (ours, kit, pytest.approx(expected)) for row in rows.values())
+
+
+@pytest.mark.parametrize("ours, kit", [(0.0, 1.0), (1.0, 0.0)])
+def test_ratio_of_a_zero_figure(ours, kit):
+    with pytest.raises(compare.CompareError, match="no ratio"):
+        compare.ratio(ours, kit)
+
+
+@pytest.mark.parametrize("low, high", [(-4e-14, -1.2e-13), (-1.2e-13, -4e-14)])
+def test_energy_is_the_mean_of_q_low_and_q_high(low, high):
+    figures = compare.clock_figures(MEASURED | {"supply_low": low, "supply_high": high}, 1.2, 0, "log")
+    # Over 4 cycles at 1.2 V, 40 fC is 12 fJ a cycle and 120 fC is 36 fJ.
+    assert figures["energy_q_low"] == pytest.approx(-low * 0.3e15)
+    assert figures["energy_q_high"] == pytest.approx(-high * 0.3e15)
+    assert figures["energy"] == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(-2.4e-15, 3.6e-15), (-3.6e-15, 2.4e-15)])
+def test_capacitance_is_the_greater_sense(rise, fall):
+    assert compare.capacitance(rise, fall, 1.2) == pytest.approx(3.0)
+
+
+def test_figures_of_the_stored_log():
+    figures = compare.clock_figures(MEASURED, 1.2, 0, "log")
+    assert figures["clk_q_rise"] == pytest.approx(249.8834)
+    assert figures["clk_q_fall"] == pytest.approx(227.2885)
+    assert figures["d_cap"] == pytest.approx(7.38678 / 1.2)
+
+
+@pytest.mark.parametrize("measure, limit, words", [("q_low_most", compare.HELD, "held low"),
+                                                    ("q_before_rise", arcs.SETTLED, "before Q rises")])
+@pytest.mark.parametrize("past, passes", [(-0.001, True), (0.001, False)])
+def test_q_level_just_past_its_limit(measure, limit, words, past, passes):
+    values = MEASURED | {measure: (limit + past) * 1.2}
+    if passes:
+        compare.clock_figures(values, 1.2, 0, "log")
+    else:
+        with pytest.raises(compare.CompareError, match=words):
+            compare.clock_figures(values, 1.2, 0, "log")
+
+
+def leakage_values(currents, levels=(0, 1, 0, 1)):
+    values = {}
+    for index, (current, level) in enumerate(zip(currents, levels)):
+        values[f"leak{index}"] = current
+        values[f"q_leak{index}"] = level * 1.2
+    return values
+
+
+def test_leakage_is_the_mean_of_its_states():
+    values = leakage_values([-1e-10, -3e-10, -2e-10, -6e-10])
+    assert compare.leakage_figure(values, 1.2, "log") == pytest.approx(0.36)
+
+
+def test_leakage_state_that_lost_its_value():
+    values = leakage_values([-1e-10] * 4, levels=(0, 0, 0, 1))
+    with pytest.raises(compare.CompareError, match="CLK=0 Q=1"):
+        compare.leakage_figure(values, 1.2, "log")
+
+
+def test_table_format():
+    rows = compare.compared({"clk_q_rise": 249.88, "clk_q_fall": 227.29, "energy": 25.2253, "clk_cap": 2.1575,
+                             "d_cap": 6.1557, "leakage": 0.24668},
+                            {"clk_q_rise": 150.32, "clk_q_fall": 160.43, "energy": 21.9052, "clk_cap": 3.2900,
+                             "d_cap": 2.0200, "leakage": 0.41200})
+    lines = compare.table([("typ_1p20V_25C", rows)], "make compare").splitlines()
+    assert lines[:3] == ["# written by make compare", "corner\tfigure\tours\tkit\tratio\tunit",
+                         "typ_1p20V_25C\tclk_q_rise\t249.9\t150.3\t1.662\tps"]
+    assert [line.split("\t")[1] for line in lines[2:]] == ["clk_q_rise", "clk_q_fall", "energy", "clk_cap", "d_cap",
+                                                           "leakage"]
+    assert lines[4] == "typ_1p20V_25C\tenergy\t25.23\t21.91\t1.152\tfJ"
+
+
+# CROSS-CHECKS WITH NGSPICE
+
+@pytest.fixture(scope="module")
+def one_femtofarad(tmp_path_factory):
+    """The bench on our extracted cell at the typical corner, 18.6 ps and 1 fF."""
+    assert NETLIST.is_file(), f"{NETLIST} is built by make views"
+    folder = tmp_path_factory.mktemp("compare")
+    return compare.measure(CELL, CELL.name, NETLIST, TYPICAL, compare.kit_header(TYPICAL), folder, 0.0186, 0.001)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_clk_to_q_against_liberty(one_femtofarad, sense):
+    library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
+    arc = group(liberty.cell(library, CELL.name), "Q", related_pin="CLK")
+    assert one_femtofarad[f"clk_q_{sense}"] == pytest.approx(first_value(arc, f"cell_{sense}") * 1000, abs=2)
+
+
+CLOCK_NETS = {"CLK": 1, "clkn": -1, "clkp": 1}     # direction of each edge against CLK's
+SUPPLIED = ("clkn", "clkp")                        # clock nets that the cell's own inverters charge from VDD
+
+
+def wiring_capacitance(lines):
+    """F switched from VDD once a cycle. At each rising edge of a net that the supply charges, a capacitor to
+    a quiet net takes one swing, to a net that falls two swings, and to a net that rises none. The coupling
+    between clkn and clkp therefore counts twice for each of them."""
+    total = 0.0
+    for words in lines:
+        if words[0][0].lower() != "c":
+            continue
+        first, second, value = words[1], words[2], float(words[3])
+        for near, far in ((first, second), (second, first)):
+            if near in SUPPLIED:
+                total += value * (1 - CLOCK_NETS[near] * CLOCK_NETS.get(far, 0))
+    return total
+
+
+def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
+    # With Q steady the load takes no charge, so the 1 fF run gives the same energy as the bench's 6 fF.
+    lines = [line.split() for line in NETLIST.read_text().splitlines() if line.strip() and line[0] not in "*.+"]
+    widths = {"nmos": 0.0, "pmos": 0.0}
+    junctions, measures = [], []
+    for words in lines:
+        if words[0][0].lower() != "x":
+            continue
+        drain, gate, source, _, model = words[1:6]
+        kind = "nmos" if "nmos" in model else "pmos"
+        if gate in SUPPLIED:
+            widths[kind] += float(re.search(r"\bw=([\d.]+)u", " ".join(words))[1])
+        if {drain, source} & set(SUPPLIED):
+            index = len(measures)
+            rail = "0" if kind == "nmos" else "vdd"
+            ends = [f"junction_{index}" if end in SUPPLIED else rail for end in (drain, source)]
+            junctions += [f"xj{index} {ends[0]} {rail} {ends[1]} {rail} {model} {' '.join(words[6:])}",
+                          f"vj{index} junction_{index} ramp 0"]
+            measures.append(f".meas tran junction_{index}_charge integ i(vj{index}) from=0.9n to=3n")
+    assert len(measures) == 4, "the two clock inverters should drive clkn and clkp"
+
+    models = corners.kit_ngspice() / "models" / "cornerMOSlv.lib"
+    deck = (CASES / "compare" / "devices.sp").read_text().format(
+        models=models, junctions="\n".join(junctions), measures="\n".join(measures))
+    names = ["gate_n_charge", "gate_p_charge"] + [f"junction_{index}_charge" for index in range(len(measures))]
+    charges = ngspice.run(deck, tmp_path / "devices", names)
+
+    gates = (widths["nmos"] * abs(charges["gate_n_charge"]) + widths["pmos"] * abs(charges["gate_p_charge"])) / 1.2
+    drains = sum(abs(charges[name]) for name in names[2:]) / 1.2
+    switched = wiring_capacitance(lines) + gates + drains
+    assert one_femtofarad["energy"] == pytest.approx(switched * 1.2 ** 2 * 1e15, rel=0.2)
