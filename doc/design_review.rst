@@ -85,8 +85,8 @@ Each finding of the plan's design review has a row here with the case that fails
    * - P2
      - CLK to Q of at_dffr_1 was 239 and 222 ps against 147 and 157 ps for sg13g2_dfrbpq_1.
      - high
-     - A kit comparison ``[[spec]]`` row per cell, and at_dffr_1 resized within 24 sites.
-     - not built yet (``plan:compare:at_dffr_1``)
+     - A kit comparison ``[[spec]]`` row per cell, and at_dffr_1 resized within 24 sites. The slave's n gate now opens on CLK itself, and the master's NAND and the slave gate are wider (sizing note).
+     - The kit comparison bench in ``signoff run`` (check spec, rows ``at_dffr_1_clk_q_rise``, ``at_dffr_1_clk_q_fall`` and ``at_dffr_1_energy``, met at both corners), its cross-checks in ``tests/test_compare.py``, and the drawn variants of the sizing note
    * - C1
      - DRT-0073 stops ``pin_access`` at a pin with no point, which blanks the whole report.
      - high

@@ -7,7 +7,7 @@ MACRO at_dffr_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN at_dffr_1 0 0 ;
-  SIZE 11.04 BY 3.78 ;
+  SIZE 11.52 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -15,7 +15,7 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.5 1.78 9.985 1.94 ;
+        RECT 1.55 2.15 4.92 2.31 ;
     END
   END CLK
   PIN D
@@ -23,9 +23,12 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.415 1.385 7.705 1.595 ;
-        RECT 8.435 1.385 8.725 1.595 ;
-        RECT 7.415 1.41 9.935 1.57 ;
+        RECT 9.805 2.15 10.84 2.31 ;
+        RECT 10.68 2.15 10.84 2.68 ;
+        RECT 8.42 2.495 8.71 2.705 ;
+        RECT 8.42 2.52 10.84 2.68 ;
+        RECT 9.505 2.52 9.665 3.37 ;
+        RECT 9.455 3.02 9.715 3.37 ;
     END
   END D
   PIN RESET_B
@@ -33,7 +36,7 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.625 1.78 6.415 1.94 ;
+        RECT 6.14 1.78 7.42 1.94 ;
     END
   END RESET_B
   PIN Q
@@ -41,12 +44,13 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.29 0.55 0.55 1.15 ;
-        RECT 0.16 1.04 0.55 1.15 ;
-        RECT 0.16 1.04 0.5 1.2 ;
-        RECT 0.16 1.04 0.32 2.31 ;
-        RECT 0.29 2.15 0.5 3.21 ;
-        RECT 0.29 2.27 0.55 3.21 ;
+        RECT 0.275 0.55 0.535 1.15 ;
+        RECT 0.145 1.04 0.535 1.15 ;
+        RECT 0.145 1.04 0.485 1.2 ;
+        RECT 0.145 1.04 0.305 2.31 ;
+        RECT 0.275 2.15 0.485 3.21 ;
+        RECT 0.275 2.27 0.535 3.21 ;
+        RECT 0.275 2.52 1.1 2.68 ;
     END
   END Q
   PIN VDD
@@ -55,7 +59,7 @@ MACRO at_dffr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 11.04 4 ;
+        RECT 0 3.56 11.52 4 ;
     END
   END VDD
   PIN VSS
@@ -64,87 +68,91 @@ MACRO at_dffr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 11.04 0.22 ;
+        RECT 0 -0.22 11.52 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.8 0.22 1.06 1.15 ;
-      RECT 2.84 0.22 3.1 0.82 ;
-      RECT 3.86 0.22 4.12 0.82 ;
-      RECT 4.88 0.22 5.14 0.82 ;
-      RECT 5.9 0.22 6.16 0.82 ;
-      RECT 8.96 0.22 9.22 0.82 ;
-      RECT 9.98 0.22 10.24 0.82 ;
-      RECT 1.31 0.47 1.57 0.82 ;
-      RECT 1.36 0.47 1.52 1.2 ;
-      RECT 1.82 0.47 2.08 0.82 ;
-      RECT 1.845 0.47 2.055 0.835 ;
-      RECT 3.35 0.47 3.61 0.82 ;
-      RECT 3.375 0.47 3.585 0.835 ;
-      RECT 4.37 0.47 4.63 0.82 ;
-      RECT 4.395 0.47 4.605 0.835 ;
-      RECT 6.92 0.47 7.18 0.82 ;
-      RECT 6.97 0.47 7.13 1.2 ;
-      RECT 7.43 0.47 7.69 0.82 ;
-      RECT 7.455 0.47 7.665 0.835 ;
-      RECT 7.94 0.47 8.2 0.82 ;
-      RECT 7.965 0.47 8.175 0.835 ;
-      RECT 9.47 0.47 9.73 0.82 ;
-      RECT 9.52 0.47 9.68 1.2 ;
-      RECT 10.49 0.47 10.75 0.82 ;
-      RECT 10.515 0.47 10.725 0.835 ;
-      RECT 2.315 1.015 2.605 1.225 ;
-      RECT 6.395 1.015 6.685 1.225 ;
-      RECT 1.36 1.04 8.965 1.2 ;
-      RECT 9.215 1.04 10.495 1.2 ;
-      RECT 1.805 1.385 2.095 1.595 ;
-      RECT 4.355 1.385 4.645 1.595 ;
-      RECT 0.545 1.41 3.355 1.57 ;
-      RECT 3.605 1.41 4.645 1.57 ;
-      RECT 3.335 1.755 3.625 1.965 ;
-      RECT 3.845 1.755 4.135 1.965 ;
-      RECT 7.925 1.755 8.215 1.965 ;
-      RECT 1.055 1.78 4.135 1.94 ;
-      RECT 6.665 1.78 8.215 1.94 ;
-      RECT 1.565 2.15 10.7 2.31 ;
-      RECT 10.54 2.15 10.7 3.245 ;
-      RECT 2.075 2.52 9.68 2.68 ;
-      RECT 9.52 2.52 9.68 3.28 ;
-      RECT 10.515 2.88 10.725 3.245 ;
-      RECT 10.49 2.895 10.75 3.245 ;
-      RECT 9.47 2.93 9.73 3.28 ;
-      RECT 9.98 2.93 10.24 3.56 ;
-      RECT 1.845 2.945 2.055 3.31 ;
-      RECT 2.355 2.945 2.565 3.31 ;
-      RECT 3.885 2.945 4.095 3.31 ;
-      RECT 4.395 2.945 4.605 3.31 ;
-      RECT 6.435 2.945 6.645 3.31 ;
-      RECT 7.965 2.945 8.175 3.31 ;
-      RECT 8.475 2.945 8.685 3.31 ;
-      RECT 0.8 2.96 1.06 3.56 ;
-      RECT 1.82 2.96 2.08 3.31 ;
-      RECT 2.33 2.96 2.59 3.31 ;
-      RECT 2.84 2.96 3.1 3.56 ;
-      RECT 3.86 2.96 4.12 3.31 ;
-      RECT 4.37 2.96 4.63 3.31 ;
-      RECT 4.88 2.96 5.14 3.56 ;
-      RECT 5.9 2.96 6.16 3.56 ;
-      RECT 6.41 2.96 6.67 3.31 ;
-      RECT 6.92 2.96 7.18 3.56 ;
-      RECT 7.94 2.96 8.2 3.31 ;
-      RECT 8.45 2.96 8.71 3.31 ;
+      RECT 0.785 0.22 1.045 1.15 ;
+      RECT 2.825 0.22 3.085 0.76 ;
+      RECT 4.355 0.22 4.615 0.82 ;
+      RECT 5.375 0.22 5.635 0.82 ;
+      RECT 6.395 0.22 6.655 0.82 ;
+      RECT 6.905 0.22 7.165 0.82 ;
+      RECT 9.965 0.22 10.225 0.76 ;
+      RECT 10.475 0.22 10.735 0.76 ;
+      RECT 1.805 0.41 2.065 0.76 ;
+      RECT 1.83 0.41 2.04 0.775 ;
+      RECT 8.435 0.41 8.695 0.76 ;
+      RECT 8.46 0.41 8.67 0.775 ;
+      RECT 8.945 0.41 9.205 0.76 ;
+      RECT 8.97 0.41 9.18 0.775 ;
+      RECT 10.985 0.41 11.245 0.76 ;
+      RECT 11.035 0.41 11.195 1.595 ;
+      RECT 1.295 0.47 1.555 0.82 ;
+      RECT 1.32 0.47 1.53 0.835 ;
+      RECT 4.865 0.47 5.125 0.82 ;
+      RECT 4.89 0.47 5.1 0.835 ;
+      RECT 5.885 0.47 6.145 0.82 ;
+      RECT 5.91 0.47 6.12 0.835 ;
+      RECT 3.335 0.55 3.595 1.2 ;
+      RECT 7.925 0.55 8.185 1.15 ;
+      RECT 7.95 0.55 8.185 1.165 ;
+      RECT 7.975 0.55 8.185 1.2 ;
+      RECT 7.975 0.55 8.135 1.57 ;
+      RECT 2.06 1.04 6.91 1.2 ;
+      RECT 7.975 1.04 9.97 1.2 ;
+      RECT 4.85 1.385 5.14 1.595 ;
+      RECT 5.36 1.385 5.65 1.595 ;
+      RECT 10.97 1.385 11.26 1.595 ;
+      RECT 1.04 1.41 5.65 1.57 ;
+      RECT 7.975 1.41 8.44 1.57 ;
+      RECT 9.2 1.41 11.26 1.57 ;
+      RECT 1.79 1.755 2.08 1.965 ;
+      RECT 8.93 1.755 9.22 1.965 ;
+      RECT 0.53 1.78 4.87 1.94 ;
+      RECT 7.67 1.78 9.22 1.94 ;
+      RECT 9.4 1.78 10.99 1.94 ;
+      RECT 9.4 1.78 9.56 2.31 ;
+      RECT 5.87 2.125 6.16 2.335 ;
+      RECT 5.12 2.15 6.16 2.31 ;
+      RECT 6.65 2.15 9.56 2.31 ;
+      RECT 1.28 2.495 1.57 2.705 ;
+      RECT 7.91 2.495 8.2 2.705 ;
+      RECT 1.28 2.52 8.2 2.68 ;
+      RECT 2.315 2.52 2.575 3.23 ;
+      RECT 7.465 2.52 7.625 3.31 ;
+      RECT 3.36 2.945 3.57 3.31 ;
+      RECT 5.4 2.945 5.61 3.31 ;
+      RECT 5.91 2.945 6.12 3.31 ;
+      RECT 11.01 2.945 11.22 3.31 ;
+      RECT 2.825 2.96 3.085 3.56 ;
+      RECT 3.335 2.96 3.595 3.31 ;
+      RECT 4.355 2.96 4.615 3.56 ;
+      RECT 5.375 2.96 5.635 3.31 ;
+      RECT 5.885 2.96 6.145 3.31 ;
+      RECT 6.395 2.96 6.655 3.56 ;
+      RECT 6.905 2.96 7.165 3.56 ;
+      RECT 7.415 2.96 7.675 3.31 ;
+      RECT 10.475 2.96 10.735 3.56 ;
+      RECT 10.985 2.96 11.245 3.31 ;
+      RECT 1.83 3.005 2.04 3.37 ;
+      RECT 8.97 3.005 9.18 3.37 ;
+      RECT 0.785 3.02 1.045 3.56 ;
+      RECT 1.805 3.02 2.065 3.37 ;
+      RECT 7.925 3.02 8.185 3.56 ;
+      RECT 8.945 3.02 9.205 3.37 ;
     LAYER Metal2 ;
-      RECT 1.85 0.545 2.05 3.235 ;
-      RECT 3.38 0.545 3.58 2.005 ;
-      RECT 4.4 0.545 4.6 3.235 ;
-      RECT 7.46 0.545 7.66 1.635 ;
-      RECT 7.97 0.545 8.17 3.235 ;
-      RECT 10.52 0.545 10.72 3.17 ;
-      RECT 2.36 0.975 2.56 3.235 ;
-      RECT 6.44 0.975 6.64 3.235 ;
-      RECT 8.48 1.345 8.68 3.235 ;
-      RECT 3.89 1.715 4.09 3.235 ;
+      RECT 1.835 0.485 2.035 3.295 ;
+      RECT 8.465 0.485 8.665 2.745 ;
+      RECT 8.975 0.485 9.175 3.295 ;
+      RECT 1.325 0.545 1.525 2.745 ;
+      RECT 4.895 0.545 5.095 1.635 ;
+      RECT 5.915 0.545 6.115 3.235 ;
+      RECT 3.365 0.875 3.565 3.235 ;
+      RECT 7.955 0.875 8.155 2.745 ;
+      RECT 5.405 1.345 5.605 3.235 ;
+      RECT 11.015 1.345 11.215 3.235 ;
   END
 END at_dffr_1
 

@@ -48,54 +48,54 @@ library (atchain_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3, 2.5074");
   }
   cell (at_dffr_1) {
-    area : 41.7312;
-    cell_leakage_power : 1355;
+    area : 43.5456;
+    cell_leakage_power : 1402.69;
     leakage_power () {
-      value : 1167.45;
+      value : 1102.57;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1447.6;
+      value : 1448.15;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1393.46;
+      value : 1481.48;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1027.52;
+      value : 1014.63;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1767.84;
+      value : 2153.36;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1352.94;
+      value : 1608.07;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1231.11;
+      value : 1078.92;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1511.27;
+      value : 1424.5;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1464.86;
+      value : 1610.32;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1187.47;
+      value : 1048.71;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1467.62;
+      value : 1394.29;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1240.83;
+      value : 1467.24;
       when : "CLK&D&RESET_B&Q";
     }
     ff (IQ, IQN) {
@@ -106,29 +106,29 @@ library (atchain_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00204514;
-      rise_capacitance : 0.0020367;
-      fall_capacitance : 0.00204514;
+      capacitance : 0.00438886;
+      rise_capacitance : 0.00438103;
+      fall_capacitance : 0.00438886;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.301");
+          values ("0.245");
         }
         fall_constraint (scalar) {
-          values ("0.283");
+          values ("0.44");
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.0102557, 0.0101035, 0.00999529, 0.00984689, 0.00981094, 0.00997342, 0.0106067" \
+            "0.00303626, 0.00287751, 0.00280783, 0.00279734, 0.00285898, 0.00320285, 0.0041141" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0106899, 0.0106124, 0.0105321, 0.0104116, 0.0103668, 0.0105308, 0.0111378" \
+            "0.0110321, 0.0109337, 0.0109236, 0.0109294, 0.0110337, 0.0113666, 0.0122094" \
           );
         }
       }
@@ -136,25 +136,25 @@ library (atchain_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00615007;
-      rise_capacitance : 0.00615007;
-      fall_capacitance : 0.00612423;
+      capacitance : 0.00686316;
+      rise_capacitance : 0.00686316;
+      fall_capacitance : 0.00683947;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.043, -0.164, -0.616", \
-            "0.078, -0.049, -0.502", \
-            "0.651, 0.528, 0.087" \
+            "0.191, 0.085, 0.156", \
+            "0.307, 0.203, 0.271", \
+            "1.074, 0.958, 1.115" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.05, -0.032, -0.243", \
-            "0.188, 0.089, -0.117", \
-            "0.905, 0.81, 0.614" \
+            "0.073, 0.028, 0.025", \
+            "0.199, 0.137, 0.135", \
+            "0.797, 0.73, 0.847" \
           );
         }
       }
@@ -163,46 +163,46 @@ library (atchain_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.109, 0.237, 0.704", \
-            "0.088, 0.199, 0.605", \
-            "0.477, 0.534, 0.732" \
+            "0.036, 0.147, 0.425", \
+            "0.011, 0.098, 0.357", \
+            "0.25, 0.26, 0.348" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "-0.008, 0.07, 0.281", \
-            "-0.099, -0.033, 0.169", \
-            "-0.374, -0.281, -0.244" \
+            "0.004, 0.061, 0.133", \
+            "0.082, 0.106, 0.186", \
+            "0.856, 0.695, 0.888" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.000585974, 0.000414613, 0.000369361, 0.000355612, 0.000435202, 0.000694179, 0.00134253" \
+            "-8.92475e-05, -0.000215905, -0.00019483, -5.53905e-05, 0.000338147, 0.00123814, 0.00320816" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00744644, 0.00729629, 0.00726265, 0.00724937, 0.00731895, 0.00753444, 0.00809058" \
+            "0.00905442, 0.00897544, 0.00895942, 0.0090169, 0.00933376, 0.010093, 0.0118496" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00316526;
-      rise_capacitance : 0.00316526;
-      fall_capacitance : 0.00314709;
+      capacitance : 0.00297438;
+      rise_capacitance : 0.00297438;
+      fall_capacitance : 0.00295611;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.124, -0.25, -0.752", \
-            "-0.02, -0.147, -0.646", \
-            "0.598, 0.469, -0.052" \
+            "0.11, 0, 0.024", \
+            "0.231, 0.124, 0.142", \
+            "1.047, 0.885, 1.01" \
           );
         }
       }
@@ -211,9 +211,9 @@ library (atchain_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.165, 0.293, 0.792", \
-            "0.068, 0.195, 0.691", \
-            "-0.356, -0.228, 0.261" \
+            "0.06, 0.18, 0.476", \
+            "-0.058, 0.075, 0.374", \
+            "-0.507, -0.365, -0.005" \
           );
         }
       }
@@ -221,18 +221,18 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.291");
+          values ("0.367");
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.000156235, 3.04834e-05, 5.14386e-05, 5.96874e-05, 0.000167331, 0.00046142, 0.00116149" \
+            "-3.9966e-05, -0.00016701, -0.000143811, -0.000136425, -2.80783e-05, 0.000266641, 0.000968167" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0038735, 0.00383196, 0.00382177, 0.00386188, 0.00396464, 0.00424742, 0.00491943" \
+            "0.0040292, 0.0039873, 0.00397785, 0.00401809, 0.00412152, 0.00440538, 0.00507918" \
           );
         }
       }
@@ -247,46 +247,46 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.363598, 0.512399, 0.59111, 0.711722, 0.901974, 1.21348, 1.73145", \
-            "0.400532, 0.549278, 0.62801, 0.748619, 0.93887, 1.25038, 1.76835", \
-            "0.436492, 0.585283, 0.664017, 0.784625, 0.974876, 1.28638, 1.80435", \
-            "0.505189, 0.654001, 0.732729, 0.853335, 1.04358, 1.35509, 1.87305", \
-            "0.618638, 0.767443, 0.846166, 0.966771, 1.15702, 1.46852, 1.9865", \
-            "0.785146, 0.933941, 1.01265, 1.13323, 1.32348, 1.63499, 2.15296", \
-            "1.0148, 1.16335, 1.24201, 1.36263, 1.55289, 1.86441, 2.38238" \
+            "0.173734, 0.323176, 0.402104, 0.523486, 0.714368, 1.0258, 1.54359", \
+            "0.203155, 0.35232, 0.431297, 0.552769, 0.743724, 1.05517, 1.57295", \
+            "0.234777, 0.383404, 0.46239, 0.583916, 0.774933, 1.08642, 1.60423", \
+            "0.299109, 0.44653, 0.525413, 0.646876, 0.837889, 1.14944, 1.6673", \
+            "0.398029, 0.556389, 0.635948, 0.757257, 0.947975, 1.25946, 1.77732", \
+            "0.526007, 0.712333, 0.795595, 0.919409, 1.11204, 1.42339, 1.94093", \
+            "0.678115, 0.917902, 1.01303, 1.14154, 1.33383, 1.64637, 2.16656" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0571284, 0.200919, 0.293758, 0.444551, 0.70105, 1.13734, 1.87568", \
-            "0.0570669, 0.200994, 0.293795, 0.444547, 0.701037, 1.13735, 1.87568", \
-            "0.0573263, 0.200918, 0.293782, 0.444568, 0.701048, 1.13734, 1.87568", \
-            "0.0570703, 0.200929, 0.293787, 0.444566, 0.701056, 1.13734, 1.87568", \
-            "0.0570569, 0.200994, 0.29381, 0.444569, 0.701052, 1.13736, 1.87568", \
-            "0.0573309, 0.200884, 0.293799, 0.444581, 0.701076, 1.13736, 1.87568", \
-            "0.0575302, 0.200831, 0.293805, 0.444642, 0.701162, 1.13738, 1.87567" \
+            "0.0580738, 0.200741, 0.294759, 0.446476, 0.702837, 1.13806, 1.87555", \
+            "0.0577899, 0.200722, 0.294788, 0.446568, 0.702932, 1.13811, 1.87555", \
+            "0.0573154, 0.200603, 0.294741, 0.446521, 0.702912, 1.13811, 1.87555", \
+            "0.0585907, 0.200442, 0.294476, 0.446227, 0.702696, 1.13803, 1.87555", \
+            "0.0738701, 0.207352, 0.298426, 0.44748, 0.702628, 1.13785, 1.87552", \
+            "0.0984586, 0.229892, 0.315193, 0.459618, 0.709688, 1.14108, 1.87591", \
+            "0.133301, 0.28572, 0.358438, 0.485067, 0.722443, 1.14957, 1.88286" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.314294, 0.483913, 0.558543, 0.663288, 0.826211, 1.09158, 1.53192", \
-            "0.351673, 0.521199, 0.595807, 0.700553, 0.863477, 1.12884, 1.56919", \
-            "0.388052, 0.55765, 0.632262, 0.736999, 0.899919, 1.16529, 1.60563", \
-            "0.456674, 0.626224, 0.700853, 0.805593, 0.968516, 1.23389, 1.67424", \
-            "0.569999, 0.739309, 0.813885, 0.918629, 1.08157, 1.34696, 1.78731", \
-            "0.738636, 0.908223, 0.982755, 1.08751, 1.2505, 1.51591, 1.95628", \
-            "0.975761, 1.14868, 1.22322, 1.32799, 1.49098, 1.7564, 2.19679" \
+            "0.16458, 0.294279, 0.358719, 0.45636, 0.615656, 0.879894, 1.31988", \
+            "0.204045, 0.333812, 0.398272, 0.495919, 0.655223, 0.91947, 1.35946", \
+            "0.240179, 0.370221, 0.434742, 0.532402, 0.691717, 0.955971, 1.39596", \
+            "0.300768, 0.430941, 0.49557, 0.593273, 0.752601, 1.01687, 1.45687", \
+            "0.388158, 0.51631, 0.579958, 0.677368, 0.836674, 1.10097, 1.541", \
+            "0.49766, 0.628507, 0.692455, 0.789077, 0.946607, 1.20906, 1.64909", \
+            "0.618227, 0.754211, 0.818523, 0.915634, 1.07404, 1.33678, 1.77423" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0681936, 0.202292, 0.267156, 0.375349, 0.572082, 0.917464, 1.5048", \
-            "0.0683595, 0.202349, 0.267186, 0.375359, 0.572077, 0.917475, 1.50479", \
-            "0.0683094, 0.202339, 0.267155, 0.375338, 0.57208, 0.917469, 1.5048", \
-            "0.0682753, 0.202362, 0.267153, 0.37535, 0.572073, 0.917463, 1.5048", \
-            "0.068492, 0.202341, 0.267122, 0.375299, 0.572058, 0.917468, 1.5048", \
-            "0.0707561, 0.20265, 0.267225, 0.375338, 0.57211, 0.917506, 1.50481", \
-            "0.0783121, 0.204688, 0.268255, 0.37575, 0.572286, 0.917576, 1.50485" \
+            "0.0460616, 0.163298, 0.231515, 0.348124, 0.554196, 0.90624, 1.49653", \
+            "0.0460689, 0.163488, 0.231664, 0.34818, 0.554208, 0.906242, 1.49654", \
+            "0.0465701, 0.163737, 0.231849, 0.348318, 0.554232, 0.906236, 1.49653", \
+            "0.0458647, 0.163981, 0.232095, 0.348436, 0.554256, 0.906241, 1.49653", \
+            "0.0469369, 0.161353, 0.229732, 0.347006, 0.553873, 0.906198, 1.49653", \
+            "0.0503272, 0.163086, 0.229832, 0.344627, 0.549502, 0.902608, 1.49487", \
+            "0.0583302, 0.166162, 0.232057, 0.346724, 0.55114, 0.901063, 1.49034" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.450799, 0.593535, 0.660504, 0.761436, 0.922942, 1.18821, 1.62865", \
-            "0.487185, 0.629947, 0.696907, 0.797835, 0.959339, 1.22462, 1.66506", \
-            "0.522435, 0.665192, 0.732155, 0.833084, 0.994588, 1.25986, 1.70031", \
-            "0.584006, 0.726807, 0.793763, 0.894691, 1.05619, 1.32147, 1.76193", \
-            "0.674115, 0.81689, 0.883846, 0.984775, 1.14628, 1.41156, 1.85203", \
-            "0.827835, 0.97362, 1.03755, 1.13552, 1.29507, 1.55946, 1.99946", \
-            "1.14189, 1.30296, 1.3679, 1.46635, 1.62598, 1.89033, 2.33031" \
+            "0.581822, 0.752311, 0.827103, 0.935136, 1.10158, 1.36901, 1.81013", \
+            "0.618361, 0.788777, 0.863558, 0.971592, 1.13803, 1.40546, 1.84659", \
+            "0.65365, 0.824098, 0.898895, 1.00693, 1.17337, 1.4408, 1.88193", \
+            "0.714832, 0.88528, 0.960076, 1.06811, 1.23455, 1.50198, 1.94313", \
+            "0.804089, 0.974519, 1.04931, 1.15734, 1.32379, 1.59122, 2.03238", \
+            "0.928415, 1.09878, 1.17355, 1.28158, 1.44803, 1.71546, 2.15663", \
+            "1.23325, 1.41773, 1.4822, 1.5786, 1.73682, 2.00054, 2.44018" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0662941, 0.173767, 0.243093, 0.361157, 0.565999, 0.915788, 1.50484", \
-            "0.0661871, 0.173795, 0.243093, 0.361173, 0.566015, 0.915782, 1.50485", \
-            "0.0662123, 0.173806, 0.243124, 0.361173, 0.565987, 0.915783, 1.50484", \
-            "0.0662216, 0.173782, 0.243097, 0.361168, 0.566001, 0.915777, 1.50485", \
-            "0.0662367, 0.173793, 0.243103, 0.361174, 0.566003, 0.915777, 1.50485", \
-            "0.0876975, 0.170172, 0.235088, 0.351833, 0.557743, 0.909268, 1.49937", \
-            "0.117987, 0.180962, 0.241897, 0.355898, 0.559937, 0.910356, 1.49985" \
+            "0.0885186, 0.204141, 0.272613, 0.387248, 0.586018, 0.929377, 1.51424", \
+            "0.0884387, 0.204179, 0.272636, 0.387227, 0.585998, 0.929391, 1.51423", \
+            "0.0886577, 0.204162, 0.27264, 0.387235, 0.58602, 0.929387, 1.51424", \
+            "0.0886522, 0.204159, 0.272633, 0.387217, 0.586017, 0.929395, 1.51424", \
+            "0.0886766, 0.204142, 0.272645, 0.387233, 0.58602, 0.929381, 1.51424", \
+            "0.088487, 0.204145, 0.27259, 0.387229, 0.586, 0.929378, 1.51424", \
+            "0.116329, 0.194306, 0.243558, 0.350452, 0.553392, 0.90492, 1.4952" \
           );
         }
       }
@@ -321,24 +321,24 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.019216, 0.0193012, 0.0193462, 0.0193931, 0.0194363, 0.0194709, 0.0193208", \
-            "0.0190512, 0.0191377, 0.0191824, 0.019229, 0.0192721, 0.0193066, 0.0191479", \
-            "0.0189319, 0.0190198, 0.0190644, 0.0191103, 0.0191532, 0.0191877, 0.0190193", \
-            "0.0187907, 0.018891, 0.0189358, 0.0189806, 0.0190234, 0.0190569, 0.0188711", \
-            "0.0188716, 0.0189711, 0.0190137, 0.0190569, 0.0190986, 0.0191321, 0.0189129", \
-            "0.0191875, 0.0192802, 0.0193199, 0.019363, 0.0194036, 0.0194371, 0.0191573", \
-            "0.0200397, 0.0201259, 0.0201648, 0.0202053, 0.0202446, 0.020277, 0.0198914" \
+            "0.0138677, 0.0141145, 0.0141579, 0.0141878, 0.0142044, 0.0142142, 0.0140824", \
+            "0.0136206, 0.0138486, 0.0138966, 0.0139325, 0.0139527, 0.0139613, 0.0138242", \
+            "0.0134423, 0.0136464, 0.0136988, 0.0137434, 0.0137723, 0.0137874, 0.013647", \
+            "0.0132617, 0.0134035, 0.013459, 0.013511, 0.0135507, 0.0135777, 0.0134329", \
+            "0.0132684, 0.0133057, 0.0133513, 0.0134007, 0.0134477, 0.0134844, 0.0133246", \
+            "0.0138444, 0.013715, 0.0137381, 0.0137726, 0.0138163, 0.0138574, 0.0136608", \
+            "0.0155453, 0.0151183, 0.015099, 0.0151029, 0.0151249, 0.0151573, 0.0148798" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0184768, 0.0186209, 0.0186685, 0.0187043, 0.0187284, 0.0187436, 0.0187544", \
-            "0.0183445, 0.0184813, 0.0185293, 0.0185654, 0.0185898, 0.0186054, 0.0186173", \
-            "0.0182056, 0.0183483, 0.0183974, 0.0184345, 0.0184597, 0.0184757, 0.0184891", \
-            "0.0180349, 0.0181643, 0.0182118, 0.0182486, 0.0182741, 0.0182904, 0.0183066", \
-            "0.0179538, 0.0180698, 0.0181185, 0.0181587, 0.0181881, 0.0182076, 0.0182334", \
-            "0.0180955, 0.0181631, 0.0182121, 0.0182567, 0.0182919, 0.0183169, 0.0183738", \
-            "0.0197854, 0.0197565, 0.0197928, 0.0198316, 0.0198661, 0.0198927, 0.0201512" \
+            "0.0132983, 0.0135005, 0.0135505, 0.0135901, 0.0136186, 0.0136378, 0.0136501", \
+            "0.0134979, 0.0136781, 0.0137233, 0.0137615, 0.0137909, 0.0138113, 0.0138254", \
+            "0.0136135, 0.0138042, 0.0138485, 0.0138864, 0.0139162, 0.0139376, 0.013953", \
+            "0.0138337, 0.0140211, 0.014066, 0.0141049, 0.0141362, 0.0141591, 0.0141774", \
+            "0.0141473, 0.0143122, 0.0143581, 0.014399, 0.0144324, 0.0144567, 0.0144804", \
+            "0.0147618, 0.0148946, 0.0149412, 0.014984, 0.0150194, 0.0150426, 0.015084", \
+            "0.0167992, 0.016832, 0.0168528, 0.016874, 0.016899, 0.0169274, 0.0171294" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.0130398, 0.0131336, 0.0131873, 0.0132294, 0.013258, 0.0132753, 0.0132994", \
-            "0.0129747, 0.0130687, 0.0131217, 0.0131634, 0.0131916, 0.0132088, 0.0132379", \
-            "0.01292, 0.0130151, 0.0130679, 0.0131095, 0.0131377, 0.013155, 0.013189", \
-            "0.0128608, 0.0129561, 0.0130094, 0.0130514, 0.0130798, 0.0130972, 0.0131423", \
-            "0.0128813, 0.0129734, 0.0130262, 0.0130683, 0.0130968, 0.0131143, 0.0131853", \
-            "0.0211565, 0.0209144, 0.0209139, 0.0209337, 0.0209682, 0.0210066, 0.0211748", \
-            "0.022599, 0.0220946, 0.0220423, 0.0220184, 0.0220217, 0.0220455, 0.0226657" \
+            "0.0149532, 0.0149005, 0.0149494, 0.0149968, 0.0150325, 0.015055, 0.0150806", \
+            "0.0148896, 0.0148339, 0.0148821, 0.0149292, 0.0149648, 0.0149871, 0.0150164", \
+            "0.0148413, 0.0147854, 0.0148334, 0.0148805, 0.014916, 0.0149383, 0.0149714", \
+            "0.0147822, 0.0147282, 0.0147768, 0.0148244, 0.0148601, 0.0148826, 0.0149238", \
+            "0.0148073, 0.0147508, 0.0147992, 0.0148465, 0.0148822, 0.0149047, 0.0149655", \
+            "0.0150047, 0.014946, 0.014994, 0.0150414, 0.0150773, 0.0151002, 0.0152236", \
+            "0.0243699, 0.0239193, 0.0238795, 0.0238658, 0.0238765, 0.023906, 0.0244058" \
           );
         }
       }

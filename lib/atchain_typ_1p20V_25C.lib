@@ -48,54 +48,54 @@ library (atchain_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3, 2.5074");
   }
   cell (at_dffr_1) {
-    area : 41.7312;
-    cell_leakage_power : 250.551;
+    area : 43.5456;
+    cell_leakage_power : 249.673;
     leakage_power () {
-      value : 241.331;
+      value : 231.094;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 253.884;
+      value : 253.006;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 266.186;
+      value : 271.978;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 223.98;
+      value : 209.612;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 295.927;
+      value : 325.126;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 243.439;
+      value : 248.938;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 235.495;
+      value : 224.455;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 248.05;
+      value : 246.367;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 274.063;
+      value : 268.394;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 235.176;
+      value : 224.234;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 247.73;
+      value : 246.146;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 241.349;
+      value : 246.721;
       when : "CLK&D&RESET_B&Q";
     }
     ff (IQ, IQN) {
@@ -106,29 +106,29 @@ library (atchain_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00210517;
-      rise_capacitance : 0.00210128;
-      fall_capacitance : 0.00210517;
+      capacitance : 0.00449059;
+      rise_capacitance : 0.00446522;
+      fall_capacitance : 0.00449059;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.197");
+          values ("0.173");
         }
         fall_constraint (scalar) {
-          values ("0.193");
+          values ("0.27");
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.0125743, 0.0123706, 0.0121664, 0.0121362, 0.0123198, 0.0130972, 0.015066" \
+            "0.00368431, 0.00345934, 0.00349051, 0.00350729, 0.00394591, 0.00497849, 0.00755367" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0132425, 0.0131164, 0.0130063, 0.0129639, 0.0131906, 0.0139686, 0.0159649" \
+            "0.0135681, 0.0135358, 0.0135843, 0.0137057, 0.0141635, 0.0152208, 0.0176779" \
           );
         }
       }
@@ -136,25 +136,25 @@ library (atchain_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00616403;
-      rise_capacitance : 0.00616403;
-      fall_capacitance : 0.00607425;
+      capacitance : 0.00695419;
+      rise_capacitance : 0.00695419;
+      fall_capacitance : 0.00692658;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.028, -0.132, -0.419", \
-            "0.092, -0.015, -0.307", \
-            "0.45, 0.344, 0.083" \
+            "0.114, 0.049, 0.207", \
+            "0.231, 0.166, 0.332", \
+            "0.868, 0.758, 1.083" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.03, -0.036, -0.167", \
-            "0.162, 0.083, -0.035", \
-            "0.683, 0.608, 0.553" \
+            "0.042, 0.01, 0.049", \
+            "0.159, 0.117, 0.167", \
+            "0.57, 0.525, 0.727" \
           );
         }
       }
@@ -163,46 +163,46 @@ library (atchain_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.065, 0.176, 0.475", \
-            "0.06, 0.145, 0.397", \
-            "0.378, 0.406, 0.545" \
+            "0.024, 0.109, 0.262", \
+            "0.01, 0.066, 0.242", \
+            "0.203, 0.188, 0.249" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "-0.005, 0.058, 0.187", \
-            "-0.078, -0.031, 0.068", \
-            "-0.265, -0.195, -0.23" \
+            "0.002, 0.045, 0.05", \
+            "0.078, 0.094, 0.105", \
+            "0.785, 0.638, 0.865" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.000676402, 0.000406775, 0.000419851, 0.000499738, 0.000804077, 0.00157895, 0.00337367" \
+            "-0.000266547, -0.000396743, -0.000209422, 0.000217352, 0.00123255, 0.00348109, 0.00822051" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00918736, 0.00893885, 0.00895469, 0.00905279, 0.00933045, 0.0100476, 0.0117496" \
+            "0.011237, 0.0111108, 0.0111274, 0.0115682, 0.0124528, 0.0145523, 0.0190696" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00325168;
-      rise_capacitance : 0.00324972;
-      fall_capacitance : 0.00325168;
+      capacitance : 0.00306152;
+      rise_capacitance : 0.00305618;
+      fall_capacitance : 0.00306152;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "-0.077, -0.188, -0.511", \
-            "0.017, -0.093, -0.421", \
-            "0.477, 0.362, 0.017" \
+            "0.066, -0.005, 0.122", \
+            "0.178, 0.106, 0.243", \
+            "0.95, 0.751, 1.063" \
           );
         }
       }
@@ -211,9 +211,9 @@ library (atchain_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.099, 0.209, 0.532", \
-            "0.018, 0.127, 0.451", \
-            "-0.27, -0.16, 0.161" \
+            "0.034, 0.132, 0.28", \
+            "-0.065, 0.044, 0.196", \
+            "-0.368, -0.244, -0.053" \
           );
         }
       }
@@ -221,18 +221,18 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.208");
+          values ("0.249");
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "8.45652e-08, -2.47389e-05, -2.92669e-05, 0.000112605, 0.000477025, 0.00136104, 0.0033384" \
+            "-0.000246502, -0.000266325, -0.000273419, -0.000127899, 0.000236841, 0.00112329, 0.00310301" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.004792, 0.00479008, 0.00488627, 0.00499959, 0.00538681, 0.00625904, 0.00821843" \
+            "0.00498424, 0.00498378, 0.00507832, 0.00519317, 0.00558163, 0.00645604, 0.00841853" \
           );
         }
       }
@@ -247,46 +247,46 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.22185, 0.315458, 0.365222, 0.441707, 0.562979, 0.761769, 1.09231", \
-            "0.257801, 0.351421, 0.401168, 0.47765, 0.598907, 0.797703, 1.12824", \
-            "0.290245, 0.383989, 0.433727, 0.510193, 0.631462, 0.830248, 1.16079", \
-            "0.34499, 0.438757, 0.488497, 0.564978, 0.686248, 0.885038, 1.21557", \
-            "0.425131, 0.518845, 0.56854, 0.645037, 0.766299, 0.965088, 1.29562", \
-            "0.535284, 0.628806, 0.678519, 0.75501, 0.876271, 1.07506, 1.40559", \
-            "0.67674, 0.770111, 0.819734, 0.896203, 1.01746, 1.21625, 1.54679" \
+            "0.104342, 0.198824, 0.248717, 0.325621, 0.447219, 0.645965, 0.976393", \
+            "0.134969, 0.228826, 0.278733, 0.355732, 0.477397, 0.676175, 1.00662", \
+            "0.165918, 0.259056, 0.308887, 0.385877, 0.507559, 0.706372, 1.03684", \
+            "0.215137, 0.312712, 0.362746, 0.439594, 0.561166, 0.759966, 1.09045", \
+            "0.279199, 0.389151, 0.440932, 0.519171, 0.641284, 0.839925, 1.1703", \
+            "0.355089, 0.489878, 0.546023, 0.625639, 0.748059, 0.947945, 1.27916", \
+            "0.433569, 0.605948, 0.675907, 0.762772, 0.88588, 1.08422, 1.41488" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0361748, 0.127846, 0.187606, 0.285405, 0.451935, 0.734769, 1.21261", \
-            "0.0356838, 0.127782, 0.187667, 0.28543, 0.451941, 0.734758, 1.21261", \
-            "0.0358624, 0.127826, 0.187535, 0.285407, 0.451943, 0.734759, 1.21261", \
-            "0.0365263, 0.127815, 0.187556, 0.285442, 0.451931, 0.734777, 1.2126", \
-            "0.0365275, 0.127735, 0.187568, 0.285437, 0.451943, 0.734775, 1.2126", \
-            "0.0361828, 0.127782, 0.187609, 0.285473, 0.451974, 0.734775, 1.2126", \
-            "0.0368329, 0.12755, 0.187513, 0.285362, 0.451999, 0.734793, 1.21262" \
+            "0.036833, 0.127852, 0.188237, 0.286573, 0.452981, 0.735235, 1.21261", \
+            "0.0351837, 0.127718, 0.188185, 0.286566, 0.453009, 0.735254, 1.21261", \
+            "0.0362687, 0.127493, 0.18802, 0.28641, 0.452932, 0.73522, 1.21261", \
+            "0.0436349, 0.130295, 0.189425, 0.286737, 0.452828, 0.735113, 1.2126", \
+            "0.0554465, 0.140536, 0.19748, 0.292237, 0.455781, 0.736046, 1.21267", \
+            "0.0724611, 0.165147, 0.215227, 0.302753, 0.462032, 0.740634, 1.21596", \
+            "0.0971058, 0.215518, 0.259801, 0.332386, 0.47458, 0.744465, 1.21952" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.19484, 0.300246, 0.346138, 0.410022, 0.508345, 0.667386, 0.930747", \
-            "0.230948, 0.336345, 0.382292, 0.446186, 0.54451, 0.703555, 0.966912", \
-            "0.263485, 0.368895, 0.414809, 0.478706, 0.577032, 0.736079, 0.999437", \
-            "0.318408, 0.423498, 0.469432, 0.533311, 0.631645, 0.790695, 1.05406", \
-            "0.399461, 0.50467, 0.55055, 0.614477, 0.712838, 0.871899, 1.13527", \
-            "0.513294, 0.619512, 0.665347, 0.729249, 0.82761, 0.986681, 1.25008", \
-            "0.663928, 0.775082, 0.821151, 0.885142, 0.983541, 1.14261, 1.40597" \
+            "0.104013, 0.184997, 0.224426, 0.283401, 0.378888, 0.536917, 0.799973", \
+            "0.140996, 0.222113, 0.261589, 0.320584, 0.416097, 0.574134, 0.837191", \
+            "0.171499, 0.252701, 0.292186, 0.351245, 0.446759, 0.604803, 0.867865", \
+            "0.215403, 0.295069, 0.334388, 0.393365, 0.488861, 0.646923, 0.909999", \
+            "0.271122, 0.352075, 0.391121, 0.449347, 0.54352, 0.701163, 0.96425", \
+            "0.332826, 0.416203, 0.455508, 0.514127, 0.608936, 0.765842, 1.02698", \
+            "0.383667, 0.472019, 0.511597, 0.570359, 0.665488, 0.822943, 1.08505" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0425712, 0.125343, 0.164632, 0.229612, 0.347399, 0.554518, 0.90782", \
-            "0.0425542, 0.125408, 0.164655, 0.229657, 0.347357, 0.554529, 0.907826", \
-            "0.0422686, 0.125467, 0.164676, 0.229664, 0.347407, 0.554528, 0.907826", \
-            "0.0424357, 0.125365, 0.164507, 0.229551, 0.347369, 0.554525, 0.907818", \
-            "0.0433675, 0.125438, 0.164597, 0.229628, 0.347409, 0.554547, 0.907826", \
-            "0.0458981, 0.12616, 0.164939, 0.229739, 0.347462, 0.554552, 0.907847", \
-            "0.0539018, 0.129662, 0.166881, 0.230686, 0.347856, 0.554741, 0.907899" \
+            "0.0298802, 0.101178, 0.141939, 0.211713, 0.335083, 0.546791, 0.902468", \
+            "0.0293232, 0.10127, 0.142148, 0.21178, 0.335108, 0.546794, 0.902458", \
+            "0.0300345, 0.10136, 0.142297, 0.211876, 0.335159, 0.5468, 0.902462", \
+            "0.0294572, 0.100217, 0.141381, 0.211539, 0.335038, 0.546777, 0.902466", \
+            "0.0312601, 0.100608, 0.140602, 0.209057, 0.332574, 0.54504, 0.902131", \
+            "0.0345811, 0.102173, 0.141863, 0.21054, 0.332767, 0.542899, 0.898946", \
+            "0.0411781, 0.105264, 0.143637, 0.211645, 0.334039, 0.544847, 0.899229" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.281118, 0.37005, 0.41117, 0.472486, 0.569654, 0.728473, 0.991925", \
-            "0.315226, 0.404087, 0.445208, 0.506518, 0.603692, 0.762509, 1.02595", \
-            "0.345738, 0.434675, 0.475802, 0.537106, 0.634292, 0.79311, 1.05655", \
-            "0.389129, 0.477959, 0.519081, 0.580382, 0.677568, 0.836389, 1.09984", \
-            "0.450395, 0.539187, 0.580281, 0.641603, 0.738777, 0.8976, 1.16105", \
-            "0.605158, 0.701663, 0.741332, 0.800889, 0.896726, 1.05492, 1.31798", \
-            "0.817617, 0.923, 0.963269, 1.02311, 1.11889, 1.27689, 1.53994" \
+            "0.357093, 0.461811, 0.507741, 0.573618, 0.67427, 0.834807, 1.09879", \
+            "0.39129, 0.495986, 0.541912, 0.607802, 0.708449, 0.868986, 1.13298", \
+            "0.421653, 0.526344, 0.572255, 0.638159, 0.738804, 0.899342, 1.16334", \
+            "0.464559, 0.569253, 0.615186, 0.681087, 0.781734, 0.942272, 1.20626", \
+            "0.525023, 0.629695, 0.675614, 0.741507, 0.842152, 1.00269, 1.26668", \
+            "0.654336, 0.760756, 0.799755, 0.85792, 0.952795, 1.11056, 1.37347", \
+            "0.890969, 1.01376, 1.05302, 1.11098, 1.20549, 1.36297, 1.62576" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0411286, 0.10804, 0.149716, 0.220388, 0.343076, 0.553051, 0.907674", \
-            "0.0415861, 0.107878, 0.149667, 0.220417, 0.343053, 0.553064, 0.907683", \
-            "0.041715, 0.107867, 0.149664, 0.220437, 0.343046, 0.553075, 0.907684", \
-            "0.0415391, 0.107917, 0.14974, 0.220452, 0.343065, 0.553063, 0.907682", \
-            "0.0413343, 0.107962, 0.149691, 0.22037, 0.343078, 0.553056, 0.907678", \
-            "0.0672133, 0.11068, 0.147789, 0.21621, 0.338612, 0.549279, 0.90443", \
-            "0.0899309, 0.118207, 0.152585, 0.219007, 0.340118, 0.550055, 0.905056" \
+            "0.0539492, 0.125964, 0.167588, 0.236807, 0.356116, 0.562103, 0.913733", \
+            "0.0539925, 0.125811, 0.16766, 0.236758, 0.356103, 0.562122, 0.913738", \
+            "0.0540007, 0.12587, 0.16766, 0.236754, 0.35612, 0.562122, 0.913739", \
+            "0.0539387, 0.125871, 0.167563, 0.236847, 0.356105, 0.562116, 0.91374", \
+            "0.0537146, 0.125916, 0.167589, 0.236825, 0.3561, 0.56211, 0.913739", \
+            "0.0669403, 0.114367, 0.146331, 0.211857, 0.334177, 0.545785, 0.901559", \
+            "0.0925572, 0.125605, 0.151483, 0.213829, 0.334812, 0.546087, 0.901829" \
           );
         }
       }
@@ -321,24 +321,24 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0238562, 0.0238871, 0.0239454, 0.0239991, 0.0240569, 0.0241025, 0.0241349", \
-            "0.0235444, 0.023643, 0.0236961, 0.0237498, 0.0238073, 0.0238529, 0.0238841", \
-            "0.0233942, 0.0234875, 0.0235349, 0.0235926, 0.0236501, 0.0236957, 0.0237269", \
-            "0.023498, 0.0235831, 0.023624, 0.0236856, 0.0237413, 0.0237857, 0.0238181", \
-            "0.0237978, 0.0238637, 0.0239207, 0.0239782, 0.0240316, 0.0240748, 0.0241072", \
-            "0.0247638, 0.0248545, 0.024904, 0.0249582, 0.0250071, 0.0250527, 0.0250851", \
-            "0.0270798, 0.027139, 0.0271889, 0.0272364, 0.0272844, 0.0273288, 0.0273612" \
+            "0.0171263, 0.0173682, 0.0174252, 0.017468, 0.0174893, 0.0175025, 0.0175085", \
+            "0.0166068, 0.0169189, 0.016999, 0.0170561, 0.0170921, 0.0171125, 0.0171221", \
+            "0.0165106, 0.0166843, 0.0167658, 0.0168291, 0.0168785, 0.0169109, 0.0169289", \
+            "0.0164957, 0.0164983, 0.0165612, 0.0166193, 0.0166793, 0.0167249, 0.0167537", \
+            "0.0171854, 0.016993, 0.0170114, 0.0170585, 0.017116, 0.0171676, 0.017206", \
+            "0.019177, 0.018576, 0.0185559, 0.0185635, 0.0185931, 0.0186351, 0.0186759", \
+            "0.0239402, 0.0226747, 0.0225512, 0.0224764, 0.0224412, 0.0224424, 0.0224628" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0228202, 0.0229691, 0.023028, 0.0230726, 0.0231036, 0.0231236, 0.0231359", \
-            "0.0226291, 0.0227217, 0.0227781, 0.0228211, 0.0228514, 0.0228707, 0.0228827", \
-            "0.0223662, 0.022484, 0.0225413, 0.0225866, 0.0226186, 0.0226392, 0.022652", \
-            "0.0223189, 0.0224028, 0.0224623, 0.0225121, 0.0225481, 0.0225717, 0.0225867", \
-            "0.0224815, 0.022518, 0.0225786, 0.0226321, 0.0226732, 0.0227015, 0.0227199", \
-            "0.023275, 0.0232314, 0.0232871, 0.0233433, 0.0233907, 0.0234257, 0.0234496", \
-            "0.0255439, 0.025294, 0.0253334, 0.0253832, 0.0254308, 0.0254681, 0.0254958" \
+            "0.0165903, 0.0167855, 0.016846, 0.0168958, 0.0169318, 0.0169562, 0.0169718", \
+            "0.0168743, 0.0171312, 0.0171903, 0.0172393, 0.0172774, 0.0173047, 0.0173227", \
+            "0.0171915, 0.0174144, 0.0174724, 0.0175216, 0.0175611, 0.0175905, 0.0176103", \
+            "0.0175339, 0.0177657, 0.0178263, 0.0178784, 0.0179213, 0.0179535, 0.0179759", \
+            "0.0183093, 0.0184995, 0.0185582, 0.0186112, 0.0186564, 0.0186914, 0.0187151", \
+            "0.0199272, 0.0200172, 0.0200719, 0.0201268, 0.0201747, 0.0202114, 0.0202343", \
+            "0.0234403, 0.0234154, 0.023461, 0.0234994, 0.0235277, 0.0235511, 0.023575" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.0162657, 0.0163254, 0.0163883, 0.016439, 0.0164744, 0.0164966, 0.0165101", \
-            "0.016162, 0.0162053, 0.0162673, 0.0163187, 0.0163543, 0.0163769, 0.0163907", \
-            "0.0161524, 0.0162103, 0.0162732, 0.0163252, 0.0163609, 0.0163835, 0.0163973", \
-            "0.0162007, 0.0162559, 0.0163195, 0.0163704, 0.0164059, 0.0164283, 0.0164423", \
-            "0.0164153, 0.0164671, 0.0165309, 0.0165829, 0.0166193, 0.0166423, 0.0166567", \
-            "0.0284548, 0.0277572, 0.0276935, 0.0276687, 0.0276775, 0.0277071, 0.0277429", \
-            "0.0326522, 0.0315049, 0.0313451, 0.0312348, 0.0311761, 0.0311615, 0.0311839" \
+            "0.0186556, 0.0184876, 0.0185427, 0.0185973, 0.0186392, 0.0186662, 0.0186825", \
+            "0.0185741, 0.0183969, 0.0184521, 0.0185068, 0.0185488, 0.018576, 0.0185926", \
+            "0.0185555, 0.0183894, 0.0184445, 0.0184992, 0.018541, 0.018568, 0.0185843", \
+            "0.0186261, 0.0184539, 0.0185076, 0.0185615, 0.0186029, 0.0186299, 0.0186463", \
+            "0.0188356, 0.0186686, 0.0187227, 0.0187775, 0.0188196, 0.0188471, 0.018864", \
+            "0.030724, 0.0300833, 0.0300334, 0.0300192, 0.0300367, 0.0300739, 0.0301165", \
+            "0.0349079, 0.0337468, 0.0335978, 0.0334946, 0.0334408, 0.0334297, 0.0334541" \
           );
         }
       }

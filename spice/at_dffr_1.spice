@@ -6,22 +6,22 @@
 xmp_clkn
 + clkn CLK VDD VDD 
 + sg13_lv_pmos
-+ w='480n' l='130n' ng='1' m='1' 
++ w='420n' l='130n' ng='1' m='1' 
 
 xmn_clkn
 + clkn CLK VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='740n' l='130n' ng='1' m='1' 
 
 xmp_clkp
 + clkp clkn VDD VDD 
 + sg13_lv_pmos
-+ w='550n' l='130n' ng='1' m='1' 
++ w='420n' l='130n' ng='1' m='1' 
 
 xmn_clkp
 + clkp clkn VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_r
 + r RESET_B VDD VDD 
@@ -36,17 +36,17 @@ xmn_r
 xmp_tg1
 + mx clkp D VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmn_tg1
 + mx clkn D VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_m_data
 + m mx VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='1000n' l='130n' ng='1' m='1' 
 
 xmp_m_reset
 + m RESET_B VDD VDD 
@@ -56,7 +56,7 @@ xmp_m_reset
 xmn_m_data
 + m mx mrn VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='740n' l='130n' ng='1' m='1' 
 
 xmn_m_reset
 + mrn RESET_B VSS VSS 
@@ -66,30 +66,30 @@ xmn_m_reset
 xmp_mfb
 + mfp m VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_mfb_clk
 + mx clkn mfp VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmn_mfb
 + mfn m VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmn_mfb_clk
 + mx clkp mfn VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_tg2
 + sx clkn m VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='740n' l='130n' ng='1' m='1' 
 
 xmn_tg2
-+ sx clkp m VSS 
++ sx CLK m VSS 
 + sg13_lv_nmos
 + w='420n' l='130n' ng='1' m='1' 
 
@@ -116,22 +116,22 @@ xmn_s_reset
 xmp_sfb
 + sfp s VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_sfb_clk
-+ sx clkp sfp VDD 
++ sx CLK sfp VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmn_sfb
 + sfn s VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmn_sfb_clk
 + sx clkn sfn VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_q
 + Q sx VDD VDD 

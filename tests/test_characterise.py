@@ -405,6 +405,6 @@ def test_check_widens_the_committed_copy_and_narrows_the_tighter(monkeypatch):
 def test_area_from_the_lef():
     from atchain.characterise.__main__ import area
     from conftest import ROOT
-    assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(41.7312)
+    assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(11.52 * 3.78)  # 24 sites
     with pytest.raises(KeyError, match="holds no macro at_dffr_9"):
         area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_9")

@@ -250,7 +250,7 @@ def test_dffr_gds(dffr_gds):
 
     boundary = db.Region(top.shapes(layout.layer(*tp.BOUNDARY))).bbox()
     assert (boundary.left, boundary.bottom) == (0, 0)
-    assert boundary.width() == 23 * 480 == 11040
+    assert boundary.width() == 24 * 480 == 11520
     assert boundary.height() == 3780
 
     pins = db.Region(top.shapes(layout.layer(*tp.METAL1_PIN)))

@@ -13,14 +13,14 @@ module at_dffr_1 (CLK, D, RESET_B, Q);
   assign Q = iq;
 
   specify
-    (posedge CLK => (Q : D)) = (0.2218, 0.1948);
-    (negedge RESET_B => (Q : 1'b0)) = (0.2811, 0.2811);
-    $setuphold(posedge CLK, posedge D, -0.028, 0.065);
-    $setuphold(posedge CLK, negedge D, 0.03, -0.005);
-    $recrem(posedge RESET_B, posedge CLK, -0.077, 0.099);
-    $width(posedge CLK, 0.197);
-    $width(negedge CLK, 0.193);
-    $width(negedge RESET_B, 0.208);
+    (posedge CLK => (Q : D)) = (0.1043, 0.104);
+    (negedge RESET_B => (Q : 1'b0)) = (0.3571, 0.3571);
+    $setuphold(posedge CLK, posedge D, 0.114, 0.024);
+    $setuphold(posedge CLK, negedge D, 0.042, 0.002);
+    $recrem(posedge RESET_B, posedge CLK, 0.066, 0.034);
+    $width(posedge CLK, 0.173);
+    $width(negedge CLK, 0.27);
+    $width(negedge RESET_B, 0.249);
   endspecify
 
 endmodule

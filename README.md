@@ -28,6 +28,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make c
 | Liberty | `atchain/characterise/`, ngspice on the extracted netlist | `lib/` | `build/lib/` |
 | Verilog | `atchain/verilog.py`, from the cell table and the typical Liberty | `verilog/` | `build/verilog/` |
 | Pin-access report | `atchain/pinaccess/`, OpenROAD's `pin_access` on the LEF | `doc/pin-access/` | `build/doc/pin-access/` |
+| Datasheet | `atchain/datasheet.py`, from the cell table, the Liberty, the LEF, the kit comparison and the pin-access reports | `doc/cells/` | `build/doc/cells/` |
 
 The build writes only under `build/`. After a change to a source, `make update` copies the built views over the committed ones, and `signoff` checks on every run that the two agree.
 
@@ -39,9 +40,13 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 23 (41.73 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`) | drawn, every pin reachable at every placement, characterised at the typical and slow corners |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 24 (43.55 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners, faster than sg13g2_dfrbpq_1 on both edges at both corners with less clock energy (datasheet `doc/cells/at_dffr_1.md`) |
 
 The other cells of the plan, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
+
+## Kit comparison
+
+`make compare` runs every cell and its nearest kit cell, both as `signoff extract` writes them, on one ngspice bench at both corners, and writes the table that the datasheets quote. `signoff run` runs the same bench as its `compare` bench, and its `[[spec]]` rows hold each cell's CLK to Q on both edges and its clock energy to at most the kit cell's. The bench and its cross-checks are in the kit comparison note.
 
 ## Pin access
 
@@ -49,4 +54,4 @@ The other cells of the plan, the routed block and the test chip are not built ye
 
 ## Documents
 
-The `doc/` folder holds the stick format, the row template, the pin-access note, the characterisation note and `design_review.rst`, the table of review findings with the test or run that covers each.
+The `doc/` folder holds the stick format, the row template, the pin-access note, the characterisation note, the kit comparison note, the sizing note of at_dffr_1, a datasheet per cell in `doc/cells/` and `design_review.rst`, the table of review findings with the test or run that covers each.

@@ -39,7 +39,7 @@ The report fails:
 
 Figures come from `make pin-access`, `make pin-access-full` and `make pin-access-kit` on this tree. Points and tracks are the fewest over the placements of the run.
 
-at_dffr_1 is 23 sites wide. Every pin has two points on tracks at every one of the 112 placements.
+at_dffr_1 is 24 sites wide in its second drawing. Every pin has two points on tracks at every one of the 112 placements.
 
 | Cell | Pin | Fewest points, 28 placements | Fewest tracks, 28 placements | Fewest points, 112 placements | Fewest tracks, 112 placements |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ at_dffr_1 is 23 sites wide. Every pin has two points on tracks at every one of t
 | at_dffr_1 | RESET_B | 2 | 2 | 2 | 2 |
 | at_dffr_1 | Q | 2 | 1 | 2 | 1 |
 
-Q has a second track at 16 of the 28 placements. It is the output strap at the cell's left edge and cannot widen further without moving the Q inverter's gate contact.
+Q has a second track at 20 of the 28 placements and at 80 of the 112. It is the output strap at the cell's left edge with a stub on t6 that ends short of the Metal2 link of m on slot 2.
 
 The kit's flip-flops at the same 28 placements (rows in `doc/pin-access/kit/`) have an access point for every pin, but many of those points are off the Metal2 tracks.
 
@@ -73,4 +73,11 @@ The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 li
 - A Metal2 link that crosses the bar's track kills the points within about 0.4 um of it. The bar passes when its usable part ends 0.1 um or more from the link, and when two links bound it, they must be 1.43 um or more apart.
 - A Metal2 link that stops 0.3 um or more short of the bar's track does no harm.
 
-at_dffr_1 therefore spreads the two RESET_B gates over two empty columns, runs D on t3 and CLK on t4 over the columns between D's last Metal2 link and the clock inverters, and joins clkn's n and p halves through the poly of a gateless column instead of a Metal2 link. That jumper's contact on t6 keeps Cnt.e only with the CLK inverter's p device at 0.48 um, down from 0.55 um.
+The first redrawn at_dffr_1 spread the two RESET_B gates over two empty columns and ran D and CLK over the columns before its clock inverters. The second drawing (see the sizing note) moved the clock inverters, so its pins sit as follows:
+
+- CLK runs on t5 from its two gate contacts over the two empty columns after the CLK inverter, where no Metal2 link crosses t5 for 1.04 um.
+- RESET_B runs on t4 between its two gates, over one empty column. The poly jumper that lifts clkn from t2 to t5 crosses under it without a Metal2 link.
+- D runs on t6 from its n-side link over the empty column before the clkp inverter, and turns down to t5 at its end. D on t6 alone had one point at four of the 28 placements while clkn ran on t5 below it, and at two once clkn had moved to t4. The second bar on t5 gives it two at all 112.
+- Q adds a stub on t6 to its edge strap.
+
+With the CLK bar ended at its second gate contact, the stretch between the Metal2 links of sx and clkn is 0.53 um, and CLK has one point at many placements. The planted fault pin_off_track is that change.

@@ -1,0 +1,128 @@
+<!-- written by make datasheets from the cell table, the Liberty, the LEF, the kit comparison and the pin-access reports -->
+# at_dffr_1
+
+## Function
+
+D flip-flop, rising edge, asynchronous active-low reset. We compare it with sg13g2_dfrbpq_1, the nearest cell of the kit's sg13g2_stdcell.
+
+| Liberty | Value |
+|---|---|
+| ff | `IQ, IQN` |
+| next_state | `D` |
+| clocked_on | `CLK` |
+| clear | `!RESET_B` |
+| function of Q | `IQ` |
+
+From the cell table and `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), which agree.
+
+## Pins
+
+| Pin | Direction | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
+|---|---|---|---|
+| CLK | input | 4.49 fF | 4.39 fF |
+| D | input | 6.95 fF | 6.86 fF |
+| RESET_B | input | 3.06 fF | 2.97 fF |
+| Q | output | - | - |
+
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). The capacitance is the greater of the rise and fall capacitance, each the charge drawn through an input edge of 18.6 ps divided by VDD.
+
+## Area
+
+| Width | Sites | Height | Area |
+|---|---|---|---|
+| 11.52 um | 24 | 3.78 um | 43.55 um² |
+
+From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite sites. The Liberty's area agrees.
+
+## Comparison with sg13g2_dfrbpq_1
+
+| Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
+|---|---|---|---|---|
+| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 |
+| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 |
+| Energy per clock cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 |
+| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 |
+| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 |
+| Leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 |
+| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 |
+| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 |
+| Energy per clock cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 |
+| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 |
+| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
+| Leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
+
+From `make compare` on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. The energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.
+
+## Timing
+
+| Arc or check | Table point | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| CLK to Q, Q rising | 18.6 ps, 1.00 fF | 104.3 ps | 173.7 ps |
+| CLK to Q, Q falling | 18.6 ps, 1.00 fF | 104.0 ps | 164.6 ps |
+| RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 357.1 ps | 581.8 ps |
+| Minimum CLK high pulse | scalar | 173.0 ps | 245.0 ps |
+| Minimum CLK low pulse | scalar | 270.0 ps | 440.0 ps |
+| Minimum RESET_B low pulse | scalar | 249.0 ps | 367.0 ps |
+
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width is a scalar, the greatest limit over the stored values, input levels and edge slews that the characterisation note lists.
+
+## Setup, hold, recovery and removal
+
+### typ_1p20V_25C
+
+| Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
+|---|---|---|---|---|---|---|---|
+| setup | D rising | 114.0 ps | 207.0 ps | 868.0 ps | 1083.0 ps | 49.0 ps | 1083.0 ps |
+| setup | D falling | 42.0 ps | 49.0 ps | 570.0 ps | 727.0 ps | 10.0 ps | 727.0 ps |
+| hold | D rising | 24.0 ps | 262.0 ps | 203.0 ps | 249.0 ps | 10.0 ps | 262.0 ps |
+| hold | D falling | 2.0 ps | 50.0 ps | 785.0 ps | 865.0 ps | 2.0 ps | 865.0 ps |
+| recovery | RESET_B rising | 66.0 ps | 122.0 ps | 950.0 ps | 1063.0 ps | -5.0 ps | 1063.0 ps |
+| removal | RESET_B rising | 34.0 ps | 280.0 ps | -368.0 ps | -53.0 ps | -368.0 ps | 280.0 ps |
+
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib).
+
+### slow_1p08V_125C
+
+| Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
+|---|---|---|---|---|---|---|---|
+| setup | D rising | 191.0 ps | 156.0 ps | 1074.0 ps | 1115.0 ps | 85.0 ps | 1115.0 ps |
+| setup | D falling | 73.0 ps | 25.0 ps | 797.0 ps | 847.0 ps | 25.0 ps | 847.0 ps |
+| hold | D rising | 36.0 ps | 425.0 ps | 250.0 ps | 348.0 ps | 11.0 ps | 425.0 ps |
+| hold | D falling | 4.0 ps | 133.0 ps | 856.0 ps | 888.0 ps | 4.0 ps | 888.0 ps |
+| recovery | RESET_B rising | 110.0 ps | 24.0 ps | 1047.0 ps | 1010.0 ps | 0.0 ps | 1047.0 ps |
+| removal | RESET_B rising | 60.0 ps | 476.0 ps | -507.0 ps | -5.0 ps | -507.0 ps | 476.0 ps |
+
+From `make liberty` (lib/atchain_slow_1p08V_125C.lib).
+
+Each table is 3 by 3 over the slew of the constrained pin and the slew of CLK (18.6 ps, 300.0 ps and 2.507 ns). The four middle columns are its corners, the constrained pin's slew first, and the last two are the least and greatest value over the whole table. A constraint is the least offset at which Q still reaches the right value within its settling window, as the characterisation note defines it.
+
+## Leakage
+
+| Corner | Mean over the states | Greatest state | Its state |
+|---|---|---|---|
+| typ_1p20V_25C | 0.250 nW | 0.325 nW | `!CLK&D&RESET_B&!Q` |
+| slow_1p08V_125C | 1.403 nW | 2.153 nW | `!CLK&D&RESET_B&!Q` |
+
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), the `leakage_power` of each of the 12 states of the inputs and the stored value, each solved as an operating point.
+
+## Pin access
+
+| Pin | Fewest points, 28 placements | Fewest tracks, 28 placements | Fewest points, 112 placements | Fewest tracks, 112 placements | Placements on one track or none |
+|---|---|---|---|---|---|
+| CLK | 2+ | 2+ | 2+ | 2+ | 0 of 28, 0 of 112 |
+| D | 2+ | 2+ | 2+ | 2+ | 0 of 28, 0 of 112 |
+| RESET_B | 2+ | 2+ | 2+ | 2+ | 0 of 28, 0 of 112 |
+| Q | 2+ | 1 | 2+ | 1 | 8 of 28, 32 of 112 |
+
+From `make pin-access` (doc/pin-access/at_dffr_1.tsv) and `make pin-access-full` (doc/pin-access/full/at_dffr_1.tsv). OpenROAD's `pin_access` runs on the Metal2 tracks of the ihp-sg13g2 platform, at seven offsets to the tracks in each of N, FN, FS and S, and at all four row phases in the full sweep. A point counts when its x lies on a Metal2 track. Points and tracks are counted up to two, so 2+ means two or more.
+
+The kit's sg13g2_dfrbpq_1 at the same 28 placements:
+
+| Pin | Fewest points | Fewest tracks | Placements under two points |
+|---|---|---|---|
+| RESET_B | 1 | 1 | 20 of 28 |
+| D | 0 | 0 | 20 of 28 |
+| Q | 0 | 0 | 4 of 28 |
+| CLK | 1 | 1 | 28 of 28 |
+
+From `make pin-access-kit` (doc/pin-access/kit/sg13g2_dfrbpq_1.tsv).

@@ -1,0 +1,94 @@
+# Kit comparison
+
+Every cell is held against its nearest kit cell, as the cell table names it, on one ngspice bench. Both cells are simulated from the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), so both carry the same extraction. The kit's own Liberty is not used, because it does not re-simulate within 5% on this extraction. The bench is three decks in `benches/compare/`, filled in and run by `atchain/compare.py`:
+
+| Deck | Copies | What it gives |
+|---|---|---|
+| `clock.sp` | 4 | CLK to Q on both edges, supply energy with Q held low and held high, CLK and D charge |
+| `states.sp` | 4 | the node voltages of the four leakage states |
+| `leakage.sp` | 4 | the operating point of each state, started from those voltages |
+
+The cell is placed in a wrapper subcircuit that connects its ports by name, because the kit orders them differently (sg13g2_dfrbpq_1 is `Q CLK D RESET_B VDD VSS`, at_dffr_1 is `CLK D RESET_B Q VDD VSS`). Inputs that the bench does not drive are tied to the levels under which the cell loads D. A kit cell that lacks one of our driven pins, or has a pin that our cell lacks, stops the bench with its name, as does a nearest cell that the kit's `sg13g2_stdcell` does not hold.
+
+## Conditions
+
+| Condition | Value |
+|---|---|
+| CLK and D slew | 18.6 ps from 20% to 80%, a straight ramp of slew / 0.6 |
+| Load on Q | 6 fF |
+| Clock | 4 ns period, rising edges at 2, 6, 10 ... 26 ns |
+| RESET_B | asserted for the DC solution, released at 0.5 ns |
+| D in the CLK to Q copy | toggles every other cycle, 1 ns ahead of the clock edge |
+| Models | the kit's `cornerMOSlv.lib`, sections as in the characterisation note, with seed 1 |
+| Largest time step | 10 ps in `clock.sp` |
+
+The slew and the load are options (`--slew`, `--load`), which the cross-checks use. A slew above 0.3 ns is refused, because a data ramp must end before the clock edge that follows it.
+
+## Figures
+
+Every ratio is ours over the kit's.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `clk_q_rise`, `clk_q_fall` | ps | CLK at 50% to Q at 50%, at the second rising and the second falling edge of Q (18 and 26 ns) |
+| `energy` | fJ | energy drawn from the cell's VDD per clock cycle with Q steady, averaged over the four cycles from 9 to 25 ns. It is the mean of a copy with D and Q held low and one with D and Q held high |
+| `clk_cap` | fF | charge drawn from the CLK source over one edge's window, over VDD, with D and Q low. The greater of the rising and falling edges |
+| `d_cap` | fF | the same for D, with CLK low |
+| `leakage` | nW | the mean VDD power of four operating points: CLK low and CLK high, each with D and Q low and with D and Q high, and RESET_B released |
+
+The pin capacitance follows the definition of the characterisation note, so our figures agree with our Liberty. The leakage states are set by a transient and solved as operating points from its node voltages (`.nodeset`), because a node that a state leaves floating drifts for microseconds. The two Q-steady energies are printed as well (`energy_q_low_fj` and `energy_q_high_fj` under `signoff`).
+
+Before it takes a figure, the bench requires Q to be within 2% of its rail ahead of each measured edge and at the end, and within 10% of its rail wherever it is held. A failed or garbled measure, an ngspice error or crash, a missing netlist and a figure that is not positive each stop the bench with a message and a non-zero exit.
+
+## Runs
+
+`make compare` runs every drawn cell and its kit cell at both corners, with no more than two ngspice processes at once, and writes `build/compare/CELL.tsv`. It first makes the kit cell's netlist with `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1`, which takes about a second. Each run has its own folder, `build/compare/CELL/CORNER/NAME/` with `clock`, `states` and `leakage` under it, where a deck can be rerun with `ngspice -b deck.sp`.
+
+The table is the datasheet's input. Its first line is `# written by make compare`, then a header line `corner figure ours kit ratio unit` and one row per corner and figure, tab-separated, in the order of the figures above. Delays have one decimal, energy and capacitance two, leakage three and ratios three, so the file is the same on every run.
+
+`signoff run` runs the same code as the bench `compare` (`--signoff`), once per corner, with signoff's header and our netlist. Its `[[spec]]` rows hold each CLK to Q ratio and the energy ratio of at_dffr_1 to at most 1.0 at both corners.
+
+| Run | Time on 2 cores |
+|---|---|
+| `make compare`, at_dffr_1 and sg13g2_dfrbpq_1 at both corners (12 processes) | 15 s |
+| `signoff run signoff/atchain.toml --only spec` | 14 s |
+
+## Results
+
+From `make compare` on the second drawing of at_dffr_1 (the sizing note gives the first):
+
+| Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
+|---|---|---|---|---|
+| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 |
+| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 |
+| energy per cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 |
+| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 |
+| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 |
+| leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 |
+| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 |
+| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 |
+| energy per cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 |
+| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 |
+| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
+| leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
+
+The three `[[spec]]` rows are met at both corners. For the first drawing the figures of design review P2, which came from a bench outside the project, lay within 5% of ours for CLK to Q and 7% for energy.
+
+## Cross-checks
+
+| Figure | Second simulation or calculation | Test |
+|---|---|---|
+| CLK to Q at 18.6 ps and 1 fF, both edges | the typical Liberty's `cell_rise` and `cell_fall` at (0.0186 ns, 0.001 pF), within 2 ps | `test_clk_to_q_against_liberty` |
+| energy, typical corner | a hand calculation from the clock nets' capacitance, within 20% | `test_energy_against_hand_calculation` |
+
+Q rising matches `cell_rise` (104.4 against 104.3 ps) and Q falling matches `cell_fall` (104.1 against 104.0 ps), on the second drawing.
+
+The hand calculation takes the capacitance that the clock inverters charge from VDD once a cycle, times VDD squared:
+
+- the wiring capacitors of `build/extracted/at_dffr_1.spice` that touch clkn or clkp. At each rising edge of clkn or clkp, a capacitor to a quiet net takes one swing, to a net that falls two swings, and to a net that rises none. The coupling between clkn and clkp therefore counts twice for each of them, the one from clkn to CLK twice, and the one from clkp to CLK not at all,
+- the gates on clkn and clkp, by width, at the charge over swing of a 1 um device of each type that the test simulates (`tests/cases/compare/devices.sp`),
+- the drain junctions of the two clock inverters, each device simulated alone with the same geometry and its channel off.
+
+The gates that CLK drives directly (the CLK inverter, and in at_dffr_1 the slave's n gate and the p device of its feedback) are charged by the clock's driver, not by VDD, so they count in the CLK capacitance and not here.
+
+For the second drawing this gives 7.2 fF of wiring, 4.5 fF of gates and 1.4 fF of junctions, or 18.9 fJ against the bench's 16.9 fJ. For the first it gave 28.5 fJ against 25.2 fJ. Because Q is steady, the load takes no charge, and the cross-check uses the 1 fF run.
