@@ -116,7 +116,7 @@ Each finding of the plan's design review has a row here with the case that fails
 CI time on two cores
 --------------------
 
-The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6d7864e beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1, 23 sites) characterised at two corners. The Debian packages were already installed, so their stage took no time. The run passed in 1,269 s with ``SIGNOFF OPEN``, open on routed only.
+The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 82ada8d beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1 in its second drawing, 24 sites) characterised at two corners and compared with sg13g2_dfrbpq_1. The Debian packages were already installed, so their stage took no time. The run passed in 1,070 s with ``SIGNOFF OPEN``, open on routed only.
 
 .. list-table::
    :header-rows: 1
@@ -126,19 +126,19 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - Measured
    * - Debian packages and venvs
      - 3 min
-     - 28 s
+     - 27 s
    * - netlists, rule table, layouts, LEF, extraction
      - 2 min
      - 3 s
    * - characterisation
      - 10 min
-     - 240 s for one cell at two corners (``make liberty``)
+     - 215 s for one cell at two corners (``make liberty``), of which 11 s the kit comparison bench
    * - pytest
      - 2 min
-     - 676 s, of which about 640 s the full search of C4
+     - 606 s, of which about 580 s the full search of C4 (the other tests took 27 s alone)
    * - pin-access report, 28 placements per cell
      - 5 min
-     - 73 s
+     - 63 s
    * - routed block
      - 10 min
      - not built yet
@@ -147,21 +147,21 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - not built yet
    * - signoff atchain, with its faults
      - 13 min
-     - 249 s, of which the ``pin_off_track`` fault 224 s
+     - 155 s, of which the ``pin_off_track`` fault 121 s
    * - signoff testchip
      - 8 min
      - not built yet
    * - total
      - 54 min
-     - 1,269 s
+     - 1,070 s
 
-Two earlier runs of the same command before characterisation, on commit 506f4ad and its parent, took 250 s and 366 s, so the stage figures are good to about a factor of 1.7.
+The first drawing's runs of the same command took 1,269 s on commit 6d7864e and 1,308 s on 73366ff, and two runs before characterisation, on commit 506f4ad and its parent, took 250 s and 366 s, so the stage figures are good to about a factor of 1.7.
 
 The pytest stage misses its 2 minutes, because the test of C4 searches every constraint of at_dffr_1 at both corners from nothing. It grows with each cell that is characterised, so a later issue must either move it out of every landing or make the search cheaper. Its cost is part of the characterisation miss below.
 
-The pin-access report misses its budget. It took 67 s for the 112 pins and placements of at_dffr_1 in the first run, which projects to about 14 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 12 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
+The pin-access report misses its budget. It took 63 s for the 112 pins and placements of at_dffr_1, which projects to about 13 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 8 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
 
 Characterisation on two cores
 -----------------------------
 
-``taskset -c 0,1 make liberty`` on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C took 200 s (372 CPU-seconds) in 30 ngspice processes and 688 copies, about 186 CPU-seconds per cell and corner against the plan's 50. One constraint copy costs 0.32 s (``python -m atchain.characterise.cost at_dffr_1`` under the same ``taskset``, a 2-copy and an 18-copy deck). Projected to ten cells at three corners this is about 53 minutes on two cores against 10, of which the constraints of C3 (about 5,100 copies) are 1,630 CPU-seconds and the delay, slew and energy decks about 4,400. The miss stands as ``plan:budget:characterise``. A full search from nothing (``make characterise`` with no ``lib/``) took 677 s for the two corners, and runs in CI only in the test of C4. The breakdown is in the characterisation note.
+``taskset -c 0,1 make liberty`` on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C took 200 s (372 CPU-seconds) in 30 ngspice processes and 688 copies, about 186 CPU-seconds per cell and corner against the plan's 50. One constraint copy costs 0.32 s (``python -m atchain.characterise.cost at_dffr_1`` under the same ``taskset``, a 2-copy and an 18-copy deck). Projected to ten cells at three corners this is about 53 minutes on two cores against 10, of which the constraints of C3 (about 5,100 copies) are 1,630 CPU-seconds and the delay, slew and energy decks about 4,400. The miss stands as ``plan:budget:characterise``. A full search from nothing (``make characterise`` with no ``lib/``) took 677 s for the two corners, and runs in CI only in the test of C4. The breakdown is in the characterisation note. These figures are from the first drawing of at_dffr_1; on the second, ``make liberty`` took 204 s in the CI run above, with the same processes and copies.

@@ -48,7 +48,7 @@ class at_dffr_1:
 
     # SLAVE, TRANSPARENT WHILE CLK IS HIGH
     # CLK itself gates the slave's n gate and its feedback's p device, so that the slave opens at once
-    # on the rising edge. The master still closes on clkn and clkp, so hold is unchanged.
+    # on the rising edge. The master still closes on clkn and clkp, which hold depends on.
     mp_tg2 = pmos(740 * n)(d=sx, g=clkn, s=m, b=VDD)
     mn_tg2 = nmos(420 * n)(d=sx, g=CLK, s=m, b=VSS)
     mp_s_data = pmos(420 * n)(d=sn, g=sx, s=VDD, b=VDD)

@@ -256,3 +256,24 @@ def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
     drains = sum(abs(charges[name]) for name in names[2:]) / 1.2
     switched = wiring_capacitance(lines) + gates + drains
     assert one_femtofarad["energy"] == pytest.approx(switched * 1.2 ** 2 * 1e15, rel=0.2)
+
+
+# PIN CAPACITANCE AND LEAKAGE AGAINST THE LIBERTY
+# The characteriser's pins and leakage decks are a second simulation of the same figures.
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_pin_capacitance_against_liberty(one_femtofarad, pin):
+    library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
+    committed = float(liberty.cell(library, CELL.name).find("pin", pin)[0].attributes["capacitance"]) * 1000
+    assert one_femtofarad[f"{pin.lower()}_cap"] == pytest.approx(committed, rel=0.05)
+
+
+def test_leakage_against_liberty(one_femtofarad):
+    library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
+    states = []
+    for group in liberty.cell(library, CELL.name).find("leakage_power"):
+        levels = {word.lstrip("!"): not word.startswith("!") for word in group.attributes["when"].split("&")}
+        if levels["RESET_B"] and levels["D"] == levels["Q"]:
+            states.append(float(group.attributes["value"]) / 1000)
+    assert len(states) == len(compare.LEAKAGE_STATES)
+    assert one_femtofarad["leakage"] == pytest.approx(sum(states) / len(states), rel=0.05)

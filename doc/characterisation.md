@@ -86,11 +86,12 @@ The hand-written decks use a 5 ps step. Delays, slews, constraints at one point,
 
 ## Run budget
 
-The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about 50 CPU-seconds per cell and corner. The figures below were measured on this machine under `taskset -c 0,1`.
+The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about 50 CPU-seconds per cell and corner. The figures below were measured on this machine under `taskset -c 0,1`, on the first drawing of at_dffr_1 except where the second is named.
 
 | Run | Processes | Copies | Time on 2 cores |
 |---|---|---|---|
 | `make liberty`, at_dffr_1 at both corners (CI) | 30 | 688 | 200 s (372 CPU-seconds) |
+| `make liberty`, the second drawing, in the CI run on commit 82ada8d | 30 | 688 | 204 s |
 | `make characterise` from no committed Liberty, both corners, run one after the other | 262 | 2,694 | 677 s |
 | `python -m atchain.characterise.cost at_dffr_1`, setup_rising rise at typ_1p20V_25C | 2 | 2 and 18 | 0.58 s and 5.67 s |
 
