@@ -31,10 +31,11 @@ RATIO_TOLERANCE = 0.05   # a ratio further than this share from ours over the ki
 # PRINTED PRECISION
 DIGITS = {"ps": 1, "fJ": 2, "fF": 2, "nW": 3, "um": 2, "um²": 2, "ratio": 3}
 
-# LIBERTY UNITS, as ps, fF and nW
+# LIBERTY UNITS, as ps, fF, nW and V
 TIME_UNITS = {"1ps": 1.0, "1ns": 1000.0}
 CAPACITANCE_UNITS = {"1ff": 1.0, "1pf": 1000.0}
 LEAKAGE_UNITS = {"1pw": 0.001, "1nw": 1.0, "1uw": 1000.0}
+VOLTAGE_UNITS = {"1v": 1.0, "1mv": 0.001}
 
 CONSTRAINT = re.compile(r"(setup|hold|recovery|removal)_(rising|falling)")
 AREA_TOLERANCE = 0.01    # um², between the Liberty's area and the LEF's size
@@ -88,6 +89,7 @@ class Library:
     time: float           # ps per unit
     capacitance: float    # fF per unit
     leakage: float        # nW per unit
+    energy: float = 0.0   # fJ per unit of internal_power
 
     @property
     def name(self):
@@ -117,9 +119,10 @@ def load_library(path, name):
     corner = top.attributes.get("default_operating_conditions")
     if corner not in corners.BY_NAME:
         raise DatasheetError(f"{path}: default_operating_conditions names no corner of the library ({corner})")
-    return Library(path, corner, top, group, unit(path, top, "time_unit", TIME_UNITS),
-                   unit(path, top, "capacitive_load_unit", CAPACITANCE_UNITS),
-                   unit(path, top, "leakage_power_unit", LEAKAGE_UNITS))
+    capacitance = unit(path, top, "capacitive_load_unit", CAPACITANCE_UNITS)
+    volts = unit(path, top, "voltage_unit", VOLTAGE_UNITS)
+    return Library(path, corner, top, group, unit(path, top, "time_unit", TIME_UNITS), capacitance,
+                   unit(path, top, "leakage_power_unit", LEAKAGE_UNITS), capacitance * volts ** 2)
 
 
 def libraries(paths, name):
@@ -539,6 +542,41 @@ def timing_section(entry, found):
         "values, input levels and edge slews that the characterisation note lists.", ""]
 
 
+def clock_energy(library, entry):
+    """(internal energy of a rising and a falling CLK edge at the first slew, C V^2 of the pin), in fJ."""
+    group = pin_group(library, entry.clock)
+    found = group.find("internal_power")
+    if not found:
+        raise library.error(f"no internal_power on {entry.clock}")
+    edges = []
+    for kind in ("rise_power", "fall_power"):
+        table = found[0].find(kind)
+        if not table:
+            raise library.error(f"no {kind} in the internal_power of {entry.clock}")
+        try:
+            edges.append(liberty.values(table[0])[0][0] * library.energy)
+        except (liberty.LibertyError, IndexError):
+            raise library.error(f"{kind} of {entry.clock} has no values") from None
+    vdd = corners.corner(library.corner).vdd
+    return edges[0], edges[1], pins(library, entry)[entry.clock][1] * vdd ** 2
+
+
+def energy_section(entry, found):
+    rows = []
+    for library in found:
+        rise, fall, pin = clock_energy(library, entry)
+        rows.append([library.corner, with_unit(rise, "fJ"), with_unit(fall, "fJ"), with_unit(rise + fall, "fJ"),
+                     with_unit(pin, "fJ")])
+    return [
+        "## Clock energy", "",
+        *table(["Corner", f"{entry.clock} rising", f"{entry.clock} falling", "A clock cycle",
+                f"{entry.clock} pin, C V^2"], rows), "",
+        f"From `{LIBERTY_COMMAND}` ({liberty_names(found)}), the `internal_power` of {entry.clock} at "
+        f"{duration(corners.SLEWS[0] * 1000)}, taken with D equal to Q, so that Q stays put. The last column is "
+        f"the energy that the clock's driver spends on the pin's capacitance in a cycle, which the supply figures "
+        "leave out.", ""]
+
+
 def constraint_section(entry, found):
     lines = ["## Setup, hold, recovery and removal", ""]
     first = None
@@ -621,6 +659,7 @@ def sheet(entry, liberty_paths, lef_folder, compare_folder, access_folder, comma
     lines += area_section(entry, found, lef_path, cell_size)
     lines += comparison_section(entry, found, compared)
     lines += timing_section(entry, found)
+    lines += energy_section(entry, found)
     lines += constraint_section(entry, found)
     lines += leakage_section(found)
     lines += access_section(entry, access_folder)

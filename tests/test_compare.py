@@ -277,3 +277,11 @@ def test_leakage_against_liberty(one_femtofarad):
             states.append(float(group.attributes["value"]) / 1000)
     assert len(states) == len(compare.LEAKAGE_STATES)
     assert one_femtofarad["leakage"] == pytest.approx(sum(states) / len(states), rel=0.05)
+
+
+def test_energy_against_liberty(one_femtofarad):
+    # The CLK internal_power of a rising and a falling edge is the characteriser's cycle with Q held.
+    library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
+    power = liberty.cell(library, CELL.name).find("pin", "CLK")[0].find("internal_power")[0]
+    cycle = sum(liberty.values(power.find(kind)[0])[0][0] for kind in ("rise_power", "fall_power")) * 1000
+    assert one_femtofarad["energy"] == pytest.approx(cycle, rel=0.05)

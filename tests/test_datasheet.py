@@ -14,6 +14,7 @@ DFFR = cells.cell("at_dffr_1")
 
 TINY_LIBERTY = """library (tiny) {
   time_unit : "1ns";
+  voltage_unit : "1V";
   capacitive_load_unit (1,pf);
   leakage_power_unit : "1pW";
   default_operating_conditions : typ_1p20V_25C;
@@ -83,6 +84,15 @@ def test_missing_constraint_table(tmp_path):
     (tmp_path / LIBERTY[1].name).write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="no hold table on D rising"):
         build(liberty_paths=[LIBERTY[0], tmp_path / LIBERTY[1].name])
+
+
+def test_missing_clock_energy(tmp_path):
+    text = LIBERTY[0].read_text()
+    start = text.index("pin (CLK)")
+    edited = text[:start] + text[start:].replace("internal_power ()", "internal_energy ()", 1)
+    (tmp_path / LIBERTY[0].name).write_text(edited)
+    with pytest.raises(datasheet.DatasheetError, match="no internal_power on CLK"):
+        build(liberty_paths=[tmp_path / LIBERTY[0].name, LIBERTY[1]])
 
 
 def test_lef_not_whole_sites(tmp_path):
@@ -217,7 +227,13 @@ def test_dffr_datasheet_from_stand_in():
     assert line_of(text, "| setup | D falling |").split(" | ")[2] == f"{fall[0][0] * 1000:.1f} ps"
 
     most = max(float(group.attributes["value"]) for group in typical.find("leakage_power")) / 1000
-    assert f"| {most:.3f} nW |" in line_of(text, "| typ_1p20V_25C | ")
+    leakage = text[text.index("## Leakage"):]
+    assert f"| {most:.3f} nW |" in line_of(leakage, "| typ_1p20V_25C | ")
+
+    power = pins["CLK"].find("internal_power")[0]
+    edges = [liberty.values(power.find(kind)[0])[0][0] * 1000 for kind in ("rise_power", "fall_power")]
+    energy = text[text.index("## Clock energy"):]
+    assert line_of(energy, "| typ_1p20V_25C | ").startswith(f"| typ_1p20V_25C | {edges[0]:.2f} fJ | {edges[1]:.2f} fJ |")
 
     report = [line.split("\t") for line in (ACCESS / "full" / "at_dffr_1.tsv").read_text().splitlines()[2:]]
     one_track = sum(1 for row in report if row[1] == "Q" and row[8] == "1")

@@ -80,6 +80,7 @@ The three `[[spec]]` rows are met at both corners. For the first drawing the fig
 |---|---|---|
 | CLK to Q at 18.6 ps and 1 fF, both edges | the typical Liberty's `cell_rise` and `cell_fall` at (0.0186 ns, 0.001 pF), within 2 ps | `test_clk_to_q_against_liberty` |
 | energy, typical corner | a hand calculation from the clock nets' capacitance, within 20% | `test_energy_against_hand_calculation` |
+| energy, typical corner | the typical Liberty's `internal_power` of CLK, a rising and a falling edge at 18.6 ps with Q held (17.25 fJ), within 5% | `test_energy_against_liberty` |
 | CLK and D capacitance, typical corner | the typical Liberty's `capacitance` of each pin, from the characteriser's pins deck, within 5% | `test_pin_capacitance_against_liberty` |
 | leakage, typical corner | the mean of the typical Liberty's four `leakage_power` states with RESET_B high and D equal to Q, within 5% | `test_leakage_against_liberty` |
 

@@ -66,6 +66,15 @@ From `make compare` on the extracted netlists of both cells, with a clock slew o
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width is a scalar, the greatest limit over the stored values, input levels and edge slews that the characterisation note lists.
 
+## Clock energy
+
+| Corner | CLK rising | CLK falling | A clock cycle | CLK pin, C V^2 |
+|---|---|---|---|---|
+| typ_1p20V_25C | 3.68 fJ | 13.57 fJ | 17.25 fJ | 6.47 fJ |
+| slow_1p08V_125C | 3.04 fJ | 11.03 fJ | 14.07 fJ | 5.12 fJ |
+
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), the `internal_power` of CLK at 18.6 ps, taken with D equal to Q, so that Q stays put. The last column is the energy that the clock's driver spends on the pin's capacitance in a cycle, which the supply figures leave out.
+
 ## Setup, hold, recovery and removal
 
 ### typ_1p20V_25C
