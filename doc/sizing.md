@@ -8,7 +8,7 @@ The slave's transmission gate opened on clkp, two inverter stages after CLK, and
 
 ## What was changed
 
-- CLK itself now gates the slave's n transmission gate (mn_tg2) and the p device of the slave's feedback (mp_sfb_clk), so the slave opens as soon as CLK rises. The master still closes on clkn and clkp, which hold depends on. At the falling edge the slave's n gate closes at once and its p gate closes on clkn, which is also the signal that opens the master's n gate, so the two latches are never open together for longer than before.
+- CLK itself now gates the slave's n transmission gate (mn_tg2) and the p device of the slave's feedback (mp_sfb_clk), so the slave opens as soon as CLK rises. The master still closes on clkn and clkp, which hold depends on. At the falling edge the slave's n gate closes at once and its p gate closes on clkn, which is also the signal that opens the master's n gate, so the two latches are never open together for longer than before. At the rising edge the slave now opens while the master's n gate is still on, for about one inverter delay and longer at slow clock slews. D that moves in that time is inside the setup window, and Q settles to whatever value the master keeps.
 - clkp now drives only the master's p transmission gate and the n device of the master's feedback, so its inverter is small (0.42/0.30 um) and sits beside the master's clkp column. The CLK inverter sits beside the slave's clock columns. clkn is the only clock net that crosses the cell.
 - The CLK inverter is skewed (0.42 um p, 0.74 um n), because clkn falling opens the slave's p gate, which carries Q falling.
 - The master NAND drives the slave harder: 1.00 um p (mp_m_data), 0.74 um n on the data input (mn_m_data) and 0.42 um on RESET_B (mn_m_reset). The slave gate is 0.74 um p and 0.42 um n.
