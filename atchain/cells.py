@@ -85,6 +85,10 @@ def main(argv):
     except KeyError as error:
         print(f"cells: {error.args[0]}", file=sys.stderr)
         return 1
+    lacking = [name for name, nearest in zip(argv[1:], kit) if not nearest]
+    if lacking:
+        print(f"cells: {' '.join(lacking)} names no nearest kit cell", file=sys.stderr)
+        return 1
     print(" ".join(sorted(set(kit))))
     return 0
 

@@ -285,3 +285,21 @@ def test_energy_against_liberty(one_femtofarad):
     power = liberty.cell(library, CELL.name).find("pin", "CLK")[0].find("internal_power")[0]
     cycle = sum(liberty.values(power.find(kind)[0])[0][0] for kind in ("rise_power", "fall_power")) * 1000
     assert one_femtofarad["energy"] == pytest.approx(cycle, rel=0.05)
+
+
+# NEAREST KIT CELLS FOR THE MAKEFILE
+
+def test_nearest_of_the_drawn_cells(capsys):
+    assert cells.main(["nearest", "at_dffr_1", "at_tspcr_1"]) == 0
+    assert capsys.readouterr().out.split() == ["sg13g2_dfrbpq_1"]
+
+
+def test_nearest_of_an_unknown_cell(capsys):
+    assert cells.main(["nearest", "nokit"]) == 1
+    assert "nokit is not in the cell table" in capsys.readouterr().err
+
+
+def test_nearest_of_a_cell_that_names_none(monkeypatch, capsys):
+    monkeypatch.setitem(cells.BY_NAME, "at_bare_1", dataclasses.replace(CELL, name="at_bare_1", nearest=""))
+    assert cells.main(["nearest", "at_dffr_1", "at_bare_1"]) == 1
+    assert "at_bare_1 names no nearest kit cell" in capsys.readouterr().err
