@@ -23,6 +23,10 @@ def spiceinit(kit):
     return "\n".join(lines + ["set num_threads=1", ""])
 
 
+# Appended to every deck.log after ngspice's own output. The words before the = keep the measure reader
+# from taking it for a measure.
+CPU_LINE = "cpu time (seconds) ="
+
 TRANSIENT = r"^\s*Measurements for Transient Analysis|^\s*No. of Data Rows"
 OPERATING_POINT = r"^\s*operating point done"
 
@@ -37,13 +41,20 @@ def run(deck, folder, expected, may_fail=(), finished=TRANSIENT):
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[2]), OMP_NUM_THREADS="1")
-    with open(folder / "deck.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "deck.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{folder / 'deck.log'}: ngspice exited with {result.returncode}")
-    return measures(text, expected, may_fail, str(folder / "deck.log"), finished)
+    log_path = folder / "deck.log"
+    with open(log_path, "w") as log:
+        with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT) as process:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    with open(log_path, "a") as log:
+        if text and not text.endswith("\n"):
+            log.write("\n")
+        log.write(f"{CPU_LINE} {usage.ru_utime + usage.ru_stime:.3f}\n")
+    if process.returncode != 0:
+        raise SimulationError(f"{log_path}: ngspice exited with {process.returncode}")
+    return measures(text, expected, may_fail, str(log_path), finished)
 
 
 def measures(text, expected, may_fail=(), where="log", finished=TRANSIENT):
