@@ -1,6 +1,7 @@
 import os
 import re
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -123,28 +124,112 @@ def fake_openroad(tmp_path, monkeypatch, body):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
-@pytest.mark.parametrize("body, words", [
-    ("echo 'Segmentation fault'\nexit 3\n", "openroad failed"),
-    ("echo 'ap u99 A 840 1920' > \"$PA_OUT\"\nexit 0\n", "u99/A is no pin of this floorplan"),
-    ("echo 'ap u0 A twelve 40' > \"$PA_OUT\"\nexit 0\n", "cannot read 'ap u0 A twelve 40'"),
-    ("exit 0\n", "ended without writing its access points"),
-    (": > \"$PA_OUT\"\nexit 0\n", "no line for u0/A"),
+def answering(answer):
+    """Body of a stand-in OpenROAD that gives each question of standard input the answer lines."""
+    return f'while read name lef orientation x y pin; do\n  printf "{answer}end $name\\n" > "$PA_ANSWERS"\ndone\n'
+
+
+@pytest.mark.parametrize("body, jobs, words", [
+    ("echo 'Segmentation fault'\nexit 3\n", "1", "(exit 3) before it answered"),
+    ("echo 'Segmentation fault'\nexit 3\n", "2", "(exit 3) before it answered"),
+    ("exit 0\n", "1", "(exit 0) before it answered"),
+    (answering("ap u99r1 A 840 1920\\n"), "1", "u99r1/A is not the pin asked, u0r1/A"),
+    (answering("ap $name A twelve 40\\n"), "1", "cannot read 'ap u0r1 A twelve 40'"),
+    (answering(""), "1", "no answer for u0r1/A"),
+    (answering("ap $name A 840 1920\\nnone $name A\\n"), "1", "u0r1/A has two access points"),
 ])
-def test_openroad_output_it_cannot_read(tmp_path, monkeypatch, capsys, body, words):
+def test_openroad_output_it_cannot_read(tmp_path, monkeypatch, capsys, body, jobs, words):
     fake_openroad(tmp_path, monkeypatch, body)
     code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
-                         "--work", str(tmp_path / "work"), "--jobs", "1"])
+                         "--work", str(tmp_path / "work"), "--jobs", jobs])
     assert code == 1
     assert words in capsys.readouterr().out
 
 
 def test_point_off_the_pin(tmp_path, monkeypatch, capsys):
-    fake_openroad(tmp_path, monkeypatch, "for name in $(sed -n 's/^- \\(u[0-9]*\\) .*/\\1/p' \"$PA_DEF\"); do\n"
-                  "  echo \"ap $name A 3000 3000\"\ndone > \"$PA_OUT\"\nexit 0\n")
+    fake_openroad(tmp_path, monkeypatch, answering("ap $name A 3000 3000\\n"))
     code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
                          "--work", str(tmp_path / "work"), "--jobs", "1"])
     assert code == 1
     assert "lies off the pin" in capsys.readouterr().out
+
+
+# OPENROAD PROCESSES
+
+@pytest.mark.parametrize("jobs, processes", [("27", 27), ("28", 28), ("29", 28)])
+def test_one_process_per_job_and_no_more_than_units(tmp_path, monkeypatch, capsys, jobs, processes):
+    fake_openroad(tmp_path, monkeypatch, answering("none $name A\\n"))
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
+                         "--work", str(tmp_path / "work"), "--jobs", jobs])
+    assert code == 0
+    assert f"28 pin_access calls in {processes} OpenROAD processes" in capsys.readouterr().out
+    assert len(list((tmp_path / "work").glob("worker*"))) == processes
+
+
+def test_malloc_cache_joins_the_tunables_given(tmp_path, monkeypatch):
+    monkeypatch.setenv("GLIBC_TUNABLES", "glibc.malloc.arena_max=2")
+    fake_openroad(tmp_path, monkeypatch, 'echo "$GLIBC_TUNABLES" > tunables.txt\n' + answering("none $name A\\n"))
+    code = command.main(["at_probe_one", "--lef", str(PROBES), "--out", str(tmp_path / "rows"),
+                         "--work", str(tmp_path / "work"), "--jobs", "1"])
+    assert code == 0
+    tunables = (tmp_path / "work" / "worker0" / "tunables.txt").read_text().strip()
+    assert tunables == "glibc.malloc.arena_max=2:" + run.MALLOC
+
+
+class Answers:
+    """Stands in for one OpenROAD process: gives the points in turn, None as no access point."""
+
+    folder = Path("stand-in")
+
+    def __init__(self, points):
+        self.points = list(points)
+        self.asked = []
+
+    def ask(self, name, lef_text, orientation, spot, pin):
+        self.asked.append(lef_text)
+        point = self.points.pop(0)
+        return [f"none {name} {pin}" if point is None else f"ap {name} {pin} {point[0]} {point[1]}"]
+
+
+def rounds_with(points):
+    macro = macros.read(PROBES, ["at_probe_tracks"])["at_probe_tracks"]
+    unit = ("at_probe_tracks", "B", N0)
+    search, worker = run.Search(), Answers(points)
+    run.run_rounds(worker, 0, unit, search, {"at_probe_tracks": macro}, run.Platform(None, None, None, 0, 420, 200),
+                   {unit: (0, 0)})
+    return search, worker
+
+
+OFF_TRACK = [(1850 + 10 * number, 1900) for number in range(9)]
+
+
+def test_search_done_in_the_last_round():
+    search, worker = rounds_with(OFF_TRACK[:8] + [(2100, 1900), (2520, 1900)])
+    assert len(worker.asked) == search.calls == run.ROUND_LIMIT
+    assert search.finished() and not search.stopped
+    assert report.row("at_probe_tracks", "B", N0, search).note == ""
+
+
+def test_search_past_the_last_round_stops():
+    search, worker = rounds_with(OFF_TRACK + [(2100, 1900), (2520, 1900)])
+    assert len(worker.asked) == search.calls == run.ROUND_LIMIT
+    assert search.stopped and worker.points == [(2520, 1900)]
+    assert report.row("at_probe_tracks", "B", N0, search).note == "search stopped at the round limit"
+
+
+def test_each_round_blocks_what_the_last_found():
+    search, worker = rounds_with([(2100, 1900), None, (2100, 1400)])
+    assert search.calls == 3 and search.finished()
+    assert "RECT 2.000 0.000 2.200 3.780 ;" in worker.asked[1]
+    assert "RECT 2.000 1.800 2.200 2.000 ;" in worker.asked[2]
+    assert "RECT 2.000 0.000 2.200 3.780 ;" not in worker.asked[2]
+
+
+def test_floorplan_has_rows_and_no_instance():
+    text = floorplan.def_text({"a": (480, 0), "b": (960, 9 * floorplan.HEIGHT)}, (1920, 10 * floorplan.HEIGHT))
+    assert "ROW row_0 CoreSite 0 0 N DO 4 BY 1 STEP 480 0 ;" in text
+    assert "ROW row_9 CoreSite 0 34020 FS DO 4 BY 1 STEP 480 0 ;" in text
+    assert "COMPONENTS" not in text and "NETS" not in text
 
 
 # JUDGEMENT
@@ -274,17 +359,20 @@ def test_points_return_to_cell_coordinates(orientation, expected):
 
 
 @pytest.mark.parametrize("lines, words", [
-    (["ap u0 A 10"], "cannot read"),
-    (["ap u9 A 10 20"], "no pin of this floorplan"),
-    (["ap u0 B 10 20"], "no pin of this floorplan"),
-    (["ap u0 A 10 20", "none u0 A"], "two access points"),
-    ([], "no line for u0/A"),
+    (["ap u0r1 A 10"], "cannot read"),
+    (["ap u9r1 A 10 20"], "u9r1/A is not the pin asked"),
+    (["ap u0r1 B 10 20"], "u0r1/B is not the pin asked"),
+    (["ap u0r1 A 10 20", "none u0r1 A"], "two access points"),
+    ([], "no answer for u0r1/A"),
 ])
-def test_garbled_points(tmp_path, lines, words):
-    out = tmp_path / "access.txt"
-    out.write_text("".join(line + "\n" for line in lines))
+def test_garbled_points(lines, words):
     with pytest.raises(run.AccessError, match=words):
-        run.parse_points(out, {"u0": "A"})
+        run.parse_point(lines, "u0r1", "A", "answers")
+
+
+@pytest.mark.parametrize("lines, point", [(["ap u0r1 A 10 -20"], (10, -20)), (["none u0r1 A"], None)])
+def test_points_read(lines, point):
+    assert run.parse_point(lines, "u0r1", "A", "answers") == point
 
 
 def test_copy_adds_metal2_obstructions():

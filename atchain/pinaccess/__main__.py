@@ -34,7 +34,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lef", nargs="*", default=[], help="LEF files that hold our cells")
     parser.add_argument("--out", required=True, help="folder for CELL.tsv")
-    parser.add_argument("--work", default="build/pin-access/run", help="run folders of the OpenROAD runs")
+    parser.add_argument("--work", default="build/pin-access/run", help="folders of the OpenROAD processes")
     parser.add_argument("--misses", help="the accepted misses; our cells are judged only when it is given")
     parser.add_argument("--full", action="store_true", help="all four row phases of each orientation")
     parser.add_argument("--kit", default="ihp-sg13g2", help="the flow's platform")
@@ -65,8 +65,10 @@ def main(argv=None):
     print(f"{'cell':<18} {'pin':<8} {'points':>6} {'tracks':>6} {'under 2':>7}  fewest at")
     for cell, pin, points, tracks, under, fewest in report.summary([item for items in rows.values() for item in items]):
         print(f"{cell:<18} {pin:<8} {points:>6} {tracks:>6} {under:>7}  {fewest}")
-    runs = sum(1 for _ in work.glob("round*/floorplan*"))
-    print(f"pin-access: {len(units)} pins and placements, {runs} OpenROAD runs, {time.monotonic() - start:.0f} s")
+    calls = sum(search.calls for search in searches.values())
+    processes = sum(1 for _ in work.glob("worker*"))
+    print(f"pin-access: {len(units)} pins and placements, {calls} pin_access calls in {processes} OpenROAD processes, "
+          f"{time.monotonic() - start:.0f} s")
     if misses is None:
         return 0
 

@@ -1,4 +1,4 @@
-"""Placements of a cell and the floorplan that holds one instance per pin and placement."""
+"""Placements of a cell, and the floorplan with a spot for every pin and placement."""
 
 import re
 from dataclasses import dataclass
@@ -71,20 +71,13 @@ def place(units, widths):
     return spots, (die_width, die_height)
 
 
-def def_text(instances, spots, die):
-    """DEF of named instances; instances maps name to (master, orientation, pin, unit)."""
-    rows = sorted({spots[unit][1] // HEIGHT for _, _, _, unit in instances.values()})
+def def_text(spots, die):
+    """DEF of the die and the rows that the spots use, with no instance: the instances are made one at a time."""
+    rows = sorted({y // HEIGHT for _, y in spots.values()})
     lines = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN pin_access ;",
              "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {die[0]} {die[1]} ) ;"]
     for index in rows:
         orientation = "FS" if index % 2 else "N"
         lines.append(f"ROW row_{index} CoreSite 0 {index * HEIGHT} {orientation} DO {die[0] // SITE} BY 1 STEP {SITE} 0 ;")
-    lines.append(f"COMPONENTS {len(instances)} ;")
-    for name, (master, orientation, _, unit) in instances.items():
-        x, y = spots[unit]
-        lines.append(f"- {name} {master} + PLACED ( {x} {y} ) {orientation} ;")
-    lines += ["END COMPONENTS", f"NETS {len(instances)} ;"]
-    for name, (_, _, pin, _) in instances.items():
-        lines.append(f"- net_{name} ( {name} {pin} ) ;")
-    lines += ["END NETS", "END DESIGN"]
+    lines.append("END DESIGN")
     return "\n".join(lines) + "\n"

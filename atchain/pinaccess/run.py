@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +13,12 @@ from . import floorplan
 SCRIPT = Path(__file__).with_name("access.tcl")
 TRACK_LIMIT = 2      # distinct tracks are counted up to this many
 ROUND_LIMIT = 10     # rounds of pin_access per pin and placement
-CHUNK = 16           # pins and placements in one floorplan
+OPENDB_ORIENTATIONS = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
+LEF_HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+# OpenROAD spends about a third of pin_access in malloc and free. A deeper per-thread cache in glibc
+# saves about a sixth of its time and changes no result.
+MALLOC = "glibc.malloc.tcache_count=65535"
 
 
 class AccessError(Exception):
@@ -36,6 +42,7 @@ class Search:
     tracks_done: bool = False    # no point is left off the tracks found so far
     exhausted: bool = False      # no point is left at all
     stopped: bool = False        # the round limit came first
+    calls: int = 0               # pin_access calls made
 
     @property
     def on_track(self):
@@ -118,30 +125,64 @@ def blockages(search, platform, macro):
     return boxes + [(x - half, y - half, x + half, y + half) for x, y, on in search.points if not on]
 
 
-# ONE RUN OF OPENROAD
+# OPENROAD PROCESSES
 
-def run_openroad(folder, platform, lef_text, def_text):
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.lef").write_text(lef_text)
-    (folder / "floorplan.def").write_text(def_text)
-    out = folder / "access.txt"
-    out.unlink(missing_ok=True)
-    environment = dict(os.environ, PA_PLATFORM=str(platform.path), PA_DEF=str(folder / "floorplan.def"),
-                       PA_OUT=str(out), PA_LEFS=f"{platform.tech_lef} {platform.cell_lef} {folder / 'cells.lef'}")
-    command = ["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
-    with open(folder / "openroad.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    return done.returncode, (folder / "openroad.log").read_text(), out
+class Worker:
+    """One OpenROAD process that reads the platform once and answers one pin at a time."""
+
+    def __init__(self, folder, platform, def_path):
+        self.folder = folder.resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        read_end, write_end = os.pipe()
+        tunables = ":".join(filter(None, [os.environ.get("GLIBC_TUNABLES"), MALLOC]))
+        environment = dict(os.environ, PA_PLATFORM=str(platform.path), PA_DEF=str(Path(def_path).resolve()),
+                           PA_LEFS=f"{platform.tech_lef} {platform.cell_lef}", PA_ANSWERS=f"/dev/fd/{write_end}",
+                           GLIBC_TUNABLES=tunables)
+        command = ["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
+        self.log = open(self.folder / "openroad.log", "w")
+        try:
+            self.process = subprocess.Popen(command, cwd=self.folder, env=environment, stdin=subprocess.PIPE,
+                                            stdout=self.log, stderr=subprocess.STDOUT, pass_fds=(write_end,),
+                                            text=True)
+        finally:
+            os.close(write_end)
+        self.answers = os.fdopen(read_end)
+
+    def ask(self, name, lef_text, orientation, spot, pin):
+        """The answer lines for instance NAME of the master in lef_text, placed at spot with only pin connected."""
+        lef = self.folder / f"{name}.lef"
+        lef.write_text(lef_text)
+        try:
+            self.process.stdin.write(f"{name} {lef} {OPENDB_ORIENTATIONS[orientation]} {spot[0]} {spot[1]} {pin}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.failed()
+        lines = []
+        for line in self.answers:
+            if line.split() == ["end", name]:
+                return lines
+            lines.append(line)
+        self.failed()
+
+    def failed(self):
+        code = self.process.wait()
+        tail = "\n".join((self.folder / "openroad.log").read_text().splitlines()[-5:])
+        raise AccessError(f"openroad stopped in {self.folder} (exit {code}) before it answered:\n{tail}")
+
+    def close(self):
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait()
+        self.answers.close()
+        self.log.close()
+        return code
 
 
-def parse_points(out, names):
-    """{instance: (x, y) or None} from the script's output; every connected instance must be there once."""
-    try:
-        lines = out.read_text().splitlines()
-    except OSError:
-        raise AccessError(f"{out}: pin_access ended without writing its access points") from None
-    found = {}
+def parse_point(lines, name, pin, where):
+    """(x, y) or None from the answer lines of one instance, which must hold exactly one line."""
+    found = []
     for line in lines:
         words = line.split()
         if len(words) == 5 and words[0] == "ap" and re.fullmatch(r"-?\d+", words[3]) and re.fullmatch(r"-?\d+", words[4]):
@@ -149,17 +190,15 @@ def parse_points(out, names):
         elif len(words) == 3 and words[0] == "none":
             point = None
         else:
-            raise AccessError(f"{out}: cannot read '{line}'")
-        name, pin = words[1], words[2]
-        if name not in names or names[name] != pin:
-            raise AccessError(f"{out}: {name}/{pin} is no pin of this floorplan")
-        if name in found:
-            raise AccessError(f"{out}: {name}/{pin} has two access points")
-        found[name] = point
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise AccessError(f"{out}: no line for {missing[0]}/{names[missing[0]]}")
-    return found
+            raise AccessError(f"{where}: cannot read '{line.strip()}'")
+        if words[1:3] != [name, pin]:
+            raise AccessError(f"{where}: {words[1]}/{words[2]} is not the pin asked, {name}/{pin}")
+        found.append(point)
+    if not found:
+        raise AccessError(f"{where}: no answer for {name}/{pin}")
+    if len(found) > 1:
+        raise AccessError(f"{where}: {name}/{pin} has two access points")
+    return found[0]
 
 
 def located(point, unit, spots, macros, platform):
@@ -171,47 +210,58 @@ def located(point, unit, spots, macros, platform):
     return local + (on_track,)
 
 
-def one_round(units, searches, macros, platform, folder):
-    """{unit: (x, y, on_track) in the cell's own coordinates, or None where DRT-0073 found nothing}."""
-    spots, die = floorplan.place(sorted(units, key=lambda unit: (unit[2].row_index, unit)),
-                                 {cell: macro.width for cell, macro in macros.items()})
-    names = {f"u{number}": unit for number, unit in enumerate(units)}
-    masters, instances = [], {}
-    for name, unit in names.items():
-        cell, pin, placement = unit
-        macro = macros[cell]
-        masters.append(macro.copy(f"pa_{name}", blockages(searches[unit], platform, macro)))
-        instances[name] = (f"pa_{name}", placement.orientation, pin, unit)
-    lef_text = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + "\n".join(masters) + "\nEND LIBRARY\n"
-    code, log, out = run_openroad(folder, platform, lef_text, floorplan.def_text(instances, spots, die))
-    if code != 0:
-        tail = "\n".join(log.splitlines()[-5:])
-        raise AccessError(f"openroad failed in {folder} (exit {code}):\n{tail}")
-    points = parse_points(out, {name: unit[1] for name, unit in names.items()})
-    return {names[name]: located(point, names[name], spots, macros, platform) if point else None
-            for name, point in points.items()}
+# ROUNDS
+
+def run_rounds(worker, number, unit, search, macros, platform, spots):
+    """Every round of one unit on one worker, until its search is finished or the round limit."""
+    cell, pin, placement = unit
+    macro = macros[cell]
+    for round_number in range(1, ROUND_LIMIT + 1):
+        name = f"u{number}r{round_number}"
+        lef_text = LEF_HEADER + macro.copy(f"pa_{name}", blockages(search, platform, macro)) + "\nEND LIBRARY\n"
+        lines = worker.ask(name, lef_text, placement.orientation, spots[unit], pin)
+        point = parse_point(lines, name, pin, worker.folder / "openroad.log")
+        search.calls += 1
+        if point is None:
+            search.nothing_found()
+        else:
+            search.points.append(located(point, unit, spots, macros, platform))
+        if search.finished():
+            return
+    search.stopped = True
 
 
 def search(units, macros, platform, folder, jobs):
-    """{unit: Search} for units of (cell, pin, placement), after as many rounds as they need. The
-    floorplans of a round, CHUNK units each, share the jobs."""
+    """{unit: Search} for units of (cell, pin, placement). Each of up to jobs OpenROAD processes takes
+    the next unit and runs all its rounds, so no process waits for a round of the others."""
     searches = {unit: Search() for unit in units}
-    open_units = list(units)
+    spots, die = floorplan.place(sorted(units, key=lambda unit: (unit[2].row_index, unit)),
+                                 {cell: macro.width for cell, macro in macros.items()})
+    folder.mkdir(parents=True, exist_ok=True)
+    def_path = folder / "floorplan.def"
+    def_path.write_text(floorplan.def_text(spots, die))
+    queue = list(enumerate(units))
+    lock = threading.Lock()
+    failures = []
+
+    def serve(worker_number):
+        worker = Worker(folder / f"worker{worker_number}", platform, def_path)
+        try:
+            while not failures:
+                with lock:
+                    if not queue:
+                        break
+                    number, unit = queue.pop(0)
+                run_rounds(worker, number, unit, searches[unit], macros, platform, spots)
+        except AccessError as error:
+            failures.append(error)
+        finally:
+            code = worker.close()
+        if code != 0 and not failures:
+            failures.append(AccessError(f"openroad ended in {worker.folder} with exit {code}"))
+
     with ThreadPoolExecutor(jobs) as pool:
-        for number in range(1, ROUND_LIMIT + 1):
-            if not open_units:
-                break
-            chunks = [open_units[start:start + CHUNK] for start in range(0, len(open_units), CHUNK)]
-            found = pool.map(lambda pair: one_round(pair[1], searches, macros, platform,
-                                                    folder / f"round{number}" / f"floorplan{pair[0]}"),
-                             enumerate(chunks))
-            points = {unit: point for result in found for unit, point in result.items()}
-            for unit in open_units:
-                if points[unit] is None:
-                    searches[unit].nothing_found()
-                else:
-                    searches[unit].points.append(points[unit])
-            open_units = [unit for unit in open_units if not searches[unit].finished()]
-    for unit in open_units:
-        searches[unit].stopped = True
+        list(pool.map(serve, range(min(jobs, len(units)))))
+    if failures:
+        raise failures[0]
     return searches
