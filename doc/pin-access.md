@@ -23,9 +23,17 @@ OpenROAD keeps only the chosen access point of a pin, so the report asks again w
 
 `pin_access` runs with `-min_access_points 1`, which stops its search at the first valid point. The validity of a point is unchanged, and the next round asks for the next one.
 
-`pin_access` stops with DRT-0073 at a pin with no access point. The script therefore connects one pin at a time, calls `pin_access` for it alone, catches DRT-0073 and records that pin as found nothing in that round, and goes on with the next pin in the same OpenROAD process. One bad pin costs no other pin a rerun and hides no other row. Any other error stops the report.
+`pin_access` stops with DRT-0073 at a pin with no access point. Every call therefore has one instance in the block and one pin on a net. The script catches DRT-0073, records that the pin found nothing in that round, and takes the next question in the same OpenROAD process. One bad pin costs no other pin a rerun and hides no other row. Any other error stops the report.
 
 OpenROAD also offers points just off a pin, where the via landing still overlaps it. Those count like any other. A point more than half a track pitch from its pin stops the report, because it can only come from a wrong transformation.
+
+## Running the rounds
+
+The rounds of one pin and placement depend on each other, while different pins and placements are independent. The report starts one OpenROAD process per job (`--jobs`, by default the cores it may run on), and each process reads the technology LEF, the platform's cell LEF, an empty floorplan and the platform's tracks once. A process takes the next pin and placement and asks all of its rounds before it takes another, so no process waits for the rounds of the others. For each question the report writes the copy with that round's obstructions. The process reads it, places one instance on the spot of that pin and placement, connects the pin, runs `pin_access`, and then removes the instance, its net and the copy's library.
+
+- Every pin and placement has its own spot in one floorplan of all of them, at its site phase and row, so each of its rounds sees the same tracks in whichever process it is asked.
+- Once it has run, the router of OpenROAD 26Q2 follows every change to the block, and it stops with map::at when an instance of a master that it has not read is made. The script therefore runs `pin_access` once with no pin connected after it reads each copy, which costs about 8 ms.
+- In a profile of one call (perf), OpenROAD spent about a third of `pin_access` in malloc and free. The processes run with glibc's per-thread cache raised to 65535 chunks (`GLIBC_TUNABLES=glibc.malloc.tcache_count=65535`). In eight runs with it, each paired with one without, of two floorplans written by 2d42031 (the first of round 1 with 16 CLK placements, and one Q placement of round 3), the time fell to 0.83 and 0.84 of that without it.
 
 ## Judgement
 
@@ -65,6 +73,31 @@ The kit's flip-flops at the same 28 placements (rows in `doc/pin-access/kit/`) h
 | sg13g2_sdfrbpq_1 | RESET_B | 1 | 20 |
 | sg13g2_sdfrbpq_1 | Q | 2 | 0 |
 
+## Run time
+
+The times below are of the command of `make pin-access` on at_dffr_1 alone, five runs of each commit in turn under `taskset -c 0,1` after one run that was not counted, each timed as a whole process. Other work ran on the machine's other cores meanwhile.
+
+| Commit | How the rounds ran | Minimum | Median | Maximum | CPU, median |
+|---|---|---|---|---|---|
+| 2d42031 | a round at a time, in floorplans of 16 pins and placements | 71.7 s | 80.5 s | 95.8 s | 128 s |
+| c9b8e63 | whole pins and placements in 2 OpenROAD processes | 47.3 s | 53.2 s | 55.6 s | 106 s |
+
+Taken pair by pair, c9b8e63 needed 0.65 of the time of 2d42031 (median of the five pairs). The rows of every run equal `doc/pin-access/at_dffr_1.tsv` byte for byte. One run each of `make pin-access-full` (189 s) and `make pin-access-kit` (266 s) at c9b8e63 wrote the committed rows of `doc/pin-access/full/` and `doc/pin-access/kit/` byte for byte too.
+
+In 2d42031 a round began only when every floorplan of the last one had ended. Its third round was one floorplan of the eight Q placements with a single track, which took 26 s on one core while the other had nothing to do.
+
+Nearly all of the time is in `pin_access` itself. With clock readings added around each call of the `access.tcl` of c9b8e63 (one run of 62 s), the calls took these CPU times:
+
+| Pin | Answer | Calls | CPU | Per call |
+|---|---|---|---|---|
+| CLK | a point | 56 | 38.6 s | 0.69 s |
+| D | a point | 56 | 26.7 s | 0.48 s |
+| RESET_B | a point | 56 | 15.1 s | 0.27 s |
+| Q | a point | 64 | 9.0 s | 0.14 s |
+| Q | none | 8 | 30.2 s | 3.78 s |
+
+The calls that read each new copy took 2.0 s in all. A call that finds nothing tries every kind of point and every via before it gives up. Q needs such a call at each of its eight placements with one track, to show that no other track is left, and those eight calls are a quarter of the time. Because the wall time on two cores is about half the CPU time of the calls, 30 s per cell needs a cell's calls to take about 60 CPU-seconds, where the whole runs of at_dffr_1 above took 106 CPU-seconds (median).
+
 ## Drawing for access
 
 The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 links, and OpenROAD found no point for CLK or D at 64 of 112 placements. Probes with one pin and chosen obstructions (run with this report) gave the rules the redrawn cell follows:
@@ -80,4 +113,4 @@ The first redrawn at_dffr_1 spread the two RESET_B gates over two empty columns 
 - D runs on t6 from its n-side link over the empty column before the clkp inverter, and turns down to t5 at its end. D on t6 alone had one point at four of the 28 placements while clkn ran on t5 below it, and at two once clkn had moved to t4. The second bar on t5 gives it two at all 112.
 - Q adds a stub on t6 to its edge strap.
 
-With the CLK bar ended at its second gate contact, the stretch between the Metal2 links of sx and clkn is 0.53 um, and CLK has one point at many placements. The planted fault pin_off_track is that change.
+With the CLK bar ended at its second gate contact, the stretch between the Metal2 links of sx and clkn is 0.53 um, and CLK has one point at many placements. The planted fault pin_off_track is that change. With it, the fault's command at c9b8e63 prints twelve miss lines for CLK and the share line and fails, as it does at 2d42031, in 58 s against 98 s (one run each under `taskset -c 0,1`).
