@@ -1,3 +1,4 @@
+import itertools
 import os
 import shutil
 
@@ -104,7 +105,13 @@ def test_preparation_loads_a_one_by_a_clock_pulse():
 def test_energy_less_leakage_and_load():
     # 30 fC from 1.2 V over 10 ns with 100 nW of leakage and 10 fF charged: 36 - 1 - 14.4 fJ.
     values = {"rise_charge_0": -30e-15}
-    assert arcs.energy(values, "rise", 0, 1.2, 0.0, 10.0, 1e5, 0.01) == pytest.approx(0.0206)
+    assert arcs.energy(values, "rise", 0, 1.2, 0.0, 10.0, 1e5, 0.01, 1.2) == pytest.approx(0.0206)
+
+
+def test_energy_takes_the_load_charge_of_its_window():
+    # Q rose by 1.1 V of 1.2 within the window, so the supply gave the 10 fF load 13.2 fJ of it
+    values = {"rise_charge_0": -30e-15}
+    assert arcs.energy(values, "rise", 0, 1.2, 0.0, 10.0, 1e5, 0.01, 1.1) == pytest.approx(0.0218)
 
 
 def test_settled_output_just_past_the_limit():
@@ -120,15 +127,15 @@ def setup_plan(offset=50):
     return constraints.Plan(constraints.Point(table, 0.0186, 0.0186), constraints.Variant(1), offset)
 
 
-def copy_values(cross_ns, end=1.2, start=0.0):
-    return {"q_start_0": start, "q_end_0": end, "q_cross_0": None if cross_ns is None else cross_ns * 1e-9}
+def copy_values(delay_ns, end=1.2, start=0.0):
+    return {"q_start_0": start, "q_end_0": end, "q_delay_0": None if delay_ns is None else delay_ns * 1e-9}
 
 
 @pytest.mark.parametrize("late, passed", [(-1e-6, True), (1e-6, False)])
 def test_settling_window_edge(late, passed):
-    capture, window = 2.0, 0.25
-    values = copy_values(capture + window + late)
-    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, values, capture, window) is passed
+    window = 0.25
+    values = copy_values(window + late)
+    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, values, window) is passed
 
 
 def test_window_is_own_delay_and_a_share_of_the_fastest():
@@ -144,30 +151,30 @@ def test_window_is_own_delay_and_a_share_of_the_fastest():
 
 @pytest.mark.parametrize("share, passed", [(1 - constraints.RAIL + 0.001, True), (1 - constraints.RAIL - 0.001, False)])
 def test_end_level_edge(share, passed):
-    values = copy_values(2.1, end=1.2 * share)
-    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, values, 2.0, 0.25) is passed
+    values = copy_values(0.1, end=1.2 * share)
+    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, values, 0.25) is passed
 
 
 def test_copy_that_did_not_start_from_its_value():
     with pytest.raises(constraints.ConstraintError, match="starts with Q at 0.600 V"):
-        constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(2.1, start=0.6), 2.0, 0.2)
+        constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(0.1, start=0.6), 0.2)
 
 
 def test_settled_copy_without_a_crossing():
     with pytest.raises(constraints.ConstraintError, match="crossing was not measured"):
-        constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(None), 2.0, 0.2)
+        constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(None), 0.2)
 
 
 def test_unsettled_copy_fails_without_a_crossing():
-    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(None, end=0.0), 2.0, 0.2) is False
+    assert constraints.passes(CELL, TYPICAL, setup_plan(), 0, copy_values(None, end=0.0), 0.2) is False
 
 
 def test_removal_copy_that_glitches():
     table = constraints.Table("removal_rising", "RESET_B", "rise", "removal")
     plan = constraints.Plan(constraints.Point(table, 0.0186, 0.0186), constraints.Variant(0), 50)
     quiet = {"q_start_0": 0.0, "q_end_0": 0.0, "q_peak_0": 0.5}
-    assert constraints.passes(CELL, TYPICAL, plan, 0, quiet, 2.0, 0.2)
-    assert not constraints.passes(CELL, TYPICAL, plan, 0, quiet | {"q_peak_0": 0.7}, 2.0, 0.2)
+    assert constraints.passes(CELL, TYPICAL, plan, 0, quiet, 0.2)
+    assert not constraints.passes(CELL, TYPICAL, plan, 0, quiet | {"q_peak_0": 0.7}, 0.2)
 
 
 def test_capture_follows_the_longest_lead():
@@ -265,7 +272,7 @@ def threshold(monkeypatch):
     """Copies pass from a given offset in ps up, per point; no ngspice runs."""
     limits = {}
 
-    def simulate(cell, corner, netlist, folder, name, plans, delays, slacks=None):
+    def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
         return [plan.offset >= limits.get(plan.point, 37) for plan in plans]
 
     monkeypatch.setattr(constraints, "simulate", simulate)
@@ -280,7 +287,7 @@ def test_committed_values_that_bracket(threshold):
     table = setup_table()
     values = {point: 37 for point in constraints.points(table)}
     outcome = constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
-    assert outcome.copies == 18 and outcome.runs == 1
+    assert outcome.copies == 18 and outcome.runs == 9
 
 
 @pytest.mark.parametrize("value, words", [(38, "passes 1 ps tighter"), (36, "fails")])
@@ -291,8 +298,22 @@ def test_pair_missing_the_bracket_by_one_ps(threshold, value, words):
     values[last] = value
     with pytest.raises(constraints.StaleError) as caught:
         constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
-    assert f"D slew 2.5074 ns, clock slew 2.5074 ns: {value / 1000:.3f} ns {words}" in str(caught.value)
-    assert str(caught.value).count("at_dffr_1") == 1
+    assert caught.value.lines == [f"at_dffr_1 setup_rising_D_rise at D slew 2.5074 ns, clock slew 2.5074 ns "
+                                  f"at typ_1p20V_25C: {value / 1000:.3f} ns {words}"]
+
+
+def test_stale_points_of_every_table_are_named(threshold):
+    setup, hold = constraints.tables(CELL)[0], constraints.tables(CELL)[2]
+    committed = {point: 37 for table in constraints.tables(CELL) for point in constraints.points(table)}
+    loose, failing = constraints.points(setup)[0], constraints.points(hold)[4]
+    committed[loose], committed[failing] = 40, 34
+    with pytest.raises(constraints.StaleError) as caught:
+        constraints.characterise(CELL, TYPICAL, "net", "folder", committed, {}, full=False)
+    assert len(caught.value.lines) == 2
+    assert any("setup_rising_D_rise at D slew 0.0186 ns, clock slew 0.0186 ns" in line and "passes 1 ps tighter"
+               in line for line in caught.value.lines)
+    assert any("hold_rising_D_rise at D slew 0.3 ns, clock slew 0.3 ns" in line and "fails" in line
+               for line in caught.value.lines)
 
 
 def test_search_from_nothing(threshold):
@@ -359,6 +380,24 @@ def test_truncated_liberty():
         liberty.parse(text[: len(text) // 2])
 
 
+def test_window_delays_read_back():
+    found = figures()
+    found.clock[("delay", "rise")] = [[0.1 + 0.01 * row] * 7 for row in range(7)]
+    found.control[("delay", "fall")] = [[0.3 + 0.02 * row] * 7 for row in range(7)]
+    library = liberty.parse(liberty.write(TYPICAL, [(CELL, found)], "make characterise"))
+    delays = liberty.window_delays(library, CELL, "at_dffr_1")
+    assert delays[("clock", "rise")][6][0] == pytest.approx(0.16)
+    assert delays[("control", "fall")][3][0] == pytest.approx(0.36)
+    assert set(delays) == {("clock", "rise"), ("clock", "fall"), ("control", "fall")}
+
+
+def test_window_delays_without_the_control_arc():
+    text = liberty.write(TYPICAL, [(CELL, figures())], "make characterise")
+    text = text.replace('related_pin : "RESET_B";', 'related_pin : "SET_B";')
+    with pytest.raises(liberty.LibertyError, match="no RESET_B cell_fall"):
+        liberty.window_delays(liberty.parse(text), CELL, "at_dffr_1")
+
+
 def test_specify_from_liberty():
     library = liberty.parse(liberty.write(TYPICAL, [(CELL, figures())], "make characterise"))
     text = verilog.model(CELL, verilog.timing(library, CELL))
@@ -379,25 +418,106 @@ def side_copies(first, second):
 def test_slowest_side_state(first, second):
     copies, low, high = side_copies(first, second)
     assert arcs.slowest(copies, (0.0186, 0.001), "fall") == (high if second > first else low)
-    assert arcs.slowest_sides(copies, "fall") == [high if second > first else low]
+    row = arcs.row_sides(copies, "fall")[0.0186]
+    assert row.side == (high if second > first else low)
+    assert row.delay == max(first, second)
+
+
+@pytest.mark.parametrize("share, near", [(1 - arcs.CLOSE + 0.001, True), (1 - arcs.CLOSE - 0.001, False)])
+def test_near_side_just_past_the_limit(share, near):
+    copies, low, high = side_copies(0.4, 0.4 * share)
+    assert arcs.row_sides(copies, "fall")[0.0186] == arcs.Row(low, (high,) if near else (), 0.4)
+
+
+@pytest.mark.parametrize("own, other", [(1.10, 1.12), (1.12, 1.10)])
+def test_near_side_slower_at_the_largest_load(own, other):
+    copies, low, high = side_copies(0.4, 0.38)
+    heaviest = corners.LOADS[-1]
+    copies[(low, 0.0186, heaviest)] = {("delay", "fall"): own}
+    copies[(high, 0.0186, heaviest)] = {("delay", "fall"): other}
+    rows = arcs.row_sides({key: value for key, value in copies.items() if key[2] == 0.001}, "fall")
+    assert arcs.slower_rows(copies, rows, "fall") == ({0.0186: [high]} if other > own else {})
+
+
+def test_control_table_takes_the_slower_side_at_each_point():
+    low, high = (("CLK", 0), ("D", 0)), (("CLK", 1), ("D", 0))
+    copies = {}
+    for index, (slew, load) in enumerate(itertools.product(corners.SLEWS, corners.LOADS)):
+        copies[(low, slew, load)] = {("delay", "fall"): 1.0 + index}
+        if index % 2:
+            copies[(high, slew, load)] = {("delay", "fall"): 1.5 + index}
+    rows = arcs.control_tables(CELL, copies, "fall")[("delay", "fall")]
+    flat = [value for row in rows for value in row]
+    assert flat == [1.0 + index + (0.5 if index % 2 else 0) for index in range(49)]
+
+
+def test_control_table_with_a_point_missing():
+    copies = {((("CLK", 0), ("D", 0)), 0.0186, 0.001): {("delay", "fall"): 1.0}}
+    with pytest.raises(arcs.ArcError, match="no copy gave the point"):
+        arcs.control_tables(CELL, copies, "fall")
 
 
 def test_side_states_of_a_reset_flop():
     assert len(arcs.side_states(CELL)) == 4
 
 
-def test_check_widens_the_committed_copy_and_narrows_the_tighter(monkeypatch):
+def test_check_takes_the_allowances(monkeypatch):
     seen = []
 
-    def simulate(cell, corner, netlist, folder, name, plans, delays, slacks=None):
-        seen.extend((plan.offset, slack) for plan, slack in zip(plans, slacks))
+    def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
+        seen.append((paired, sorted(plan.offset for plan in plans)))
         return [True] * len(plans)
 
     monkeypatch.setattr(constraints, "simulate", simulate)
+    point = constraints.points(setup_table())[0]
+    constraints.check_point(CELL, TYPICAL, "net", "folder", point, 37, {}, constraints.Outcome())
+    assert seen == [(True, [36, 37])]
+
+
+def pair_values(committed_ps, tighter_ps, tighter_end=1.2):
+    """q_delay of the committed copy (index 0) and the tighter one (index 1), in ps."""
+    return {"q_end_0": 1.2, "q_end_1": tighter_end,
+            "q_delay_0": None if committed_ps is None else committed_ps * 1e-12,
+            "q_delay_1": None if tighter_ps is None else tighter_ps * 1e-12}
+
+
+@pytest.mark.parametrize("step, allowance", [
+    (2.0, constraints.NOISE),                                   # steep: the fixed allowance
+    (0.05, 0.05e-3),                                            # flat: the pair's own step
+    (constraints.NOISE * 1e3 - 0.001, constraints.NOISE - 1e-6),
+    (constraints.NOISE * 1e3 + 0.001, constraints.NOISE),
+    (-0.02, 0.0),                                               # the tighter copy crossed first
+])
+def test_allowance_follows_the_pair_step(step, allowance):
+    plans = [setup_plan(865), setup_plan(864)]
+    found = constraints.allowances(TYPICAL, plans, pair_values(460.0, 460.0 + step))
+    assert found == pytest.approx([allowance, -allowance])
+
+
+def test_allowance_in_either_order():
+    plans = [setup_plan(864), setup_plan(865)]
+    values = {"q_end_0": 1.2, "q_end_1": 1.2, "q_delay_0": 460.05e-12, "q_delay_1": 460.0e-12}
+    assert constraints.allowances(TYPICAL, plans, values) == pytest.approx([-0.05e-3, 0.05e-3])
+
+
+@pytest.mark.parametrize("values", [pair_values(460.0, None), pair_values(460.0, 460.05, tighter_end=0.0)])
+def test_allowance_without_a_step(values):
+    plans = [setup_plan(865), setup_plan(864)]
+    assert constraints.allowances(TYPICAL, plans, values) == [constraints.NOISE, -constraints.NOISE]
+
+
+def test_each_point_has_a_check_deck_of_its_own(monkeypatch):
+    names = []
+
+    def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
+        names.append((name, {plan.point for plan in plans}))
+        return [plan.offset >= 37 for plan in plans]
+
+    monkeypatch.setattr(constraints, "simulate", simulate)
     table = setup_table()
-    values = {point: 37 for point in constraints.points(table)}
-    constraints.check(CELL, TYPICAL, "net", "folder", table, values, {}, constraints.Outcome())
-    assert set(seen) == {(37, constraints.NOISE), (36, -constraints.NOISE)}
+    constraints.confirm(CELL, TYPICAL, "net", "folder", table, {point: 37 for point in constraints.points(table)}, {})
+    assert len(names) == 9 and all(len(points) == 1 for _, points in names)
+    assert "setup_rising_D_rise/2.5074ns_0.3ns/check" in {name for name, _ in names}
 
 
 # AREA
@@ -408,3 +528,46 @@ def test_area_from_the_lef():
     assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(11.52 * 3.78)  # 24 sites
     with pytest.raises(KeyError, match="holds no macro at_dffr_9"):
         area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_9")
+
+
+# VARIANTS THAT CANNOT SET A PULSE WIDTH
+
+@pytest.mark.parametrize("first, second", [((100, 200), (20, 90)), ((20, 90), (100, 200))])
+def test_dominated_variant_ends_its_search(first, second):
+    ranges = {"one": first, "two": second}
+    known = {}
+    constraints.dominated(ranges, {"one": False, "two": False}, known)
+    lower = "two" if first[0] == 100 else "one"
+    assert known == {lower: 90}
+
+
+@pytest.mark.parametrize("high, ends", [(101, True), (102, False)])
+def test_dominated_just_past_the_bound(high, ends):
+    known = {}
+    constraints.dominated({"one": (100, 200), "two": (20, high)}, {"one": False, "two": False}, known)
+    assert known == ({"two": high} if ends else {})
+
+
+def test_dominated_by_a_found_value():
+    known = {"one": 150}
+    constraints.dominated({"one": (149, 150), "two": (20, 150)}, {"one": False, "two": False}, known)
+    assert known == {"one": 150, "two": 150}
+
+
+def test_untried_range_is_never_dominated():
+    known = {}
+    constraints.dominated({"one": (100, 200), "two": (20, 90)}, {"one": False, "two": True}, known)
+    assert known == {}
+
+
+def test_pulse_width_search_takes_the_worst_variant(threshold, monkeypatch):
+    table = constraints.Table("min_pulse_width", "RESET_B", "fall", "control")
+    point = constraints.points(table)[0]
+    limits = {variant: 300 + 17 * index for index, variant in enumerate(constraints.variants(CELL, table))}
+
+    def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
+        return [plan.offset >= limits[plan.variant] for plan in plans]
+
+    monkeypatch.setattr(constraints, "simulate", simulate)
+    outcome = constraints.search(CELL, TYPICAL, "net", "folder", table, {}, {})
+    assert outcome.values[point] == max(limits.values())

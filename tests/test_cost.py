@@ -179,7 +179,7 @@ def test_copy_cost_refuses_a_one_point_table(no_simulation, capsys, table):
 
 
 def test_copy_cost_takes_a_nine_point_table(no_simulation):
-    with pytest.raises(Simulated, match="clk_q"):
+    with pytest.raises(Simulated, match="hold_rising_D_fall_pair"):
         cost.main(["at_dffr_1", "--table", "hold_rising_D_fall", "--committed", str(ROOT / "lib")])
 
 

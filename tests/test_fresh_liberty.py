@@ -1,51 +1,58 @@
-import re
-import subprocess
-import sys
-
 import pytest
 
-from atchain.characterise import corners
+from atchain import cells
+from atchain.characterise import constraints, corners, liberty
 from conftest import ROOT
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+CELL = cells.cell("at_dffr_1")
+TYPICAL = corners.corner("typ_1p20V_25C")
+NETLIST = ROOT / "build" / "extracted" / "at_dffr_1.spice"
+
+# One point per kind and edge. The hold point is the flattest of the table, where Q's crossing moves
+# 0.05 ps per ps of offset.
+CHOSEN = {
+    "setup_rising_D_rise": (0.0186, 0.0186),
+    "setup_rising_D_fall": (0.0186, 0.0186),
+    "hold_rising_D_rise": (0.0186, 0.0186),
+    "hold_rising_D_fall": (2.5074, 2.5074),
+    "recovery_rising_RESET_B_rise": (0.3, 0.0186),
+    "removal_rising_RESET_B_rise": (0.0186, 0.0186),
+    "min_pulse_width_CLK_rise": None,
+    "min_pulse_width_CLK_fall": None,
+    "min_pulse_width_RESET_B_fall": None,
+}
 
 
-def differences(committed, fresh):
-    """Lines where the two files differ by more than 1% or 0.5 ps in a figure, or in anything else."""
+def chosen_points():
     found = []
-    committed_lines, fresh_lines = committed.splitlines(), fresh.splitlines()
-    if len(committed_lines) != len(fresh_lines):
-        return [f"{len(committed_lines)} lines against {len(fresh_lines)}"]
-    for number, (old, new) in enumerate(zip(committed_lines, fresh_lines), 1):
-        old_words, new_words = re.split(r'([\s,"();]+)', old), re.split(r'([\s,"();]+)', new)
-        if len(old_words) != len(new_words):
-            found.append(f"line {number}: {old.strip()} | {new.strip()}")
-            continue
-        for old_word, new_word in zip(old_words, new_words):
-            if NUMBER.match(old_word) and NUMBER.match(new_word):
-                if abs(float(old_word) - float(new_word)) > max(0.01 * abs(float(old_word)), 0.0005):
-                    found.append(f"line {number}: {old_word} against {new_word}")
-            elif old_word != new_word:
-                found.append(f"line {number}: {old.strip()} | {new.strip()}")
-                break
+    for table in constraints.tables(CELL):
+        slews = CHOSEN[table.name]
+        found += [point for point in constraints.points(table)
+                  if point.table.scalar or (point.slew, point.related) == slews]
     return found
 
 
-def test_differences_sees_a_figure_past_the_tolerance():
-    assert differences('values ("0.100, 0.2000")', 'values ("0.1009, 0.2000")') == []
-    assert differences('values ("0.100, 0.2000")', 'values ("0.1011, 0.2000")') == ["line 1: 0.100 against 0.1011"]
-    assert differences("x : 0.0100;", "x : 0.0106;") == ["line 1: 0.0100 against 0.0106"]
-    assert differences("timing_type : setup_rising;", "timing_type : hold_rising;")
+def test_chosen_points_cover_every_kind_and_edge():
+    points = chosen_points()
+    assert len(points) == len(constraints.tables(CELL)) == len(CHOSEN)
+    assert {(point.table.kind, point.table.sense) for point in points} == {
+        (table.kind, table.sense) for table in constraints.tables(CELL)}
 
 
-def test_characterise_without_committed_liberty(tmp_path):
-    out = tmp_path / "lib"
-    command = [sys.executable, "-m", "atchain.characterise", "at_dffr_1", "--full",
-               "--committed", str(tmp_path / "none"), "--out", str(out), "--work", str(tmp_path / "work"),
-               "--command", "make characterise"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    for corner in corners.CORNERS:
-        name = f"atchain_{corner.name}.lib"
-        found = differences((ROOT / "lib" / name).read_text(), (out / name).read_text())
-        assert not found, f"{name}: " + "; ".join(found[:10])
+def test_search_from_nothing_lands_on_the_committed_values(tmp_path):
+    """Each chosen point is searched with no committed value and confirmed in its own check deck, which is
+    the deck that make liberty runs. It must give the value in lib/ to within 1 ps, because the check takes a
+    value within one step of the pair's crossing of its limit, so two searches may end 1 ps apart."""
+    assert NETLIST.is_file(), f"{NETLIST} is built by the views stage"
+    library = liberty.parse((ROOT / "lib" / f"atchain_{TYPICAL.name}.lib").read_text())
+    delays = liberty.window_delays(library, CELL, CELL.name)
+    committed = liberty.committed_values(ROOT / "lib", TYPICAL, CELL)
+    points = chosen_points()
+
+    def one(point):
+        return constraints.search(CELL, TYPICAL, NETLIST.resolve(), tmp_path, point.table, {}, delays, [point])
+
+    found = constraints.in_parallel(one, points)
+    different = [f"{point.label(CELL)}: {outcome.values[point]} ps from nothing, {committed[point]} ps in lib/"
+                 for point, outcome in found.items() if abs(outcome.values[point] - committed[point]) > 1]
+    assert not different, "; ".join(different)

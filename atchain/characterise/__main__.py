@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -6,10 +7,10 @@ from pathlib import Path
 
 from .. import cells as cell_table
 from ..pinaccess import macros
-from . import arcs, bench, constraints, corners, liberty, ngspice
+from . import arcs, bench, constraints, corners, cost, liberty, ngspice
 
-ERRORS = (arcs.ArcError, constraints.ConstraintError, liberty.LibertyError, ngspice.SimulationError,
-          macros.MacroError, KeyError, ValueError, OSError)
+ERRORS = (arcs.ArcError, constraints.ConstraintError, cost.CostError, liberty.LibertyError,
+          ngspice.SimulationError, macros.MacroError, KeyError, ValueError, OSError)
 
 
 def area(lef, name):
@@ -20,67 +21,71 @@ def area(lef, name):
     return found[name].width * found[name].height / 1e6
 
 
-def committed_values(folder, corner, cell):
-    path = Path(folder) / f"atchain_{corner.name}.lib"
-    if not path.is_file():
-        return {}
-    library = liberty.parse(path.read_text())
-    if not library.find("cell", cell.name):
-        return {}
-    return liberty.constraint_values(library, cell, cell.name)
-
-
-PROBES = [(corners.SLEWS[0], corners.LOADS[0]), (corners.SLEWS[0], corners.LOADS[-1]),
-          (corners.SLEWS[-1], corners.LOADS[0])]
-
-
 def figures(cell, corner, netlist, lef, work, committed, full):
     folder = Path(work) / cell.name / corner.name
     nodes = arcs.internal_nodes(netlist, cell.name)
-    probe = arcs.control_to_output(cell, corner, arcs.side_states(cell), PROBES, "control_sides")
-    pins = arcs.input_pins(cell, corner)
+    sides = arcs.side_decks(cell, corner)
+    pins = arcs.pin_decks(cell, corner)
+    clock = arcs.clock_decks(cell, corner)
     states = arcs.leakage_states(cell, corner, nodes)
-    results = bench.execute_all([probe.run, pins.run, states.run], cell, corner, netlist, folder)
+    results = bench.execute_all([deck.run for deck in sides + pins + clock + [states]], cell, corner, netlist, folder)
+
+    sense = arcs.control_sense(cell)
+    side_copies = {}
+    for deck in sides:
+        side_copies |= arcs.control_copies(cell, corner, deck, results[deck.run.name], 0.0)
+    rows = arcs.row_sides(side_copies, sense)
     leak_table = arcs.leakage(cell, corner, states, results[states.run.name], nodes)
-    leakage = arcs.leakage_figures(cell, corner, leak_table,
-                                   bench.execute(leak_table.run, cell, corner, netlist, folder))
+    control = arcs.control_decks(cell, corner, rows)
+    results |= bench.execute_all([leak_table.run] + [deck.run for deck in control], cell, corner, netlist, folder)
+    leakage = arcs.leakage_figures(cell, corner, leak_table, results[leak_table.run.name])
     mean = sum(value for _, value in leakage) / len(leakage)
 
-    sense = probe.times["sense"]
-    sides = arcs.slowest_sides(arcs.control_copies(cell, corner, probe, results[probe.run.name], mean), sense)
-    clock = arcs.clock_to_output(cell, corner)
-    control = arcs.control_to_output(cell, corner, sides)
-    results |= bench.execute_all([clock.run, control.run], cell, corner, netlist, folder)
-    control_tables = arcs.control_tables(cell, arcs.control_copies(cell, corner, control,
-                                                                   results[control.run.name], mean), sense)
-    clock_tables = arcs.clock_tables(cell, corner, clock, results[clock.run.name], mean)
+    copies = {}
+    for deck in control:
+        copies |= arcs.control_copies(cell, corner, deck, results[deck.run.name], mean)
+    extra = arcs.extra_decks(cell, corner, rows, arcs.slower_rows(copies, rows, sense))
+    if extra:
+        results |= bench.execute_all([deck.run for deck in extra], cell, corner, netlist, folder)
+    for deck in sides + extra:
+        copies |= arcs.control_copies(cell, corner, deck, results[deck.run.name], mean)
+    control_tables = arcs.control_tables(cell, copies, sense)
+    clock_tables = arcs.clock_tables(cell, corner, clock, results, mean)
 
     delays = {("clock", "rise"): clock_tables[("delay", "rise")], ("clock", "fall"): clock_tables[("delay", "fall")],
               ("control", sense): control_tables[("delay", sense)]}
     outcomes = constraints.characterise(cell, corner, netlist, folder, committed, delays, full)
     found = liberty.Figures(area(lef, cell.name), clock_tables, control_tables,
-                            arcs.pin_figures(cell, corner, pins, results[pins.run.name], mean), leakage)
+                            arcs.pin_figures(cell, corner, pins, results, mean), leakage)
     for outcome in outcomes.values():
         found.constraints.update(outcome.values)
     return found
 
 
 def one_corner(corner, entries, arguments):
-    """[(cell, Figures)] of one corner; the cells run one after another, the corners side by side."""
-    written = []
+    """[(cell, Figures)] of one corner, and the stale errors of its cells; the cells run one after another,
+    the corners side by side, and a stale cell does not stop the next one."""
+    written, stale = [], []
     for cell in entries:
         netlist = Path(arguments.netlist.format(cell=cell.name))
         if not netlist.is_file():
             raise OSError(f"no extracted netlist {netlist}")
         begun = time.monotonic()
-        committed = committed_values(arguments.committed, corner, cell)
-        found = figures(cell, corner, netlist.resolve(), arguments.lef.format(cell=cell.name), arguments.work,
-                        committed, arguments.full)
+        committed = liberty.committed_values(arguments.committed, corner, cell)
+        # the cost summary counts every run folder, so none may be left from an earlier run
+        folder = Path(arguments.work) / cell.name / corner.name
+        shutil.rmtree(folder, ignore_errors=True)
+        try:
+            found = figures(cell, corner, netlist.resolve(), arguments.lef.format(cell=cell.name), arguments.work,
+                            committed, arguments.full)
+        except constraints.StaleError as error:
+            stale += error.lines
+            continue
         written.append((cell, found))
-        key = (cell.name, corner.name)
-        print(f"characterise: {cell.name} at {corner.name}: {bench.PROCESSES[key]} ngspice processes, "
-              f"{bench.COPIES[key]} copies, {time.monotonic() - begun:.0f} s", flush=True)
-    return written
+        spent = cost.total(cost.summary(folder)[(cell.name, corner.name)].values())
+        print(f"characterise: {cell.name} at {corner.name}: {spent.processes} ngspice processes, {spent.copies} copies, "
+              f"{spent.seconds:.0f} CPU-seconds, {time.monotonic() - begun:.0f} s", flush=True)
+    return written, stale
 
 
 def main(argv=None):
@@ -102,20 +107,27 @@ def main(argv=None):
         entries = [cell_table.cell(name) for name in arguments.cells]
         with ThreadPoolExecutor(len(chosen)) as pool:
             futures = {corner: pool.submit(one_corner, corner, entries, arguments) for corner in chosen}
-            written = {corner: future.result() for corner, future in futures.items()}
+            results = {corner: future.result() for corner, future in futures.items()}
+        stale = [line for _, lines in results.values() for line in lines]
+        if stale:
+            raise constraints.StaleError(stale)
+        written = {corner: cells for corner, (cells, _) in results.items()}
         for corner in chosen:
             path = Path(arguments.out) / f"atchain_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty.write(corner, written[corner], arguments.command))
     except constraints.StaleError as error:
-        print(f"characterise: {error}. Run make characterise and commit lib/.")
+        print(f"characterise: {len(error.lines)} stale constraints; run make characterise and commit lib/")
+        for line in error.lines:
+            print(f"  {line}")
         return 1
     except ERRORS as error:
         print(f"characterise: {error}")
         return 1
-    processes = sum(bench.PROCESSES.values())
-    copies = sum(bench.COPIES.values())
-    print(f"characterise: {processes} ngspice processes, {copies} copies, {time.monotonic() - start:.0f} s in all")
+    folders = [Path(arguments.work) / cell.name / corner.name for corner in chosen for cell in entries]
+    spent = cost.total(tally for folder in folders for kinds in cost.summary(folder).values() for tally in kinds.values())
+    print(f"characterise: {spent.processes} ngspice processes, {spent.copies} copies, {spent.seconds:.0f} CPU-seconds, "
+          f"{time.monotonic() - start:.0f} s in all")
     return 0
 
 

@@ -49,11 +49,14 @@ def level_measure(run, index, time, name):
     run.measure(index, f".meas tran {name}_{{k}} find v(q_{{k}}) at={time:.6g}n")
 
 
-def energy(values, prefix, index, vdd, start, stop, leakage, load=0.0):
-    """Internal energy in pJ: supply energy less the cell's mean leakage (pW) over the window,
-    and less the load's C V^2 where the supply charged it."""
+def energy(values, prefix, index, vdd, start, stop, leakage, load=0.0, swing=0.0):
+    """Internal energy in pJ: supply energy less the cell's mean leakage (pW) over the window, and less what
+    the supply gave the load, C VDD times the swing (V) by which Q rose within the window.
+
+    The load term is taken from the swing rather than as C VDD^2, because Q into 300 fF is still 0.2% short
+    of its rail when the window ends, and that share of C VDD^2 is several percent of the internal energy."""
     supplied = -values[f"{prefix}_charge_{index}"] * vdd
-    return (supplied - leakage * 1e-12 * (stop - start) * 1e-9 - load * 1e-12 * vdd ** 2) * 1e12
+    return (supplied - leakage * 1e-12 * (stop - start) * 1e-9 - load * 1e-12 * vdd * swing) * 1e12
 
 
 def check_level(values, name, index, wanted, corner, what):
@@ -64,110 +67,224 @@ def check_level(values, name, index, wanted, corner, what):
 
 @dataclass
 class Table:
-    """A delay deck's plan: the copies' (slew, load) and their edge times."""
+    """A delay deck's plan: the copies' (slew, load), or (side, slew, load), and their edge times."""
     run: Run
     points: list
     times: dict
 
 
+# DECK GROUPS
+# One deck per input slew and load group, each as long as its own ramp and load need. Loads of 64.8 fF
+# and more drive output edges of 0.2 ns or longer, so their decks take a 20 ps step. The 1 fF decks give
+# the constraint windows and keep the constraint decks' own step, because at the flattest constraint points
+# a window 1 ps later moves the value by up to 20 ps.
+LOAD_GROUPS = (((0.001, 0.0234, 0.039), MAX_STEP), ((0.0648, 0.108), 20), ((0.18, 0.3), 20))
+
+
+def groups():
+    """(slew, loads, step in ps) of every delay deck."""
+    return [(slew, loads, step) for slew in corners.SLEWS for loads, step in LOAD_GROUPS]
+
+
+def deck_name(kind, slew, loads):
+    return f"{kind}/{slew:g}ns_{loads[0]:g}pF"
+
+
 # CLOCK TO OUTPUT
-def clock_to_output(cell, corner):
+def clock_to_output(cell, corner, slew, loads, step=MAX_STEP, name=None):
     """Every copy loads a 1 at one clock edge and a 0 at the next, so one deck gives both senses."""
-    longest = corners.ramp(max(corners.SLEWS))
+    ramp = corners.ramp(slew)
     fast = corners.ramp(state.FAST)
-    wait = settle(max(corners.LOADS))
+    wait = settle(max(loads))
     _, ready = state.prepare(cell, 0)
-    rise = ready + QUIET + longest / 2
-    fall = rise + longest / 2 + wait + fast / 2
+    rise = ready + QUIET + ramp / 2
+    fall = rise + ramp / 2 + wait + fast / 2
     data = fall + fast + 0.05
-    second = data + GAP + longest / 2
-    end = second + longest / 2 + wait
-    run = Run("clk_q", [], end, max_step=MAX_STEP)
-    points = list(itertools.product(corners.SLEWS, corners.LOADS))
-    for slew, load in points:
+    second = data + GAP + ramp / 2
+    end = second + ramp / 2 + wait
+    run = Run(name or deck_name("clk_q", slew, loads), [], end, max_step=step)
+    points = [(slew, load) for load in loads]
+    for _, load in points:
         waves, _ = state.prepare(cell, 0)
         waves[cell.clock] = Wave(0).to(rise, slew, 1).to(fall, state.FAST, 0).to(second, slew, 1)
         waves[state.DATA] = Wave(1).to(data, state.FAST, 0)
         index = run.add(Copy(waves, load))
-        half_ramp = corners.ramp(slew) / 2
         output_measures(run, index, "rise", rise, corner, "rise")
         output_measures(run, index, "fall", second, corner, "fall")
-        supply_measures(run, index, rise - half_ramp, fall - fast / 2, "rise")
-        supply_measures(run, index, second - half_ramp, end, "fall")
+        supply_measures(run, index, rise - ramp / 2, fall - fast / 2, "rise")
+        supply_measures(run, index, second - ramp / 2, end, "fall")
+        level_measure(run, index, rise - ramp / 2, "q_first")
         level_measure(run, index, fall - fast / 2, "q_high")
         level_measure(run, index, end, "q_low")
     return Table(run, points, {"rise": rise, "fall": fall, "second": second, "end": end})
 
 
-def clock_tables(cell, corner, table, values, leakage):
-    """{(kind, sense): 7 by 7 rows} for cell_rise, cell_fall, the transitions and the energies."""
-    tables = {}
+def clock_decks(cell, corner):
+    return [clock_to_output(cell, corner, slew, loads, step) for slew, loads, step in groups()]
+
+
+def clock_copies(cell, corner, table, values, leakage):
+    """{(slew, load): {(kind, sense): figure}} of one clock deck."""
+    found = {}
     times = table.times
     fast = corners.ramp(state.FAST)
     for index, (slew, load) in enumerate(table.points):
-        what = f"{cell.name} clk_q copy {index} (slew {slew} ns, load {load} pF)"
+        what = f"{cell.name} {table.run.name} copy {index} (slew {slew} ns, load {load} pF)"
         check_level(values, "q_high", index, 1, corner, what)
         check_level(values, "q_low", index, 0, corner, what)
         half_ramp = corners.ramp(slew) / 2
-        figures = {
+        found[(slew, load)] = {
             ("delay", "rise"): values[f"rise_delay_{index}"] * 1e9,
             ("delay", "fall"): values[f"fall_delay_{index}"] * 1e9,
             ("slew", "rise"): values[f"rise_slew_{index}"] * 1e9,
             ("slew", "fall"): values[f"fall_slew_{index}"] * 1e9,
             ("energy", "rise"): energy(values, "rise", index, corner.vdd, times["rise"] - half_ramp,
-                                       times["fall"] - fast / 2, leakage, load),
+                                       times["fall"] - fast / 2, leakage, load,
+                                       values[f"q_high_{index}"] - values[f"q_first_{index}"]),
             ("energy", "fall"): energy(values, "fall", index, corner.vdd, times["second"] - half_ramp, times["end"],
                                        leakage),
         }
-        for key, value in figures.items():
-            tables.setdefault(key, {})[(slew, load)] = value
-    return {key: grid(points) for key, points in tables.items()}
+    return found
 
 
-def grid(points):
-    return [[points[(slew, load)] for load in corners.LOADS] for slew in corners.SLEWS]
+def clock_tables(cell, corner, decks, results, leakage):
+    """{(kind, sense): 7 by 7 rows} for cell_rise, cell_fall, the transitions and the energies."""
+    found = {}
+    for table in decks:
+        found |= clock_copies(cell, corner, table, results[table.run.name], leakage)
+    return tables_of(found)
+
+
+def tables_of(found):
+    """7 by 7 rows of every figure of {(slew, load): {key: figure}}; every point must be there."""
+    missing = [point for point in itertools.product(corners.SLEWS, corners.LOADS) if point not in found]
+    if missing:
+        raise ArcError(f"no copy gave the point at slew {missing[0][0]} ns and load {missing[0][1]} pF")
+    keys = {key for figures in found.values() for key in figures}
+    return {key: [[found[(slew, load)][key] for load in corners.LOADS] for slew in corners.SLEWS]
+            for key in sorted(keys)}
 
 
 # CONTROL TO OUTPUT
+PROBE_DELAY = 1.0   # ns that a control arc may take into the least load before its side states are known
+# RESET_B to Q depends on the levels of clock and data that the control edge meets. Every side state is
+# simulated at the least load of each slew, each row of the table is taken from the slowest of them there,
+# and a side state that comes within CLOSE of it is simulated again at the row's largest load. Where it is
+# the slower one there, its whole row is simulated too and each point takes the slower of the two.
+CLOSE = 0.15
+
+
 def side_states(cell):
     """Levels of clock and data that a control edge may meet, as ((pin, level), ...)."""
     return [((cell.clock, clock), (state.DATA, data)) for clock in (0, 1) for data in (0, 1)]
 
 
-def control_to_output(cell, corner, sides, points=None, name="control_q"):
-    """Every copy holds the value that the control does not force, in one side state, and the control's
-    edge forces it. The table is taken from the slowest side state at each point."""
+def control_to_output(cell, corner, plan, name, step=MAX_STEP, delay=PROBE_DELAY):
+    """A deck of copies given as (side, slew, load). Every copy holds the value that the control does not
+    force, in its side state, and the control's edge forces it. Q settles from the later of the ramp's end
+    and delay, the arc's delay at the least load in ns, after the edge."""
     pin, asserted, forced = state.control(cell)
     sense = "fall" if forced == 0 else "rise"
-    points = points or list(itertools.product(corners.SLEWS, corners.LOADS))
-    longest = corners.ramp(max(slew for slew, _ in points))
-    wait = settle(max(load for _, load in points))
+    longest = corners.ramp(max(slew for _, slew, _ in plan))
+    wait = settle(max(load for _, _, load in plan))
     _, ready = state.prepare(cell, 1 - forced)
     sides_ready = ready + LEAD_SIDES
     edge = sides_ready + wait + longest / 2
-    end = edge + longest / 2 + wait
-    run = Run(name, [], end, max_step=MAX_STEP)
-    plan = []
-    for side in sides:
-        for slew, load in points:
-            waves, _ = state.prepare(cell, 1 - forced)
-            levels = dict(side)
-            if levels[cell.clock] != waves[cell.clock].final:
-                waves[cell.clock].to(ready + 0.1, state.FAST, levels[cell.clock])
-            if levels[state.DATA] != waves[state.DATA].final:
-                waves[state.DATA].to(ready + 0.25, state.FAST, levels[state.DATA])
-            waves[pin] = Wave(asserted).to(state.RELEASE, state.FAST, 1 - asserted).to(edge, slew, asserted)
-            index = run.add(Copy(waves, load))
-            start = edge - corners.ramp(slew) / 2
-            output_measures(run, index, sense, edge, corner, sense)
-            supply_measures(run, index, start, end, sense)
-            level_measure(run, index, start, "q_before")
-            level_measure(run, index, end, "q_after")
-            plan.append((side, slew, load))
-    return Table(run, plan, {"edge": edge, "end": end, "sense": sense, "pin": pin, "forced": forced})
+    end = edge + max(longest / 2, delay) + wait
+    run = Run(name, [], end, max_step=step)
+    for side, slew, load in plan:
+        waves, _ = state.prepare(cell, 1 - forced)
+        levels = dict(side)
+        if levels[cell.clock] != waves[cell.clock].final:
+            waves[cell.clock].to(ready + 0.1, state.FAST, levels[cell.clock])
+        if levels[state.DATA] != waves[state.DATA].final:
+            waves[state.DATA].to(ready + 0.25, state.FAST, levels[state.DATA])
+        waves[pin] = Wave(asserted).to(state.RELEASE, state.FAST, 1 - asserted).to(edge, slew, asserted)
+        index = run.add(Copy(waves, load))
+        start = edge - corners.ramp(slew) / 2
+        output_measures(run, index, sense, edge, corner, sense)
+        supply_measures(run, index, start, end, sense)
+        level_measure(run, index, start, "q_before")
+        level_measure(run, index, end, "q_after")
+    return Table(run, list(plan), {"edge": edge, "end": end, "sense": sense, "pin": pin, "forced": forced})
 
 
 LEAD_SIDES = 0.5    # ns after the preparation for clock and data to reach their side levels
+
+
+def control_sense(cell):
+    return "fall" if state.control(cell)[2] == 0 else "rise"
+
+
+def side_decks(cell, corner):
+    """Every side state at the least load, one deck per slew, at the least load's step."""
+    load = corners.LOADS[0]
+    step = next(step for loads, step in LOAD_GROUPS if load in loads)
+    return [control_to_output(cell, corner, [(side, slew, load) for side in side_states(cell)],
+                              deck_name("control_sides", slew, (load,)), step)
+            for slew in corners.SLEWS]
+
+
+@dataclass(frozen=True)
+class Row:
+    """The side states of one row of the control's table, from the side deck at the least load."""
+    side: tuple          # the slowest
+    near: tuple          # those within CLOSE of it
+    delay: float         # ns, the slowest one's delay
+
+
+def row_sides(copies, sense, close=CLOSE):
+    """{slew: Row} at the least load of each slew."""
+    load = corners.LOADS[0]
+    chosen = {}
+    for slew in sorted({slew for _, slew, _ in copies}):
+        side = slowest(copies, (slew, load), sense)
+        delay = copies[(side, slew, load)][("delay", sense)]
+        near = tuple(other for other, other_slew, other_load in copies
+                     if (other_slew, other_load) == (slew, load) and other != side
+                     and copies[(other, slew, load)][("delay", sense)] >= (1 - close) * delay)
+        chosen[slew] = Row(side, near, delay)
+    return chosen
+
+
+def control_decks(cell, corner, rows):
+    """Each row's slowest side state at every load past the least, and its near sides at the largest load,
+    in the decks of the clock arc's groups. rows is {slew: Row}."""
+    decks = []
+    heaviest = corners.LOADS[-1]
+    for slew, loads, step in groups():
+        row = rows[slew]
+        # the least load is already in the side deck
+        plan = [(row.side, slew, load) for load in loads if load != corners.LOADS[0]]
+        if heaviest in loads:
+            plan += [(other, slew, heaviest) for other in row.near]
+        if not plan:
+            continue
+        decks.append(control_to_output(cell, corner, plan, deck_name("control_q", slew, loads), step, row.delay))
+    return decks
+
+
+def slower_rows(copies, rows, sense):
+    """{slew: [sides]} whose copy at the largest load is slower than the row's own side there."""
+    heaviest = corners.LOADS[-1]
+    found = {}
+    for slew, row in rows.items():
+        delay = copies[(row.side, slew, heaviest)][("delay", sense)]
+        slower = [other for other in row.near if copies[(other, slew, heaviest)][("delay", sense)] > delay]
+        if slower:
+            found[slew] = slower
+    return found
+
+
+def extra_decks(cell, corner, rows, slower):
+    """Whole rows of the near sides that came out slower at the largest load, past the least load."""
+    decks = []
+    for slew, loads, step in groups():
+        plan = [(side, slew, load) for side in slower.get(slew, []) for load in loads if load != corners.LOADS[0]]
+        if plan:
+            decks.append(control_to_output(cell, corner, plan, deck_name("control_extra", slew, loads), step,
+                                           rows[slew].delay))
+    return decks
 
 
 def control_copies(cell, corner, table, values, leakage):
@@ -183,7 +300,8 @@ def control_copies(cell, corner, table, values, leakage):
             ("delay", sense): values[f"{sense}_delay_{index}"] * 1e9,
             ("slew", sense): values[f"{sense}_slew_{index}"] * 1e9,
             ("energy", sense): energy(values, sense, index, corner.vdd, start, table.times["end"], leakage,
-                                      load if sense == "rise" else 0.0),
+                                      load if sense == "rise" else 0.0,
+                                      values[f"q_after_{index}"] - values[f"q_before_{index}"]),
         }
     return found
 
@@ -192,80 +310,82 @@ def side_name(side):
     return " ".join(f"{pin}={level}" for pin, level in side)
 
 
-def slowest_sides(copies, sense):
-    """The side states that give the longest delay at some point, in their first order."""
-    points = {(slew, load) for _, slew, load in copies}
-    chosen = []
-    for point in sorted(points):
-        side = slowest(copies, point, sense)
-        if side not in chosen:
-            chosen.append(side)
-    return chosen
-
-
 def slowest(copies, point, sense):
     candidates = [side for side, slew, load in copies if (slew, load) == point]
     return max(candidates, key=lambda side: copies[(side, *point)][("delay", sense)])
 
 
 def control_tables(cell, copies, sense):
-    """7 by 7 tables of the control's arc, each point from its slowest side state."""
-    tables = {}
+    """7 by 7 tables of the control's arc, each point from the slowest side state simulated there."""
+    found = {}
     for slew, load in itertools.product(corners.SLEWS, corners.LOADS):
-        side = slowest(copies, (slew, load), sense)
-        for key, value in copies[(side, slew, load)].items():
-            tables.setdefault(key, {})[(slew, load)] = value
-    return {key: grid(points) for key, points in tables.items()}
+        if not any((copy_slew, copy_load) == (slew, load) for _, copy_slew, copy_load in copies):
+            continue
+        found[(slew, load)] = copies[(slowest(copies, (slew, load), sense), slew, load)]
+    return tables_of(found)
 
 
 # INPUT PINS
-def input_pins(cell, corner):
-    """Each input rises and falls at each slew with the output held, for its capacitance and its own energy."""
-    longest = corners.ramp(max(corners.SLEWS))
+HELD = 0.1      # share of the swing Q may move while an input toggles
+
+
+def input_pins(cell, corner, slew):
+    """Each input rises and falls at one slew with the output held, for its capacitance and its own energy."""
+    ramp = corners.ramp(slew)
     _, ready = state.prepare(cell, 0)
-    up = ready + QUIET + longest / 2
-    down = up + longest + settle(0)
-    end = down + longest / 2 + settle(0)
+    up = ready + QUIET + ramp / 2
+    down = up + ramp + settle(0)
+    end = down + ramp / 2 + settle(0)
     pin, asserted, forced = state.control(cell)
-    run = Run("pins", [], end, max_step=MAX_STEP)
+    run = Run(f"pins/{slew:g}ns", [], end, max_step=MAX_STEP)
     points = []
     for name in cell.inputs:
-        for slew in corners.SLEWS:
-            waves, _ = state.prepare(cell, forced)
-            if name == pin:
-                waves[pin] = Wave(asserted).to(up, slew, 1 - asserted).to(down, slew, asserted)
-            else:
-                level = waves[name].level
-                waves[name] = Wave(level).to(up, slew, 1 - level).to(down, slew, level)
-            index = run.add(Copy(waves, corners.CONSTRAINT_LOAD))
-            half_ramp = corners.ramp(slew) / 2
-            source = f"i(v{name.lower()}_{{k}})"
-            first, second = ("rise", "fall") if waves[name].level == 0 else ("fall", "rise")
-            for sense, start, stop in ((first, up - half_ramp, down - half_ramp), (second, down - half_ramp, end)):
-                run.measure(index, f".meas tran {sense}_input_{{k}} integ {source} from={start:.6g}n to={stop:.6g}n")
-                supply_measures(run, index, start, stop, sense)
-            run.measure(index, f".meas tran q_most_{{k}} max v(q_{{k}}) from={up - half_ramp:.6g}n to={end:.6g}n")
-            run.measure(index, f".meas tran q_least_{{k}} min v(q_{{k}}) from={up - half_ramp:.6g}n to={end:.6g}n")
-            points.append((name, slew, first, up - half_ramp, down - half_ramp, end))
+        waves, _ = state.prepare(cell, forced)
+        if name == pin:
+            waves[pin] = Wave(asserted).to(up, slew, 1 - asserted).to(down, slew, asserted)
+        else:
+            level = waves[name].level
+            waves[name] = Wave(level).to(up, slew, 1 - level).to(down, slew, level)
+        index = run.add(Copy(waves, corners.CONSTRAINT_LOAD))
+        source = f"i(v{name.lower()}_{{k}})"
+        first, second = ("rise", "fall") if waves[name].level == 0 else ("fall", "rise")
+        for sense, start, stop in ((first, up - ramp / 2, down - ramp / 2), (second, down - ramp / 2, end)):
+            run.measure(index, f".meas tran {sense}_input_{{k}} integ {source} from={start:.6g}n to={stop:.6g}n")
+            supply_measures(run, index, start, stop, sense)
+        run.measure(index, f".meas tran q_most_{{k}} max v(q_{{k}}) from={up - ramp / 2:.6g}n to={end:.6g}n")
+        run.measure(index, f".meas tran q_least_{{k}} min v(q_{{k}}) from={up - ramp / 2:.6g}n to={end:.6g}n")
+        points.append((name, slew, first, up - ramp / 2, down - ramp / 2, end))
     return Table(run, points, {"forced": forced})
 
 
-def pin_figures(cell, corner, table, values, leakage):
-    """{pin: {"capacitance": {sense: pF}, "energy": {sense: [pJ per slew]}}}."""
+def pin_decks(cell, corner):
+    return [input_pins(cell, corner, slew) for slew in corners.SLEWS]
+
+
+def pin_figures(cell, corner, decks, results, leakage):
+    """{pin: {"capacitance": {sense: pF}, "energy": {sense: [pJ per slew]}}} from the decks of every slew."""
+    found = {}
+    for table in decks:
+        values = results[table.run.name]
+        rail = table.times["forced"] * corner.vdd
+        for index, (name, slew, first, start, middle, stop) in enumerate(table.points):
+            for measure in ("q_most", "q_least"):
+                if abs(values[f"{measure}_{index}"] - rail) > HELD * corner.vdd:
+                    raise ArcError(f"{cell.name} {table.run.name} copy {index} ({name}): Q moved while {name} toggled")
+            second = "fall" if first == "rise" else "rise"
+            for sense, begin, end in ((first, start, middle), (second, middle, stop)):
+                charge = values[f"{sense}_input_{index}"]
+                found[(name, slew, sense)] = ((-charge if sense == "rise" else charge) / corner.vdd * 1e12,
+                                              energy(values, sense, index, corner.vdd, begin, end, leakage))
     figures = {}
-    rail = table.times["forced"] * corner.vdd
-    for index, (name, slew, first, start, middle, stop) in enumerate(table.points):
-        for measure in ("q_most", "q_least"):
-            if abs(values[f"{measure}_{index}"] - rail) > 0.1 * corner.vdd:
-                raise ArcError(f"{cell.name} pins copy {index} ({name}, slew {slew} ns): Q moved while {name} toggled")
-        pin = figures.setdefault(name, {"capacitance": {}, "energy": {"rise": [], "fall": []}})
-        second = "fall" if first == "rise" else "rise"
-        for sense, begin, end in ((first, start, middle), (second, middle, stop)):
-            charge = values[f"{sense}_input_{index}"]
-            capacitance = (-charge if sense == "rise" else charge) / corner.vdd * 1e12
-            if slew == corners.SLEWS[0]:
-                pin["capacitance"][sense] = capacitance
-            pin["energy"][sense].append(energy(values, sense, index, corner.vdd, begin, end, leakage))
+    for name in cell.inputs:
+        missing = [slew for slew in corners.SLEWS if (name, slew, "rise") not in found]
+        if missing:
+            raise ArcError(f"{cell.name}: no pins copy of {name} at slew {missing[0]} ns")
+        figures[name] = {
+            "capacitance": {sense: found[(name, corners.SLEWS[0], sense)][0] for sense in ("rise", "fall")},
+            "energy": {sense: [found[(name, slew, sense)][1] for slew in corners.SLEWS] for sense in ("rise", "fall")},
+        }
     return figures
 
 

@@ -2,7 +2,6 @@
 
 import os
 import threading
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,11 +34,6 @@ class Run:
         return name
 
 
-PROCESSES = Counter()     # (cell, corner) -> ngspice processes
-COPIES = Counter()        # (cell, corner) -> simulated copies
-_LOCK = threading.Lock()
-
-
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -49,9 +43,6 @@ _SLOTS = threading.BoundedSemaphore(workers())
 
 
 def execute(run, cell, corner, netlist, folder):
-    with _LOCK:
-        PROCESSES[(cell.name, corner.name)] += 1
-        COPIES[(cell.name, corner.name)] += len(run.copies)
     text = deck.text(f"{cell.name} {run.name} at {corner.name}", cell, netlist, corner, run.copies, run.end,
                      run.analysis, run.max_step)
     with _SLOTS:

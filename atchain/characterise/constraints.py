@@ -16,11 +16,12 @@ LEAD = 0.3           # ns between the preparation and the first stimulus edge
 SAFE = 0.5           # ns of setup and hold that are never in question
 HIGH = 0.6           # ns the clock stays high before a low pulse
 SWEEP = 1            # copies per point and level of a full search
-CHECK_ROUNDS = 24    # check decks per table in a full search
-COPY_LIMIT = 1500    # copies per table in a full search
+CHECK_ROUNDS = 24    # check decks per point in a full search
+COPY_LIMIT = 400     # copies per point in a full search
 WIDEN = 3            # times a search range may be widened
 NOISE = 0.0005       # ns; a crossing moves by up to 0.4 ps with the other copies of its deck, so the
-                     # committed copy may cross this late and the tighter one must cross this much later
+                     # committed copy may cross this late and the tighter one must cross this much later,
+                     # or less where the pair crosses closer together than this
 WIDTH_SLEWS = corners.SLEWS[:2]    # a scalar pulse width holds at each of these slews
 MAX_STEP = 10        # ps; with ngspice's default 100 ps a copy alone in its deck resolves a slow output
                      # 10 ps late, because no other copy keeps the time step short
@@ -31,7 +32,10 @@ class ConstraintError(Exception):
 
 
 class StaleError(ConstraintError):
-    pass
+    """Committed values that do not bracket, one line each."""
+    def __init__(self, lines):
+        self.lines = list(lines)
+        super().__init__("; ".join(self.lines))
 
 
 @dataclass(frozen=True)
@@ -156,6 +160,13 @@ def extent(cell, plan):
     return SAFE + 2 * fast + constrained / 2, offset + constrained / 2
 
 
+def prepared(cell, plan):
+    """The value a copy holds before its stimulus."""
+    if plan.point.table.kind in ("recovery", "removal"):
+        return state.control(cell)[2]
+    return 1 - plan.stored
+
+
 def build(cell, plan, capture):
     """The copy's waves with its capture edge (or the control's edge) at capture ns."""
     offset = plan.offset / 1000
@@ -163,7 +174,7 @@ def build(cell, plan, capture):
     slew, related = plan.slews
     control, asserted, forced = state.control(cell)
     stored = plan.stored
-    waves, ready = state.prepare(cell, forced if kind in ("recovery", "removal") else 1 - stored)
+    waves, ready = state.prepare(cell, prepared(cell, plan))
     early = ready + LEAD
     data, clock = waves[state.DATA], waves[cell.clock]
     if kind == "setup":
@@ -196,11 +207,10 @@ def build(cell, plan, capture):
 
 
 def deck(cell, corner, name, plans):
-    """One deck of copies whose capture edges share one time, so that none waits on another's ramps."""
+    """One deck of copies whose capture edges share one time, as early as the slowest copy allows."""
     for plan in plans:
         plan.lead, plan.trail = extent(cell, plan)
-    _, latest = state.prepare(cell, 1)
-    capture = latest + LEAD + max(plan.lead for plan in plans)
+    capture = max(state.prepare(cell, prepared(cell, plan))[1] + LEAD + plan.lead for plan in plans)
     end = capture + max(plan.trail for plan in plans) + SETTLE_WINDOW
     run = Run(name, [], end, max_step=MAX_STEP)
     half = corners.DELAY_LEVEL * corner.vdd
@@ -214,11 +224,17 @@ def deck(cell, corner, name, plans):
             start = capture - corners.ramp(plan.slews[1]) / 2
             run.measure(index, f".meas tran q_peak_{{k}} {extreme} v(q_{{k}}) from={start:.6g}n to={end:.6g}n")
         else:
-            run.measure(index, f".meas tran q_cross_{{k}} when v(q_{{k}})={half:.6g} cross=LAST", may_fail=True)
+            # timed from the capture edge, because an absolute time prints to 0.01 ps only
+            run.measure(index, f".meas tran q_delay_{{k}} trig at={capture:.9g}n targ v(q_{{k}}) val={half:.6g} "
+                        "cross=LAST", may_fail=True)
     return run, capture
 
 
-def passes(cell, corner, plan, index, values, capture, window):
+def settled(corner, plan, index, values):
+    return abs(values[f"q_end_{index}"] - plan.stored * corner.vdd) <= RAIL * corner.vdd
+
+
+def passes(cell, corner, plan, index, values, window):
     """Whether copy index ended with its value in the window, the ns after capture by which Q must cross 50%."""
     vdd = corner.vdd
     start_level = plan.stored if plan.point.table.kind == "removal" else 1 - plan.stored
@@ -226,17 +242,17 @@ def passes(cell, corner, plan, index, values, capture, window):
     if abs(start - start_level * vdd) > RAIL * vdd:
         raise ConstraintError(f"{plan.point.label(cell)}: copy at {plan.offset} ps starts with Q at {start:.3f} V, "
                               f"not at its prepared {start_level}")
-    settled = abs(values[f"q_end_{index}"] - plan.stored * vdd) <= RAIL * vdd
+    ended = settled(corner, plan, index, values)
     if plan.point.table.kind == "removal":
         peak = values[f"q_peak_{index}"]
-        return settled and (peak < vdd / 2 if plan.stored == 0 else peak > vdd / 2)
-    cross = values[f"q_cross_{index}"]
-    if not settled:
+        return ended and (peak < vdd / 2 if plan.stored == 0 else peak > vdd / 2)
+    delay = values[f"q_delay_{index}"]
+    if not ended:
         return False
-    if cross is None:
+    if delay is None:
         raise ConstraintError(f"{plan.point.label(cell)}: copy at {plan.offset} ps ends at its value "
                               "but its 50% crossing was not measured")
-    return cross * 1e9 <= capture + window
+    return delay * 1e9 <= window
 
 
 # NOMINAL DELAYS
@@ -267,6 +283,8 @@ def window(cell, plan, delays):
 
 
 # CHECK AND SEARCH
+# Every point has decks of its own, so that a point's verdict depends on its own copies alone: the check deck
+# (the committed value and 1 ps tighter for each variant) is the same in CI and at the end of a search.
 @dataclass
 class Outcome:
     runs: int = 0
@@ -274,12 +292,39 @@ class Outcome:
     values: dict = field(default_factory=dict)    # Point -> ps
 
 
-def simulate(cell, corner, netlist, folder, name, plans, delays, slacks=None):
-    """Whether each copy passes, with its window widened by its slack in ns (narrowed where negative)."""
-    run, capture = deck(cell, corner, name, plans)
+def point_folder(table, point):
+    if table.scalar:
+        return table.name
+    return f"{table.name}/{point.slew:g}ns_{point.related:g}ns"
+
+
+def allowances(corner, plans, values):
+    """ns by which each copy's window is widened (narrowed where negative): NOISE for the committed copy of a
+    check pair and -NOISE for the tighter one, or the pair's own crossing step where that is less.
+
+    Where Q's crossing moves 0.05 ps per ps of offset (a 2.5 ns D slew), a fixed NOISE let values up to 9 ps
+    from the limit bracket. Cut to the pair's step, the allowance is never more than about 1 ps of offset."""
+    offsets = {(plan.point, plan.variant, plan.offset): index for index, plan in enumerate(plans)}
+    found = []
+    for index, plan in enumerate(plans):
+        tighter = offsets.get((plan.point, plan.variant, plan.offset - 1))
+        looser = offsets.get((plan.point, plan.variant, plan.offset + 1))
+        committed, other = (index, tighter) if looser is None else (looser, index)
+        allowance = NOISE
+        if other is not None and all(settled(corner, plans[k], k, values) for k in (committed, other)):
+            late, early = values.get(f"q_delay_{other}"), values.get(f"q_delay_{committed}")
+            if late is not None and early is not None:
+                allowance = min(NOISE, max(0.0, late - early) * 1e9)
+        found.append(allowance if looser is None else -allowance)
+    return found
+
+
+def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
+    """Whether each copy passes. Paired plans are check pairs, whose windows take their allowances."""
+    run, _ = deck(cell, corner, name, plans)
     values = execute(run, cell, corner, netlist, folder)
-    slacks = slacks or [0.0] * len(plans)
-    return [passes(cell, corner, plan, index, values, capture, window(cell, plan, delays) + slack)
+    slacks = allowances(corner, plans, values) if paired else [0.0] * len(plans)
+    return [passes(cell, corner, plan, index, values, window(cell, plan, delays) + slack)
             for index, (plan, slack) in enumerate(zip(plans, slacks))]
 
 
@@ -300,28 +345,42 @@ def bracket(cell, point, value, results):
     return all(at_value), bool(tighter) and all(tighter)
 
 
-def check(cell, corner, netlist, folder, table, values, delays, outcome, name="check"):
-    """{point: None if the pair brackets, else 'loose' or 'fails'} for the table's check deck."""
-    plans = check_plans(cell, values)
-    slacks = [NOISE if plan.offset == values[plan.point] else -NOISE for plan in plans]
-    results = list(zip(plans, simulate(cell, corner, netlist, folder, f"{table.name}/{name}", plans, delays, slacks)))
+def check_point(cell, corner, netlist, folder, point, value, delays, outcome, name="check"):
+    """None if the point's pair brackets at value, else 'loose' or 'fails'."""
+    plans = check_plans(cell, {point: value})
+    deck_name = f"{point_folder(point.table, point)}/{name}"
+    results = list(zip(plans, simulate(cell, corner, netlist, folder, deck_name, plans, delays, True)))
     outcome.runs += 1
     outcome.copies += len(plans)
-    verdicts = {}
-    for point, value in values.items():
-        holds, tighter = bracket(cell, point, value, results)
-        verdicts[point] = None if holds and not tighter else ("fails" if not holds else "loose")
-    return verdicts
+    holds, tighter = bracket(cell, point, value, results)
+    return None if holds and not tighter else ("fails" if not holds else "loose")
+
+
+def in_parallel(work, items):
+    """{item: work(item)} with a thread per item; the bench's slots bound the ngspice processes."""
+    items = list(items)
+    with ThreadPoolExecutor(max(1, len(items))) as pool:
+        futures = {item: pool.submit(work, item) for item in items}
+        return {item: future.result() for item, future in futures.items()}
+
+
+def stale_line(cell, corner, point, value, verdict):
+    result = "fails" if verdict == "fails" else "passes 1 ps tighter"
+    return f"{point.label(cell)} at {corner.name}: {value / 1000:.3f} ns {result}"
 
 
 def confirm(cell, corner, netlist, folder, table, values, delays):
-    """CI's check of committed values: a pair that does not bracket is a stale Liberty."""
-    outcome = Outcome(values=dict(values))
-    verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome)
-    stale = [f"{point.label(cell)}: {values[point] / 1000:.3f} ns {'fails' if verdict == 'fails' else 'passes 1 ps tighter'}"
-             for point, verdict in verdicts.items() if verdict]
+    """CI's check of committed values: a pair that does not bracket is a stale Liberty. Every point of the
+    table is checked before the error names the stale ones."""
+    counts = {point: Outcome() for point in values}
+    verdicts = in_parallel(lambda point: check_point(cell, corner, netlist, folder, point, values[point], delays,
+                                                     counts[point]),
+                           values)
+    outcome = Outcome(sum(count.runs for count in counts.values()), sum(count.copies for count in counts.values()),
+                      dict(values))
+    stale = [stale_line(cell, corner, point, values[point], verdict) for point, verdict in verdicts.items() if verdict]
     if stale:
-        raise StaleError(f"stale Liberty at {corner.name}: " + "; ".join(stale))
+        raise StaleError(stale)
     return outcome
 
 
@@ -346,9 +405,16 @@ def worst(found, point, point_variants):
     return max(found[(point, variant)] for variant in point_variants)
 
 
-def sweep(cell, corner, netlist, folder, table, wanted, delays, outcome):
-    """Least passing offset in ps of each (point, variant), by levels of SWEEP copies between a failing
+def spend(cell, corner, point, outcome, copies):
+    outcome.copies += copies
+    if outcome.copies > COPY_LIMIT:
+        raise ConstraintError(f"{point.label(cell)} at {corner.name}: the search passed {COPY_LIMIT} copies")
+
+
+def sweep(cell, corner, netlist, folder, point, delays, outcome):
+    """Least passing offset in ps of each variant of the point, by levels of SWEEP copies between a failing
     and a passing bound. A bound that turns out wrong moves the range, at most WIDEN times."""
+    wanted = [(point, variant) for variant in variants(cell, point.table)]
     ranges = {key: initial_range(*key) for key in wanted}
     untried = {key: True for key in wanted}      # whether the bounds themselves still need copies
     moves = {key: 0 for key in wanted}
@@ -363,10 +429,9 @@ def sweep(cell, corner, netlist, folder, table, wanted, delays, outcome):
             if untried[key]:
                 offsets |= {low, high}
             plans += [Plan(key[0], key[1], offset) for offset in sorted(offsets)]
-        outcome.copies += len(plans)
-        if outcome.copies > COPY_LIMIT:
-            raise ConstraintError(f"{cell.name} {table.name} at {corner.name}: the search passed {COPY_LIMIT} copies")
-        results = simulate(cell, corner, netlist, folder, f"{table.name}/search{level}", plans, delays)
+        spend(cell, corner, point, outcome, len(plans))
+        results = simulate(cell, corner, netlist, folder, f"{point_folder(point.table, point)}/search{level}",
+                           plans, delays)
         outcome.runs += 1
         level += 1
         for key in open_keys:
@@ -390,59 +455,76 @@ def sweep(cell, corner, netlist, folder, table, wanted, delays, outcome):
                 ranges[key] = (failing, passing)
                 if passing - failing <= 1:
                     known[key] = passing
-    return known
+        dominated(ranges, untried, known)
+    return worst(known, point, variants(cell, point.table))
 
 
-def search(cell, corner, netlist, folder, table, committed, delays):
-    """Values in ps for every point of the table, each confirmed by the check deck in which it is written."""
-    outcome = Outcome()
-    values = {point: committed[point] for point in points(table) if point in committed}
-    stale = set(points(table)) - set(values)
-    if values:
-        verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome, "committed")
-        stale |= {point for point, verdict in verdicts.items() if verdict}
-    if stale:
-        wanted = [(point, variant) for point in sorted(stale, key=points(table).index)
-                  for variant in variants(cell, table)]
-        found = sweep(cell, corner, netlist, folder, table, wanted, delays, outcome)
-        for point in stale:
-            values[point] = worst(found, point, variants(cell, table))
-    steps = {point: 1 for point in values}
-    moves = {point: 0 for point in values}
-    turned = set()
+def dominated(ranges, untried, known):
+    """A variant whose passing bound lies at or below another's failing bound, or another's found value,
+    cannot give the point's value, which is the greatest over its variants, so its search ends there."""
+    floor = max([ranges[key][0] + 1 for key in ranges if not untried[key] and key not in known] +
+                list(known.values()), default=None)
+    for key in ranges:
+        if key not in known and not untried[key] and floor is not None and ranges[key][1] <= floor:
+            known[key] = ranges[key][1]
+
+
+def search_point(cell, corner, netlist, folder, point, committed, delays, outcome):
+    """The point's value in ps, confirmed by its check deck: the committed value where it brackets,
+    else a sweep from nothing and check rounds that move the value until it brackets."""
+    if committed is not None and not check_point(cell, corner, netlist, folder, point, committed, delays,
+                                                 outcome, "committed"):
+        return committed
+    value = sweep(cell, corner, netlist, folder, point, delays, outcome)
+    step, move, turned = 1, 0, False
     for round_number in range(CHECK_ROUNDS):
-        verdicts = check(cell, corner, netlist, folder, table, values, delays, outcome, f"check{round_number}")
-        if not any(verdicts.values()):
-            outcome.values = values
-            return outcome
-        for point, verdict in verdicts.items():
-            if not verdict:
-                continue
-            direction = 1 if verdict == "fails" else -1
-            if moves[point] == -direction:
-                steps[point] = max(1, steps[point] // 2)
-                turned.add(point)
-            elif moves[point] == direction and point not in turned:
-                steps[point] *= 2
-            moves[point] = direction
-            values[point] += direction * steps[point]
-            if smallest(point) is not None:
-                values[point] = max(values[point], smallest(point))
-    raise ConstraintError(f"{cell.name} {table.name} at {corner.name}: no values bracket in one check deck "
+        verdict = check_point(cell, corner, netlist, folder, point, value, delays, outcome, f"check{round_number}")
+        if not verdict:
+            return value
+        direction = 1 if verdict == "fails" else -1
+        if move == -direction:
+            step, turned = max(1, step // 2), True
+        elif move == direction and not turned:
+            step *= 2
+        move = direction
+        value += direction * step
+        if smallest(point) is not None:
+            value = max(value, smallest(point))
+    raise ConstraintError(f"{point.label(cell)} at {corner.name}: no value brackets in its check deck "
                           f"after {CHECK_ROUNDS} rounds")
 
 
+def search(cell, corner, netlist, folder, table, committed, delays, chosen=None):
+    """Values in ps for the table's points (or the chosen ones), each confirmed by its own check deck."""
+    wanted = [point for point in points(table) if chosen is None or point in chosen]
+    counts = {point: Outcome() for point in wanted}
+    values = in_parallel(lambda point: search_point(cell, corner, netlist, folder, point, committed.get(point),
+                                                    delays, counts[point]),
+                         wanted)
+    return Outcome(sum(count.runs for count in counts.values()), sum(count.copies for count in counts.values()),
+                   values)
+
+
 def characterise(cell, corner, netlist, folder, committed, delays, full):
-    """{table: Outcome} for every constraint table; committed is {Point: ps}."""
+    """{table: Outcome} for every constraint table; committed is {Point: ps}. In check mode every table is
+    checked before a stale point stops the run, so that the error names them all."""
     def one(table):
         if full:
             return search(cell, corner, netlist, folder, table, committed, delays)
-        values = {point: committed[point] for point in points(table) if point in committed}
-        missing = [point.label(cell) for point in points(table) if point not in committed]
+        missing = [point for point in points(table) if point not in committed]
         if missing:
-            raise StaleError(f"no committed value at {corner.name} for " + "; ".join(missing))
+            raise StaleError(f"{point.label(cell)} at {corner.name}: no committed value" for point in missing)
+        values = {point: committed[point] for point in points(table)}
         return confirm(cell, corner, netlist, folder, table, values, delays)
 
-    with ThreadPoolExecutor(len(tables(cell))) as pool:
-        futures = {table: pool.submit(one, table) for table in tables(cell)}
-        return {table: future.result() for table, future in futures.items()}
+    def guarded(table):
+        try:
+            return one(table)
+        except StaleError as error:
+            return error
+
+    found = in_parallel(guarded, tables(cell))
+    stale = [line for error in found.values() if isinstance(error, StaleError) for line in error.lines]
+    if stale:
+        raise StaleError(stale)
+    return found

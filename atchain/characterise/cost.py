@@ -6,8 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells as cell_table
-from . import arcs, bench, constraints, corners, ngspice
-from .__main__ import committed_values
+from . import bench, constraints, corners, liberty, ngspice
 
 INSTANCE = re.compile(r"^x\d+ ", re.M)
 
@@ -165,7 +164,7 @@ def copy_main(argv):
         print(f"cost: {table.name} has one point, so its check deck is its own pair and gives no cost per copy")
         return 1
 
-    committed = committed_values(arguments.committed, corner, cell)
+    committed = liberty.committed_values(arguments.committed, corner, cell)
     if not committed:
         print(f"cost: no committed Liberty for {cell.name} at {corner.name} in {arguments.committed}")
         return 1
@@ -174,9 +173,8 @@ def copy_main(argv):
     # a summary can read them and they are not counted with the characterisation.
     netlist = Path(arguments.netlist.format(cell=cell.name)).resolve()
     work = Path(arguments.work) / cell.name / corner.name
-    clock = arcs.clock_to_output(cell, corner)
-    tables = arcs.clock_tables(cell, corner, clock, bench.execute(clock.run, cell, corner, netlist, work), 0.0)
-    delays = {("clock", sense): tables[("delay", sense)] for sense in ("rise", "fall")}
+    library = liberty.parse((Path(arguments.committed) / f"atchain_{corner.name}.lib").read_text())
+    delays = liberty.window_delays(library, cell, cell.name)
     values = {point: committed[point] for point in constraints.points(table)}
     whole = constraints.check_plans(cell, values)
     pairs = [constraints.check_plans(cell, {point: value}) for point, value in values.items()]

@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import corners, state
 from .constraints import points, tables
@@ -279,6 +280,17 @@ def cell(library, name):
     return found[0]
 
 
+def committed_values(folder, corner, cell_entry):
+    """{Point: ps} of the cell in the folder's Liberty of the corner; none where there is no file or cell."""
+    path = Path(folder) / f"atchain_{corner.name}.lib"
+    if not path.is_file():
+        return {}
+    library = parse(path.read_text())
+    if not library.find("cell", cell_entry.name):
+        return {}
+    return constraint_values(library, cell_entry, cell_entry.name)
+
+
 def constraint_values(library, cell_entry, name):
     """{Point: ps} of every constraint table that the cell's Liberty holds."""
     group = cell(library, name)
@@ -296,4 +308,23 @@ def constraint_values(library, cell_entry, name):
                     raise LibertyError(f"{name} {entry.name}: {len(flat)} values for {len(entry_points)} points")
                 for point, value in zip(entry_points, flat):
                     found[point] = round(value * 1000)
+    return found
+
+
+def window_delays(library, cell_entry, name):
+    """{("clock" or "control", sense): 7 by 7 rows} of the cell's delays to its output, as the constraint
+    windows read them from the delay decks."""
+    group = cell(library, name)
+    pin, _, forced = state.control(cell_entry)
+    wanted = {(cell_entry.clock, "cell_rise"): ("clock", "rise"), (cell_entry.clock, "cell_fall"): ("clock", "fall"),
+              (pin, "cell_fall" if forced == 0 else "cell_rise"): ("control", "fall" if forced == 0 else "rise")}
+    found = {}
+    outputs = group.find("pin", cell_entry.output)
+    for timing in outputs[0].groups if outputs else []:
+        for (related, kind), key in wanted.items():
+            if timing.kind == "timing" and timing.attributes.get("related_pin") == related and timing.find(kind):
+                found[key] = values(timing.find(kind)[0])
+    missing = [f"{related} {kind}" for (related, kind), key in wanted.items() if key not in found]
+    if missing:
+        raise LibertyError(f"{name}: no {', '.join(missing)} table on {cell_entry.output}")
     return found
