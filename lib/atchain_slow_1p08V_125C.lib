@@ -106,9 +106,9 @@ library (atchain_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00438886;
-      rise_capacitance : 0.00438103;
-      fall_capacitance : 0.00438886;
+      capacitance : 0.00449422;
+      rise_capacitance : 0.00447516;
+      fall_capacitance : 0.00449422;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -117,18 +117,18 @@ library (atchain_slow_1p08V_125C) {
           values ("0.245");
         }
         fall_constraint (scalar) {
-          values ("0.44");
+          values ("0.442");
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.00303626, 0.00287751, 0.00280783, 0.00279734, 0.00285898, 0.00320285, 0.0041141" \
+            "0.00296062, 0.00285127, 0.00278496, 0.00278063, 0.00285695, 0.00320235, 0.00411715" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0110321, 0.0109337, 0.0109236, 0.0109294, 0.0110337, 0.0113666, 0.0122094" \
+            "0.0110865, 0.010941, 0.0109271, 0.0109379, 0.0110401, 0.0113723, 0.0122081" \
           );
         }
       }
@@ -136,9 +136,9 @@ library (atchain_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00686316;
-      rise_capacitance : 0.00686316;
-      fall_capacitance : 0.00683947;
+      capacitance : 0.00692225;
+      rise_capacitance : 0.00692225;
+      fall_capacitance : 0.00690418;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -147,14 +147,14 @@ library (atchain_slow_1p08V_125C) {
           values ( \
             "0.191, 0.085, 0.156", \
             "0.307, 0.203, 0.271", \
-            "1.074, 0.958, 1.115" \
+            "1.078, 0.958, 1.115" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.073, 0.028, 0.025", \
+            "0.075, 0.028, 0.024", \
             "0.199, 0.137, 0.135", \
-            "0.797, 0.73, 0.847" \
+            "0.793, 0.73, 0.847" \
           );
         }
       }
@@ -165,35 +165,35 @@ library (atchain_slow_1p08V_125C) {
           values ( \
             "0.036, 0.147, 0.425", \
             "0.011, 0.098, 0.357", \
-            "0.25, 0.26, 0.348" \
+            "0.231, 0.257, 0.348" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.004, 0.061, 0.133", \
             "0.082, 0.106, 0.186", \
-            "0.856, 0.695, 0.888" \
+            "0.862, 0.698, 0.888" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-8.92475e-05, -0.000215905, -0.00019483, -5.53905e-05, 0.000338147, 0.00123814, 0.00320816" \
+            "-0.000135638, -0.000221956, -0.000202956, -5.60754e-05, 0.000343743, 0.00124777, 0.00320811" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00905442, 0.00897544, 0.00895942, 0.0090169, 0.00933376, 0.010093, 0.0118496" \
+            "0.00913034, 0.00899897, 0.00894674, 0.00901419, 0.0093315, 0.0100929, 0.0118495" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00297438;
-      rise_capacitance : 0.00297438;
-      fall_capacitance : 0.00295611;
+      capacitance : 0.00304258;
+      rise_capacitance : 0.00304258;
+      fall_capacitance : 0.00302633;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -202,7 +202,7 @@ library (atchain_slow_1p08V_125C) {
           values ( \
             "0.11, 0, 0.024", \
             "0.231, 0.124, 0.142", \
-            "1.047, 0.885, 1.01" \
+            "1.05, 0.887, 1.01" \
           );
         }
       }
@@ -211,8 +211,8 @@ library (atchain_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.06, 0.18, 0.476", \
-            "-0.058, 0.075, 0.374", \
+            "0.06, 0.181, 0.476", \
+            "-0.059, 0.075, 0.374", \
             "-0.507, -0.365, -0.005" \
           );
         }
@@ -227,12 +227,12 @@ library (atchain_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-3.9966e-05, -0.00016701, -0.000143811, -0.000136425, -2.80783e-05, 0.000266641, 0.000968167" \
+            "-0.000119653, -0.000202347, -0.000177885, -0.000161755, -4.97085e-05, 0.000253489, 0.000968238" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0040292, 0.0039873, 0.00397785, 0.00401809, 0.00412152, 0.00440538, 0.00507918" \
+            "0.00404686, 0.00397058, 0.00397628, 0.00402124, 0.00412621, 0.00440895, 0.00507924" \
           );
         }
       }
@@ -247,46 +247,46 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.173734, 0.323176, 0.402104, 0.523486, 0.714368, 1.0258, 1.54359", \
-            "0.203155, 0.35232, 0.431297, 0.552769, 0.743724, 1.05517, 1.57295", \
-            "0.234777, 0.383404, 0.46239, 0.583916, 0.774933, 1.08642, 1.60423", \
-            "0.299109, 0.44653, 0.525413, 0.646876, 0.837889, 1.14944, 1.6673", \
-            "0.398029, 0.556389, 0.635948, 0.757257, 0.947975, 1.25946, 1.77732", \
-            "0.526007, 0.712333, 0.795595, 0.919409, 1.11204, 1.42339, 1.94093", \
-            "0.678115, 0.917902, 1.01303, 1.14154, 1.33383, 1.64637, 2.16656" \
+            "0.173212, 0.322635, 0.401528, 0.521886, 0.712708, 1.0241, 1.54194", \
+            "0.202494, 0.351747, 0.430705, 0.551055, 0.741958, 1.05336, 1.57119", \
+            "0.234426, 0.383077, 0.462045, 0.583342, 0.774288, 1.08576, 1.6036", \
+            "0.298908, 0.446349, 0.525224, 0.646553, 0.837548, 1.14905, 1.66691", \
+            "0.397877, 0.556272, 0.635826, 0.757336, 0.948013, 1.25944, 1.7773", \
+            "0.525926, 0.712267, 0.795523, 0.919541, 1.11216, 1.42344, 1.94097", \
+            "0.678126, 0.917923, 1.01306, 1.14168, 1.33401, 1.6465, 2.16667" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0580738, 0.200741, 0.294759, 0.446476, 0.702837, 1.13806, 1.87555", \
-            "0.0577899, 0.200722, 0.294788, 0.446568, 0.702932, 1.13811, 1.87555", \
-            "0.0573154, 0.200603, 0.294741, 0.446521, 0.702912, 1.13811, 1.87555", \
-            "0.0585907, 0.200442, 0.294476, 0.446227, 0.702696, 1.13803, 1.87555", \
-            "0.0738701, 0.207352, 0.298426, 0.44748, 0.702628, 1.13785, 1.87552", \
-            "0.0984586, 0.229892, 0.315193, 0.459618, 0.709688, 1.14108, 1.87591", \
-            "0.133301, 0.28572, 0.358438, 0.485067, 0.722443, 1.14957, 1.88286" \
+            "0.0580741, 0.200814, 0.294721, 0.446523, 0.702806, 1.13809, 1.87556", \
+            "0.0580994, 0.200745, 0.294779, 0.446631, 0.702877, 1.13816, 1.87557", \
+            "0.0572396, 0.200619, 0.294674, 0.446759, 0.703025, 1.13821, 1.8756", \
+            "0.0586265, 0.200446, 0.294453, 0.446465, 0.702793, 1.13813, 1.87558", \
+            "0.0737848, 0.207365, 0.298411, 0.447824, 0.70279, 1.1379, 1.87556", \
+            "0.098437, 0.229892, 0.315186, 0.46007, 0.709829, 1.14117, 1.87592", \
+            "0.133309, 0.285762, 0.358396, 0.485778, 0.722873, 1.14971, 1.88291" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.16458, 0.294279, 0.358719, 0.45636, 0.615656, 0.879894, 1.31988", \
-            "0.204045, 0.333812, 0.398272, 0.495919, 0.655223, 0.91947, 1.35946", \
-            "0.240179, 0.370221, 0.434742, 0.532402, 0.691717, 0.955971, 1.39596", \
-            "0.300768, 0.430941, 0.49557, 0.593273, 0.752601, 1.01687, 1.45687", \
-            "0.388158, 0.51631, 0.579958, 0.677368, 0.836674, 1.10097, 1.541", \
-            "0.49766, 0.628507, 0.692455, 0.789077, 0.946607, 1.20906, 1.64909", \
-            "0.618227, 0.754211, 0.818523, 0.915634, 1.07404, 1.33678, 1.77423" \
+            "0.165238, 0.295002, 0.359542, 0.45724, 0.616194, 0.880784, 1.31418", \
+            "0.203931, 0.333749, 0.398239, 0.49463, 0.653737, 0.918246, 1.35276", \
+            "0.240178, 0.370267, 0.434788, 0.532597, 0.691787, 0.956222, 1.39164", \
+            "0.300806, 0.431013, 0.49564, 0.594214, 0.753453, 1.01781, 1.45455", \
+            "0.388192, 0.516387, 0.580035, 0.678233, 0.837485, 1.1018, 1.54013", \
+            "0.497626, 0.628518, 0.692471, 0.789685, 0.94712, 1.20955, 1.64913", \
+            "0.618172, 0.754218, 0.818521, 0.915976, 1.07429, 1.33699, 1.77442" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0460616, 0.163298, 0.231515, 0.348124, 0.554196, 0.90624, 1.49653", \
-            "0.0460689, 0.163488, 0.231664, 0.34818, 0.554208, 0.906242, 1.49654", \
-            "0.0465701, 0.163737, 0.231849, 0.348318, 0.554232, 0.906236, 1.49653", \
-            "0.0458647, 0.163981, 0.232095, 0.348436, 0.554256, 0.906241, 1.49653", \
-            "0.0469369, 0.161353, 0.229732, 0.347006, 0.553873, 0.906198, 1.49653", \
-            "0.0503272, 0.163086, 0.229832, 0.344627, 0.549502, 0.902608, 1.49487", \
-            "0.0583302, 0.166162, 0.232057, 0.346724, 0.55114, 0.901063, 1.49034" \
+            "0.0461269, 0.163425, 0.231561, 0.348599, 0.554357, 0.906315, 1.49657", \
+            "0.0462096, 0.163534, 0.231608, 0.348646, 0.554311, 0.90627, 1.4966", \
+            "0.046588, 0.163726, 0.231841, 0.34874, 0.554342, 0.90632, 1.4966", \
+            "0.0458851, 0.164004, 0.232114, 0.348972, 0.554443, 0.90631, 1.49657", \
+            "0.0468591, 0.161361, 0.229748, 0.347372, 0.554101, 0.906295, 1.4966", \
+            "0.050345, 0.163129, 0.229897, 0.345213, 0.549572, 0.902654, 1.49491", \
+            "0.0580923, 0.166139, 0.232001, 0.347294, 0.551285, 0.901127, 1.49039" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.581822, 0.752311, 0.827103, 0.935136, 1.10158, 1.36901, 1.81013", \
-            "0.618361, 0.788777, 0.863558, 0.971592, 1.13803, 1.40546, 1.84659", \
-            "0.65365, 0.824098, 0.898895, 1.00693, 1.17337, 1.4408, 1.88193", \
-            "0.714832, 0.88528, 0.960076, 1.06811, 1.23455, 1.50198, 1.94313", \
-            "0.804089, 0.974519, 1.04931, 1.15734, 1.32379, 1.59122, 2.03238", \
-            "0.928415, 1.09878, 1.17355, 1.28158, 1.44803, 1.71546, 2.15663", \
-            "1.23325, 1.41773, 1.4822, 1.5786, 1.73682, 2.00054, 2.44018" \
+            "0.580936, 0.751625, 0.826408, 0.934267, 1.10065, 1.36842, 1.80791", \
+            "0.617391, 0.788075, 0.862865, 0.971982, 1.13838, 1.40614, 1.84585", \
+            "0.652678, 0.823347, 0.898139, 1.00682, 1.1732, 1.44095, 1.88084", \
+            "0.713938, 0.884584, 0.95938, 1.06897, 1.23536, 1.50311, 1.94329", \
+            "0.803309, 0.97392, 1.04871, 1.1579, 1.32429, 1.59202, 2.03258", \
+            "0.927911, 1.09846, 1.17324, 1.28214, 1.44856, 1.71626, 2.15719", \
+            "1.23311, 1.41748, 1.48195, 1.57848, 1.73661, 2.00045, 2.44008" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0885186, 0.204141, 0.272613, 0.387248, 0.586018, 0.929377, 1.51424", \
-            "0.0884387, 0.204179, 0.272636, 0.387227, 0.585998, 0.929391, 1.51423", \
-            "0.0886577, 0.204162, 0.27264, 0.387235, 0.58602, 0.929387, 1.51424", \
-            "0.0886522, 0.204159, 0.272633, 0.387217, 0.586017, 0.929395, 1.51424", \
-            "0.0886766, 0.204142, 0.272645, 0.387233, 0.58602, 0.929381, 1.51424", \
-            "0.088487, 0.204145, 0.27259, 0.387229, 0.586, 0.929378, 1.51424", \
-            "0.116329, 0.194306, 0.243558, 0.350452, 0.553392, 0.90492, 1.4952" \
+            "0.0885196, 0.204182, 0.272611, 0.387692, 0.5862, 0.929445, 1.51429", \
+            "0.0886337, 0.204155, 0.272619, 0.387662, 0.586223, 0.929466, 1.5143", \
+            "0.0886691, 0.204149, 0.272618, 0.387721, 0.586212, 0.929465, 1.5143", \
+            "0.0886891, 0.20417, 0.272645, 0.387679, 0.586167, 0.929445, 1.51428", \
+            "0.0886891, 0.204171, 0.272644, 0.387749, 0.586239, 0.92947, 1.5143", \
+            "0.0886734, 0.204129, 0.272582, 0.387736, 0.586264, 0.929482, 1.51429", \
+            "0.116383, 0.194158, 0.24344, 0.351405, 0.553621, 0.905006, 1.49527" \
           );
         }
       }
@@ -321,24 +321,24 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0138677, 0.0141145, 0.0141579, 0.0141878, 0.0142044, 0.0142142, 0.0140824", \
-            "0.0136206, 0.0138486, 0.0138966, 0.0139325, 0.0139527, 0.0139613, 0.0138242", \
-            "0.0134423, 0.0136464, 0.0136988, 0.0137434, 0.0137723, 0.0137874, 0.013647", \
-            "0.0132617, 0.0134035, 0.013459, 0.013511, 0.0135507, 0.0135777, 0.0134329", \
-            "0.0132684, 0.0133057, 0.0133513, 0.0134007, 0.0134477, 0.0134844, 0.0133246", \
-            "0.0138444, 0.013715, 0.0137381, 0.0137726, 0.0138163, 0.0138574, 0.0136608", \
-            "0.0155453, 0.0151183, 0.015099, 0.0151029, 0.0151249, 0.0151573, 0.0148798" \
+            "0.0137612, 0.0140039, 0.0140485, 0.0140552, 0.014065, 0.0140887, 0.0140823", \
+            "0.0135729, 0.0138076, 0.0138586, 0.0138411, 0.0138562, 0.0138791, 0.0138711", \
+            "0.0134109, 0.0136208, 0.0136763, 0.0137092, 0.0137328, 0.0137592, 0.0137523", \
+            "0.0132416, 0.0133859, 0.0134413, 0.0135593, 0.0135955, 0.013632, 0.0136304", \
+            "0.0132692, 0.0133055, 0.0133514, 0.013409, 0.0134536, 0.0134966, 0.0135048", \
+            "0.0138479, 0.0137187, 0.0137429, 0.0137888, 0.0138319, 0.0138798, 0.0138967", \
+            "0.0155355, 0.0151099, 0.0150924, 0.0151041, 0.015126, 0.0151581, 0.0151783" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0132983, 0.0135005, 0.0135505, 0.0135901, 0.0136186, 0.0136378, 0.0136501", \
-            "0.0134979, 0.0136781, 0.0137233, 0.0137615, 0.0137909, 0.0138113, 0.0138254", \
-            "0.0136135, 0.0138042, 0.0138485, 0.0138864, 0.0139162, 0.0139376, 0.013953", \
-            "0.0138337, 0.0140211, 0.014066, 0.0141049, 0.0141362, 0.0141591, 0.0141774", \
-            "0.0141473, 0.0143122, 0.0143581, 0.014399, 0.0144324, 0.0144567, 0.0144804", \
-            "0.0147618, 0.0148946, 0.0149412, 0.014984, 0.0150194, 0.0150426, 0.015084", \
-            "0.0167992, 0.016832, 0.0168528, 0.016874, 0.016899, 0.0169274, 0.0171294" \
+            "0.0139241, 0.014079, 0.0141201, 0.0142349, 0.0142844, 0.0143207, 0.0144432", \
+            "0.0141548, 0.0143043, 0.0143324, 0.0142174, 0.0142823, 0.014298, 0.014553", \
+            "0.0142728, 0.0144217, 0.0144442, 0.0143305, 0.0143987, 0.0144322, 0.014789", \
+            "0.0144882, 0.0146367, 0.0146585, 0.0146617, 0.0147262, 0.0147502, 0.0152384", \
+            "0.0148151, 0.0149385, 0.0149607, 0.01497, 0.0150179, 0.0150499, 0.0156221", \
+            "0.0154308, 0.0155274, 0.0155508, 0.015564, 0.0155941, 0.0156377, 0.0161092", \
+            "0.0167665, 0.016806, 0.016827, 0.0168147, 0.0168394, 0.0168858, 0.0170872" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.0149532, 0.0149005, 0.0149494, 0.0149968, 0.0150325, 0.015055, 0.0150806", \
-            "0.0148896, 0.0148339, 0.0148821, 0.0149292, 0.0149648, 0.0149871, 0.0150164", \
-            "0.0148413, 0.0147854, 0.0148334, 0.0148805, 0.014916, 0.0149383, 0.0149714", \
-            "0.0147822, 0.0147282, 0.0147768, 0.0148244, 0.0148601, 0.0148826, 0.0149238", \
-            "0.0148073, 0.0147508, 0.0147992, 0.0148465, 0.0148822, 0.0149047, 0.0149655", \
-            "0.0150047, 0.014946, 0.014994, 0.0150414, 0.0150773, 0.0151002, 0.0152236", \
-            "0.0243699, 0.0239193, 0.0238795, 0.0238658, 0.0238765, 0.023906, 0.0244058" \
+            "0.0149308, 0.014848, 0.0148959, 0.0149467, 0.0149858, 0.0150369, 0.015245", \
+            "0.0148328, 0.0147767, 0.0148245, 0.0148823, 0.0149214, 0.0149628, 0.0152066", \
+            "0.0147771, 0.0147252, 0.0147731, 0.0148077, 0.0148471, 0.0148825, 0.0151565", \
+            "0.014727, 0.0146796, 0.0147279, 0.0147437, 0.0147848, 0.0148283, 0.0151506", \
+            "0.0147559, 0.0147097, 0.0147575, 0.0148211, 0.0148617, 0.0149133, 0.0152973", \
+            "0.0149565, 0.0149142, 0.014962, 0.0150193, 0.0150603, 0.0151055, 0.0155503", \
+            "0.0243419, 0.0238964, 0.0238566, 0.023861, 0.023877, 0.0239104, 0.0244093" \
           );
         }
       }

@@ -106,9 +106,9 @@ library (atchain_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00449059;
-      rise_capacitance : 0.00446522;
-      fall_capacitance : 0.00449059;
+      capacitance : 0.00459395;
+      rise_capacitance : 0.00456321;
+      fall_capacitance : 0.00459395;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -123,12 +123,12 @@ library (atchain_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.00368431, 0.00345934, 0.00349051, 0.00350729, 0.00394591, 0.00497849, 0.00755367" \
+            "0.00359951, 0.00339367, 0.00343721, 0.0035229, 0.00391319, 0.00499266, 0.00755343" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0135681, 0.0135358, 0.0135843, 0.0137057, 0.0141635, 0.0152208, 0.0176779" \
+            "0.0136464, 0.0135293, 0.013573, 0.01371, 0.0141661, 0.0152322, 0.0176776" \
           );
         }
       }
@@ -136,9 +136,9 @@ library (atchain_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00695419;
-      rise_capacitance : 0.00695419;
-      fall_capacitance : 0.00692658;
+      capacitance : 0.00701411;
+      rise_capacitance : 0.00701411;
+      fall_capacitance : 0.00697949;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -147,14 +147,14 @@ library (atchain_typ_1p20V_25C) {
           values ( \
             "0.114, 0.049, 0.207", \
             "0.231, 0.166, 0.332", \
-            "0.868, 0.758, 1.083" \
+            "0.866, 0.758, 1.083" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.042, 0.01, 0.049", \
             "0.159, 0.117, 0.167", \
-            "0.57, 0.525, 0.727" \
+            "0.564, 0.525, 0.727" \
           );
         }
       }
@@ -164,36 +164,36 @@ library (atchain_typ_1p20V_25C) {
         rise_constraint (constraint_3x3) {
           values ( \
             "0.024, 0.109, 0.262", \
-            "0.01, 0.066, 0.242", \
-            "0.203, 0.188, 0.249" \
+            "0.004, 0.066, 0.242", \
+            "0.183, 0.186, 0.25" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.002, 0.045, 0.05", \
-            "0.078, 0.094, 0.105", \
-            "0.785, 0.638, 0.865" \
+            "0.076, 0.094, 0.105", \
+            "0.776, 0.638, 0.865" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000266547, -0.000396743, -0.000209422, 0.000217352, 0.00123255, 0.00348109, 0.00822051" \
+            "-0.000299086, -0.000376131, -0.000218563, 0.00021953, 0.00123762, 0.00348926, 0.00822045" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.011237, 0.0111108, 0.0111274, 0.0115682, 0.0124528, 0.0145523, 0.0190696" \
+            "0.0113108, 0.0110386, 0.0111047, 0.0115625, 0.0124561, 0.0145509, 0.0190702" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00306152;
-      rise_capacitance : 0.00305618;
-      fall_capacitance : 0.00306152;
+      capacitance : 0.00313302;
+      rise_capacitance : 0.00313222;
+      fall_capacitance : 0.00313302;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -202,7 +202,7 @@ library (atchain_typ_1p20V_25C) {
           values ( \
             "0.066, -0.005, 0.122", \
             "0.178, 0.106, 0.243", \
-            "0.95, 0.751, 1.063" \
+            "0.943, 0.751, 1.063" \
           );
         }
       }
@@ -213,7 +213,7 @@ library (atchain_typ_1p20V_25C) {
           values ( \
             "0.034, 0.132, 0.28", \
             "-0.065, 0.044, 0.196", \
-            "-0.368, -0.244, -0.053" \
+            "-0.367, -0.244, -0.053" \
           );
         }
       }
@@ -227,12 +227,12 @@ library (atchain_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000246502, -0.000266325, -0.000273419, -0.000127899, 0.000236841, 0.00112329, 0.00310301" \
+            "-0.000320315, -0.000284487, -0.000278436, -0.000151687, 0.000219896, 0.00111197, 0.00310322" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00498424, 0.00498378, 0.00507832, 0.00519317, 0.00558163, 0.00645604, 0.00841853" \
+            "0.00499854, 0.00495959, 0.0050722, 0.00520433, 0.00558028, 0.00645978, 0.00841805" \
           );
         }
       }
@@ -247,46 +247,46 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.104342, 0.198824, 0.248717, 0.325621, 0.447219, 0.645965, 0.976393", \
-            "0.134969, 0.228826, 0.278733, 0.355732, 0.477397, 0.676175, 1.00662", \
-            "0.165918, 0.259056, 0.308887, 0.385877, 0.507559, 0.706372, 1.03684", \
-            "0.215137, 0.312712, 0.362746, 0.439594, 0.561166, 0.759966, 1.09045", \
-            "0.279199, 0.389151, 0.440932, 0.519171, 0.641284, 0.839925, 1.1703", \
-            "0.355089, 0.489878, 0.546023, 0.625639, 0.748059, 0.947945, 1.27916", \
-            "0.433569, 0.605948, 0.675907, 0.762772, 0.88588, 1.08422, 1.41488" \
+            "0.104323, 0.198834, 0.248702, 0.324685, 0.446188, 0.644844, 0.975275", \
+            "0.134709, 0.228642, 0.278543, 0.355169, 0.476789, 0.675485, 1.00591", \
+            "0.165824, 0.25895, 0.308799, 0.385524, 0.50717, 0.705898, 1.03632", \
+            "0.215077, 0.312632, 0.362661, 0.439709, 0.561219, 0.759946, 1.0904", \
+            "0.279141, 0.389106, 0.440877, 0.519473, 0.641517, 0.840095, 1.17044", \
+            "0.355, 0.48979, 0.545972, 0.625861, 0.748298, 0.948095, 1.27926", \
+            "0.433606, 0.605992, 0.675946, 0.762848, 0.886117, 1.08438, 1.415" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.036833, 0.127852, 0.188237, 0.286573, 0.452981, 0.735235, 1.21261", \
-            "0.0351837, 0.127718, 0.188185, 0.286566, 0.453009, 0.735254, 1.21261", \
-            "0.0362687, 0.127493, 0.18802, 0.28641, 0.452932, 0.73522, 1.21261", \
-            "0.0436349, 0.130295, 0.189425, 0.286737, 0.452828, 0.735113, 1.2126", \
-            "0.0554465, 0.140536, 0.19748, 0.292237, 0.455781, 0.736046, 1.21267", \
-            "0.0724611, 0.165147, 0.215227, 0.302753, 0.462032, 0.740634, 1.21596", \
-            "0.0971058, 0.215518, 0.259801, 0.332386, 0.47458, 0.744465, 1.21952" \
+            "0.0369771, 0.127902, 0.188169, 0.286689, 0.452981, 0.735253, 1.21266", \
+            "0.0359593, 0.127683, 0.188213, 0.286827, 0.453068, 0.735368, 1.21268", \
+            "0.0362179, 0.127561, 0.188, 0.2869, 0.453184, 0.735409, 1.21268", \
+            "0.0436161, 0.130286, 0.189422, 0.287434, 0.453099, 0.735262, 1.21263", \
+            "0.0556188, 0.140579, 0.197496, 0.293059, 0.456134, 0.736204, 1.21269", \
+            "0.0726403, 0.165248, 0.215231, 0.30388, 0.462595, 0.740853, 1.21603", \
+            "0.0972406, 0.215502, 0.25977, 0.333487, 0.475378, 0.744742, 1.21957" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.104013, 0.184997, 0.224426, 0.283401, 0.378888, 0.536917, 0.799973", \
-            "0.140996, 0.222113, 0.261589, 0.320584, 0.416097, 0.574134, 0.837191", \
-            "0.171499, 0.252701, 0.292186, 0.351245, 0.446759, 0.604803, 0.867865", \
-            "0.215403, 0.295069, 0.334388, 0.393365, 0.488861, 0.646923, 0.909999", \
-            "0.271122, 0.352075, 0.391121, 0.449347, 0.54352, 0.701163, 0.96425", \
-            "0.332826, 0.416203, 0.455508, 0.514127, 0.608936, 0.765842, 1.02698", \
-            "0.383667, 0.472019, 0.511597, 0.570359, 0.665488, 0.822943, 1.08505" \
+            "0.104082, 0.184977, 0.224412, 0.282688, 0.378108, 0.536123, 0.799084", \
+            "0.140731, 0.221916, 0.261396, 0.319895, 0.41527, 0.573287, 0.836301", \
+            "0.171526, 0.252727, 0.292255, 0.352373, 0.447773, 0.605788, 0.868807", \
+            "0.215522, 0.295191, 0.334509, 0.394633, 0.49001, 0.648026, 0.911089", \
+            "0.271137, 0.352173, 0.391201, 0.450414, 0.544399, 0.701999, 0.965073", \
+            "0.332872, 0.416149, 0.455451, 0.514737, 0.609425, 0.766243, 1.02735", \
+            "0.38373, 0.472021, 0.511606, 0.570877, 0.66582, 0.823185, 1.08526" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0298802, 0.101178, 0.141939, 0.211713, 0.335083, 0.546791, 0.902468", \
-            "0.0293232, 0.10127, 0.142148, 0.21178, 0.335108, 0.546794, 0.902458", \
-            "0.0300345, 0.10136, 0.142297, 0.211876, 0.335159, 0.5468, 0.902462", \
-            "0.0294572, 0.100217, 0.141381, 0.211539, 0.335038, 0.546777, 0.902466", \
-            "0.0312601, 0.100608, 0.140602, 0.209057, 0.332574, 0.54504, 0.902131", \
-            "0.0345811, 0.102173, 0.141863, 0.21054, 0.332767, 0.542899, 0.898946", \
-            "0.0411781, 0.105264, 0.143637, 0.211645, 0.334039, 0.544847, 0.899229" \
+            "0.0298789, 0.10121, 0.142026, 0.212434, 0.335313, 0.546899, 0.902576", \
+            "0.0294888, 0.101419, 0.142166, 0.212485, 0.335462, 0.54681, 0.902526", \
+            "0.0299989, 0.101487, 0.142321, 0.212719, 0.335419, 0.546909, 0.902569", \
+            "0.0296115, 0.10023, 0.141388, 0.212254, 0.33546, 0.546841, 0.90253", \
+            "0.0318735, 0.100475, 0.140522, 0.209842, 0.332794, 0.545151, 0.902251", \
+            "0.0347639, 0.10213, 0.141887, 0.21155, 0.33313, 0.542935, 0.899035", \
+            "0.0412814, 0.105238, 0.143718, 0.212799, 0.334475, 0.54486, 0.899326" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.357093, 0.461811, 0.507741, 0.573618, 0.67427, 0.834807, 1.09879", \
-            "0.39129, 0.495986, 0.541912, 0.607802, 0.708449, 0.868986, 1.13298", \
-            "0.421653, 0.526344, 0.572255, 0.638159, 0.738804, 0.899342, 1.16334", \
-            "0.464559, 0.569253, 0.615186, 0.681087, 0.781734, 0.942272, 1.20626", \
-            "0.525023, 0.629695, 0.675614, 0.741507, 0.842152, 1.00269, 1.26668", \
-            "0.654336, 0.760756, 0.799755, 0.85792, 0.952795, 1.11056, 1.37347", \
-            "0.890969, 1.01376, 1.05302, 1.11098, 1.20549, 1.36297, 1.62576" \
+            "0.356137, 0.461005, 0.506923, 0.574148, 0.674734, 0.835364, 1.09929", \
+            "0.391077, 0.495935, 0.541854, 0.607984, 0.708563, 0.869206, 1.13314", \
+            "0.421042, 0.525796, 0.571738, 0.639484, 0.740067, 0.900691, 1.16462", \
+            "0.464101, 0.568922, 0.614842, 0.681947, 0.782528, 0.94315, 1.20709", \
+            "0.525268, 0.630007, 0.675928, 0.742835, 0.843415, 1.00404, 1.26799", \
+            "0.654283, 0.760601, 0.799595, 0.857935, 0.952693, 1.11048, 1.37334", \
+            "0.890842, 1.01363, 1.05286, 1.11074, 1.2051, 1.3626, 1.62536" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0539492, 0.125964, 0.167588, 0.236807, 0.356116, 0.562103, 0.913733", \
-            "0.0539925, 0.125811, 0.16766, 0.236758, 0.356103, 0.562122, 0.913738", \
-            "0.0540007, 0.12587, 0.16766, 0.236754, 0.35612, 0.562122, 0.913739", \
-            "0.0539387, 0.125871, 0.167563, 0.236847, 0.356105, 0.562116, 0.91374", \
-            "0.0537146, 0.125916, 0.167589, 0.236825, 0.3561, 0.56211, 0.913739", \
-            "0.0669403, 0.114367, 0.146331, 0.211857, 0.334177, 0.545785, 0.901559", \
-            "0.0925572, 0.125605, 0.151483, 0.213829, 0.334812, 0.546087, 0.901829" \
+            "0.0539053, 0.125916, 0.167599, 0.237804, 0.356413, 0.562285, 0.913816", \
+            "0.0539091, 0.125912, 0.167599, 0.237449, 0.356572, 0.562189, 0.91375", \
+            "0.0539669, 0.125914, 0.167692, 0.237753, 0.356533, 0.56229, 0.913812", \
+            "0.0539603, 0.125917, 0.1676, 0.237451, 0.356572, 0.562189, 0.91375", \
+            "0.0537544, 0.125931, 0.167586, 0.2374, 0.356574, 0.562215, 0.913767", \
+            "0.0668843, 0.114327, 0.146227, 0.213405, 0.334672, 0.545931, 0.901654", \
+            "0.0926205, 0.125742, 0.151369, 0.21564, 0.335518, 0.546117, 0.901899" \
           );
         }
       }
@@ -321,24 +321,24 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0171263, 0.0173682, 0.0174252, 0.017468, 0.0174893, 0.0175025, 0.0175085", \
-            "0.0166068, 0.0169189, 0.016999, 0.0170561, 0.0170921, 0.0171125, 0.0171221", \
-            "0.0165106, 0.0166843, 0.0167658, 0.0168291, 0.0168785, 0.0169109, 0.0169289", \
-            "0.0164957, 0.0164983, 0.0165612, 0.0166193, 0.0166793, 0.0167249, 0.0167537", \
-            "0.0171854, 0.016993, 0.0170114, 0.0170585, 0.017116, 0.0171676, 0.017206", \
-            "0.019177, 0.018576, 0.0185559, 0.0185635, 0.0185931, 0.0186351, 0.0186759", \
-            "0.0239402, 0.0226747, 0.0225512, 0.0224764, 0.0224412, 0.0224424, 0.0224628" \
+            "0.0169829, 0.0172793, 0.0173383, 0.0172492, 0.0172732, 0.0172971, 0.017304", \
+            "0.0165993, 0.0168759, 0.0169483, 0.0169333, 0.0169733, 0.0170067, 0.0170161", \
+            "0.0164533, 0.0166359, 0.0167072, 0.0168947, 0.0169472, 0.0169886, 0.017003", \
+            "0.0164949, 0.0164859, 0.0165448, 0.016517, 0.0165762, 0.0166286, 0.0166523", \
+            "0.0171563, 0.0169545, 0.0169721, 0.0170189, 0.0170831, 0.0171444, 0.0171768", \
+            "0.0191902, 0.0186013, 0.0185745, 0.0186235, 0.0186479, 0.0186898, 0.0187241", \
+            "0.0239258, 0.0226686, 0.0225424, 0.0224882, 0.0224537, 0.0224585, 0.0224697" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0165903, 0.0167855, 0.016846, 0.0168958, 0.0169318, 0.0169562, 0.0169718", \
-            "0.0168743, 0.0171312, 0.0171903, 0.0172393, 0.0172774, 0.0173047, 0.0173227", \
-            "0.0171915, 0.0174144, 0.0174724, 0.0175216, 0.0175611, 0.0175905, 0.0176103", \
-            "0.0175339, 0.0177657, 0.0178263, 0.0178784, 0.0179213, 0.0179535, 0.0179759", \
-            "0.0183093, 0.0184995, 0.0185582, 0.0186112, 0.0186564, 0.0186914, 0.0187151", \
-            "0.0199272, 0.0200172, 0.0200719, 0.0201268, 0.0201747, 0.0202114, 0.0202343", \
-            "0.0234403, 0.0234154, 0.023461, 0.0234994, 0.0235277, 0.0235511, 0.023575" \
+            "0.0165216, 0.0167552, 0.0168149, 0.0167455, 0.0167778, 0.016824, 0.016845", \
+            "0.0167826, 0.0170041, 0.017056, 0.0166434, 0.0166703, 0.0167653, 0.0167955", \
+            "0.0171065, 0.0173367, 0.0173892, 0.0174344, 0.0174597, 0.0174827, 0.0175192", \
+            "0.0175116, 0.0177402, 0.0177956, 0.017854, 0.0178793, 0.0179258, 0.0179676", \
+            "0.0182933, 0.0184517, 0.0185041, 0.0185942, 0.0186178, 0.0186578, 0.0186968", \
+            "0.0199104, 0.020001, 0.020052, 0.0201511, 0.0201762, 0.0202138, 0.0202436", \
+            "0.0234151, 0.0233978, 0.0234422, 0.0235304, 0.0235573, 0.0235956, 0.0236186" \
           );
         }
       }
@@ -346,13 +346,13 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.0186556, 0.0184876, 0.0185427, 0.0185973, 0.0186392, 0.0186662, 0.0186825", \
-            "0.0185741, 0.0183969, 0.0184521, 0.0185068, 0.0185488, 0.018576, 0.0185926", \
-            "0.0185555, 0.0183894, 0.0184445, 0.0184992, 0.018541, 0.018568, 0.0185843", \
-            "0.0186261, 0.0184539, 0.0185076, 0.0185615, 0.0186029, 0.0186299, 0.0186463", \
-            "0.0188356, 0.0186686, 0.0187227, 0.0187775, 0.0188196, 0.0188471, 0.018864", \
-            "0.030724, 0.0300833, 0.0300334, 0.0300192, 0.0300367, 0.0300739, 0.0301165", \
-            "0.0349079, 0.0337468, 0.0335978, 0.0334946, 0.0334408, 0.0334297, 0.0334541" \
+            "0.018643, 0.0184341, 0.0184878, 0.0185138, 0.018552, 0.0186023, 0.0186205", \
+            "0.0185296, 0.0183584, 0.0184119, 0.0185058, 0.0185435, 0.0185671, 0.0185862", \
+            "0.018492, 0.0183267, 0.0183813, 0.018284, 0.0183248, 0.0183846, 0.018405", \
+            "0.018578, 0.0184092, 0.0184625, 0.0185524, 0.0185911, 0.0187523, 0.0187732", \
+            "0.0188447, 0.0186799, 0.0187333, 0.0188266, 0.0188659, 0.0189273, 0.0189496", \
+            "0.0306864, 0.0300552, 0.0300053, 0.030023, 0.0300373, 0.0301209, 0.0301694", \
+            "0.034873, 0.0337203, 0.0335702, 0.0334873, 0.0334324, 0.0334324, 0.0334555" \
           );
         }
       }

@@ -13,8 +13,8 @@ module at_dffr_1 (CLK, D, RESET_B, Q);
   assign Q = iq;
 
   specify
-    (posedge CLK => (Q : D)) = (0.1043, 0.104);
-    (negedge RESET_B => (Q : 1'b0)) = (0.3571, 0.3571);
+    (posedge CLK => (Q : D)) = (0.1043, 0.1041);
+    (negedge RESET_B => (Q : 1'b0)) = (0.3561, 0.3561);
     $setuphold(posedge CLK, posedge D, 0.114, 0.024);
     $setuphold(posedge CLK, negedge D, 0.042, 0.002);
     $recrem(posedge RESET_B, posedge CLK, 0.066, 0.034);

@@ -19,9 +19,9 @@ From the cell table and `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/at
 
 | Pin | Direction | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|
-| CLK | input | 4.49 fF | 4.39 fF |
-| D | input | 6.95 fF | 6.86 fF |
-| RESET_B | input | 3.06 fF | 2.97 fF |
+| CLK | input | 4.59 fF | 4.49 fF |
+| D | input | 7.01 fF | 6.92 fF |
+| RESET_B | input | 3.13 fF | 3.04 fF |
 | Q | output | - | - |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). The capacitance is the greater of the rise and fall capacitance, each the charge drawn through an input edge of 18.6 ps divided by VDD.
@@ -57,11 +57,11 @@ From `make compare` on the extracted netlists of both cells, with a clock slew o
 
 | Arc or check | Table point | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| CLK to Q, Q rising | 18.6 ps, 1.00 fF | 104.3 ps | 173.7 ps |
-| CLK to Q, Q falling | 18.6 ps, 1.00 fF | 104.0 ps | 164.6 ps |
-| RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 357.1 ps | 581.8 ps |
+| CLK to Q, Q rising | 18.6 ps, 1.00 fF | 104.3 ps | 173.2 ps |
+| CLK to Q, Q falling | 18.6 ps, 1.00 fF | 104.1 ps | 165.2 ps |
+| RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 356.1 ps | 580.9 ps |
 | Minimum CLK high pulse | scalar | 173.0 ps | 245.0 ps |
-| Minimum CLK low pulse | scalar | 270.0 ps | 440.0 ps |
+| Minimum CLK low pulse | scalar | 270.0 ps | 442.0 ps |
 | Minimum RESET_B low pulse | scalar | 249.0 ps | 367.0 ps |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width is a scalar, the greatest limit over the stored values, input levels and edge slews that the characterisation note lists.
@@ -70,8 +70,8 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_12
 
 | Corner | CLK rising | CLK falling | A clock cycle | CLK pin, C V^2 |
 |---|---|---|---|---|
-| typ_1p20V_25C | 3.68 fJ | 13.57 fJ | 17.25 fJ | 6.47 fJ |
-| slow_1p08V_125C | 3.04 fJ | 11.03 fJ | 14.07 fJ | 5.12 fJ |
+| typ_1p20V_25C | 3.60 fJ | 13.65 fJ | 17.25 fJ | 6.62 fJ |
+| slow_1p08V_125C | 2.96 fJ | 11.09 fJ | 14.05 fJ | 5.24 fJ |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), the `internal_power` of CLK at 18.6 ps, taken with D equal to Q, so that Q stays put. The last column is the energy that the clock's driver spends on the pin's capacitance in a cycle, which the supply figures leave out.
 
@@ -81,12 +81,12 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_12
 
 | Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
 |---|---|---|---|---|---|---|---|
-| setup | D rising | 114.0 ps | 207.0 ps | 868.0 ps | 1083.0 ps | 49.0 ps | 1083.0 ps |
-| setup | D falling | 42.0 ps | 49.0 ps | 570.0 ps | 727.0 ps | 10.0 ps | 727.0 ps |
-| hold | D rising | 24.0 ps | 262.0 ps | 203.0 ps | 249.0 ps | 10.0 ps | 262.0 ps |
-| hold | D falling | 2.0 ps | 50.0 ps | 785.0 ps | 865.0 ps | 2.0 ps | 865.0 ps |
-| recovery | RESET_B rising | 66.0 ps | 122.0 ps | 950.0 ps | 1063.0 ps | -5.0 ps | 1063.0 ps |
-| removal | RESET_B rising | 34.0 ps | 280.0 ps | -368.0 ps | -53.0 ps | -368.0 ps | 280.0 ps |
+| setup | D rising | 114.0 ps | 207.0 ps | 866.0 ps | 1083.0 ps | 49.0 ps | 1083.0 ps |
+| setup | D falling | 42.0 ps | 49.0 ps | 564.0 ps | 727.0 ps | 10.0 ps | 727.0 ps |
+| hold | D rising | 24.0 ps | 262.0 ps | 183.0 ps | 250.0 ps | 4.0 ps | 262.0 ps |
+| hold | D falling | 2.0 ps | 50.0 ps | 776.0 ps | 865.0 ps | 2.0 ps | 865.0 ps |
+| recovery | RESET_B rising | 66.0 ps | 122.0 ps | 943.0 ps | 1063.0 ps | -5.0 ps | 1063.0 ps |
+| removal | RESET_B rising | 34.0 ps | 280.0 ps | -367.0 ps | -53.0 ps | -367.0 ps | 280.0 ps |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib).
 
@@ -94,11 +94,11 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib).
 
 | Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
 |---|---|---|---|---|---|---|---|
-| setup | D rising | 191.0 ps | 156.0 ps | 1074.0 ps | 1115.0 ps | 85.0 ps | 1115.0 ps |
-| setup | D falling | 73.0 ps | 25.0 ps | 797.0 ps | 847.0 ps | 25.0 ps | 847.0 ps |
-| hold | D rising | 36.0 ps | 425.0 ps | 250.0 ps | 348.0 ps | 11.0 ps | 425.0 ps |
-| hold | D falling | 4.0 ps | 133.0 ps | 856.0 ps | 888.0 ps | 4.0 ps | 888.0 ps |
-| recovery | RESET_B rising | 110.0 ps | 24.0 ps | 1047.0 ps | 1010.0 ps | 0.0 ps | 1047.0 ps |
+| setup | D rising | 191.0 ps | 156.0 ps | 1078.0 ps | 1115.0 ps | 85.0 ps | 1115.0 ps |
+| setup | D falling | 75.0 ps | 24.0 ps | 793.0 ps | 847.0 ps | 24.0 ps | 847.0 ps |
+| hold | D rising | 36.0 ps | 425.0 ps | 231.0 ps | 348.0 ps | 11.0 ps | 425.0 ps |
+| hold | D falling | 4.0 ps | 133.0 ps | 862.0 ps | 888.0 ps | 4.0 ps | 888.0 ps |
+| recovery | RESET_B rising | 110.0 ps | 24.0 ps | 1050.0 ps | 1010.0 ps | 0.0 ps | 1050.0 ps |
 | removal | RESET_B rising | 60.0 ps | 476.0 ps | -507.0 ps | -5.0 ps | -507.0 ps | 476.0 ps |
 
 From `make liberty` (lib/atchain_slow_1p08V_125C.lib).
