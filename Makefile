@@ -11,6 +11,7 @@ $(error the cell table names no nearest kit cell for $(DRAWN))
 endif
 KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+JOBS ?= $(shell nproc)
 
 # VENVS
 VENV := .venv
@@ -99,6 +100,7 @@ liberty: $(LIBERTY) $(VERILOG) datasheets
 
 $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISE_SOURCES) $(wildcard lib/*.lib) $(VENV)/ready
 	$(PY) -m atchain.characterise $(DRAWN) --command "make characterise"
+	$(PY) -m atchain.characterise.cost summary build/characterise
 
 characterise: $(EXTRACTED) $(LEF) $(VENV)/ready
 	$(PY) -m atchain.characterise $(DRAWN) --full --command "make characterise"
@@ -156,7 +158,7 @@ update: views liberty pin-access
 	cp $(DATASHEETS) doc/cells/
 
 test: $(VENV)/ready
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(JOBS) tests
 
 signoff: views liberty pin-access
 	@echo "open items (signoff/pending):"
