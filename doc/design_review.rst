@@ -15,7 +15,7 @@ Each finding of the plan's design review has a row here with the case that fails
    * - R1
      - One ngspice process per bisection step needs 15 to 30 minutes of characterisation on 2 cores, against 10.
      - high
-     - Table points as instances in one deck, 3 by 3 constraint tables, about 50 CPU-seconds per cell and corner.
+     - Table points as instances of the cell in decks that each simulate their own slew and load, 3 by 3 constraint tables, about 50 CPU-seconds per cell and corner.
      - ``make liberty`` under ``taskset -c 0,1``, see `Characterisation on two cores`_; the projected miss stands as ``plan:budget:characterise``
    * - R2
      - The stage budgets add up to more than 60 minutes of CI.
@@ -105,63 +105,101 @@ Each finding of the plan's design review has a row here with the case that fails
    * - C4
      - Copies in one deck share the time step, so a value found in a full search can miss the check deck.
      - medium
-     - Each value is confirmed in the check composition before it is written.
-     - ``tests/test_fresh_liberty.py::test_characterise_without_committed_liberty``, which searches at_dffr_1 from nothing and compares with ``lib/``
+     - Each value is confirmed in the check composition before it is written. That composition is now the point's own check deck, the same in CI and at the end of a search.
+     - ``tests/test_fresh_liberty.py::test_search_from_nothing_lands_on_the_committed_values``, one point of each kind and edge searched from nothing and compared with ``lib/``; the full search of every point from nothing in `Characterisation on two cores`_
    * - C5
      - Stub wiring is 30 to 40% of a CLK pin's load, so a loaded ring measures pin and wire together.
      - medium
      - A twin ring per type with stubs that stop short of the pins.
      - not built yet (``plan:chip:ring-oscillators``)
+   * - Q1
+     - The test of C4 searched every constraint of at_dffr_1 from nothing, about 580 of pytest's 603 s on 2 cores, and grew with every cell.
+     - high
+     - The test takes one point of each kind and edge at typ_1p20V_25C; the full search stays in ``make characterise`` and its last run is recorded.
+     - ``tests/test_fresh_liberty.py``; the pytest stage in `CI time on two cores`_; the search from nothing in `Characterisation on two cores`_
+   * - Q2
+     - A loop of at_dffr_1 needs a longer clock period than one of sg13g2_dfrbpq_1, which CLK to Q and clock energy alone do not show.
+     - high
+     - The least period of a loop, in a transient and in OpenSTA, as a comparison ``[[spec]]`` row per cell.
+     - not built yet (``plan:compare:least-period``)
+   * - Q3
+     - Hold on D falling at D and clock slews of 2.507 ns, moved 4 ps optimistic, still bracketed, and a stale Liberty named only its first stale table.
+     - medium
+     - The check's allowance is cut to the pair's own crossing step, and ``make liberty`` checks every point of every table, cell and corner before it names the stale ones.
+     - ``tests/test_check.py`` (both cases, on the typical Liberty), ``test_allowance_follows_the_pair_step`` and ``test_stale_points_of_every_table_are_named`` in ``tests/test_characterise.py``
+   * - Q4
+     - The platform reads ``ADDITIONAL_SLOW_LIBS`` only when ``CORNERS`` names the slow corner, so the block's slow timing would leave our cells out.
+     - high
+     - The block sets ``CORNERS``, and a test fails unless the slow-corner report times our cells.
+     - not built yet (``plan:block``)
+   * - Q5
+     - With no antenna figures in our LEF the block's antenna check cannot see our gates.
+     - medium
+     - The LEF writer adds ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` from the layout.
+     - not built yet (``plan:lef:antenna``)
 
 CI time on two cores
 --------------------
 
-The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 82ada8d beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1 in its second drawing, 24 sites) characterised at two corners and compared with sg13g2_dfrbpq_1. The Debian packages were already installed, so their stage took no time. The run passed in 1,070 s with ``SIGNOFF OPEN``, open on routed only.
+The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit f5f5ba7 beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1, 24 sites) characterised at two corners and compared with sg13g2_dfrbpq_1. The Debian packages were already installed, so their stage took no time. The run passed in 389 s with ``SIGNOFF OPEN``, open on routed only. The last column gives the median and range of three runs of the stage's own command in the same clone, each pinned to the same two cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Budget on 2 cores
-     - Measured
+     - In the CI run
+     - Three runs
    * - Debian packages and venvs
      - 3 min
-     - 27 s
+     - 25 s
+     -
    * - netlists, rule table, layouts, LEF, extraction
      - 2 min
      - 3 s
+     -
    * - characterisation
      - 10 min
-     - 215 s for one cell at two corners (``make liberty``), of which 11 s the kit comparison bench
+     - 98 s (``make liberty``, with the kit comparison bench and the Verilog and datasheet)
+     - 88 s (87 to 89) for ``python -m atchain.characterise at_dffr_1``, 175 CPU-seconds
    * - pytest
      - 2 min
-     - 606 s, of which about 580 s the full search of C4 (the other tests took 27 s alone)
+     - 68 s
+     - 70 s (70 to 71) for ``make test``
    * - pin-access report, 28 placements per cell
      - 5 min
-     - 63 s
+     - 48 s
+     - 49 s (45 to 54) for ``make pin-access``
    * - routed block
      - 10 min
      - not built yet
+     -
    * - pads, seal ring and merge
      - 1 min
      - not built yet
+     -
    * - signoff atchain, with its faults
      - 13 min
-     - 155 s, of which the ``pin_off_track`` fault 121 s
+     - 147 s, of which the ``pin_off_track`` fault 108 s
+     - 136 s (134 to 166) for ``make signoff``
    * - signoff testchip
      - 8 min
      - not built yet
+     -
    * - total
      - 54 min
-     - 1,070 s
+     - 389 s
+     -
 
-The first drawing's runs of the same command took 1,269 s on commit 6d7864e and 1,308 s on 73366ff, and two runs before characterisation, on commit 506f4ad and its parent, took 250 s and 366 s, so the stage figures are good to about a factor of 1.7.
+The same command on commit 2d42031, before the decks were split and the pin-access report ran its pins through whole, took 1,057 s, of which ``make liberty`` 193 s, pytest 603 s and the pin-access report 68 s.
 
-The pytest stage misses its 2 minutes, because the test of C4 searches every constraint of at_dffr_1 at both corners from nothing. It grows with each cell that is characterised, so a later issue must either move it out of every landing or make the search cheaper. Its cost is part of the characterisation miss below.
+pytest now meets its 2 minutes. It runs on every core (``pytest -n``), and the test of C4 takes one point of each kind and edge from nothing instead of the whole library (Q1). The characterisation and pin-access stages still miss their budgets for ten cells, and stand in ``signoff/pending`` as ``plan:budget:characterise`` and ``plan:budget:pin-access``. The pin-access report now takes 49 s for at_dffr_1's four pins, about 10 minutes for the plan's ten cells (about 49 signal pins) against 5. Its time is OpenROAD's ``pin_access`` itself, and a quarter of it is the eight calls that prove that Q has no second track. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
 
-The pin-access report misses its budget. It took 63 s for the 112 pins and placements of at_dffr_1, which projects to about 13 minutes for the ten cells of the plan (about 49 signal pins), against 5. Most of the time goes to pins whose points lie on one track only (Q of at_dffr_1 at 8 of its 28 placements): proving that no second track exists makes ``pin_access`` try every candidate point with every Via1 before it gives up. The miss stands in ``signoff/pending`` as ``plan:budget:pin-access``. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
+The projection of the whole CI at ten cells, three corners, the block and the chip is in the characterisation note, section Projected CI. It comes to about 79 minutes against the cap of 60.
 
 Characterisation on two cores
 -----------------------------
 
-``taskset -c 0,1 make liberty`` on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C took 200 s (372 CPU-seconds) in 30 ngspice processes and 688 copies, about 186 CPU-seconds per cell and corner against the plan's 50. One constraint copy costs 0.32 s (``python -m atchain.characterise.cost at_dffr_1`` under the same ``taskset``, a 2-copy and an 18-copy deck). Projected to ten cells at three corners this is about 53 minutes on two cores against 10, of which the constraints of C3 (about 5,100 copies) are 1,630 CPU-seconds and the delay, slew and energy decks about 4,400. The miss stands as ``plan:budget:characterise``. A full search from nothing (``make characterise`` with no ``lib/``) took 677 s for the two corners, and runs in CI only in the test of C4. The breakdown is in the characterisation note. These figures are from the first drawing of at_dffr_1; on the second, ``make liberty`` took 204 s in the CI run above, with the same processes and copies.
+``make liberty`` in the CI run above spent 173 CPU-seconds of ngspice on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C (84 and 89, from the run folders' logs), in 230 ngspice processes and 630 copies, against the plan's 50 a cell and corner. The first drawing's check took 372 CPU-seconds for the same work. The breakdown per deck, and what sets the floor, is in the characterisation note. Projected to ten cells at three corners it is about 30 minutes on two cores against 10, and the miss stands as ``plan:budget:characterise``.
+
+The command of ``make characterise`` with ``--committed`` naming an empty folder, at commit 64fc7d9, both corners side by side under ``taskset -c 4,5``, searched every constraint point from nothing in 408 s, with 1,590 ngspice processes, 2,409 copies and 811 CPU-seconds. At each corner 13 of the 57 values came out other than those in ``lib/``, each by 1 ps but slow_1p08V_125C's hold on D rising at 2.507 ns and 2.507 ns, by 2 ps, all within the band that the check accepts (see the characterisation note, section Constraint check and search). ``lib/`` keeps the values of the search that started from the committed ones. This run is not part of CI.

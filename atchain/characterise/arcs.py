@@ -53,8 +53,8 @@ def energy(values, prefix, index, vdd, start, stop, leakage, load=0.0, swing=0.0
     """Internal energy in pJ: supply energy less the cell's mean leakage (pW) over the window, and less what
     the supply gave the load, C VDD times the swing (V) by which Q rose within the window.
 
-    The load term is taken from the swing rather than as C VDD^2, because Q into 300 fF is still 0.2% short
-    of its rail when the window ends, and that share of C VDD^2 is several percent of the internal energy."""
+    The load term is taken from the swing rather than as C VDD^2, because a heavy load is still short of its
+    rail when the window ends, and the missing share of C VDD^2 is a large part of the internal energy."""
     supplied = -values[f"{prefix}_charge_{index}"] * vdd
     return (supplied - leakage * 1e-12 * (stop - start) * 1e-9 - load * 1e-12 * vdd * swing) * 1e12
 

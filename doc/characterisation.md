@@ -14,34 +14,42 @@ Units and thresholds are the kit's: ns, pF, pJ and pW, delay at 50% and slew fro
     make liberty         # build/lib from the committed constraints, checked two copies a point (CI)
     make characterise    # a full search wherever a committed constraint is stale or missing
     make update          # copies build/lib to lib/ and the Verilog models to verilog/
+    python -m atchain.characterise.cost summary build/characterise    # CPU-seconds of every run folder
 
-`make liberty` fails at once on a stale constraint and names the cell, table and point. The remedy is `make characterise` and `make update`, and a commit of `lib/` and `verilog/`. Each run prints its ngspice processes, copies and time per cell and corner.
+`make liberty` checks every constraint of every table and cell before it stops, and then names each stale point with its cell, table, slews and corner. The remedy is `make characterise` and `make update`, and a commit of `lib/` and `verilog/`. Each run prints its ngspice processes, copies, CPU-seconds and time per cell and corner, and `make liberty` ends with the cost summary of its run folders, per deck.
 
 ## Benches
 
-A deck holds many copies of the cell, each with its own supply source, input sources and load, so that one ngspice process gives a whole table. A copy is named by its index (`x12`, `clk_12`, `q_12`), and every deck is written into its own run folder under `build/characterise/CELL/CORNER/`, where it can be rerun with `ngspice -b deck.sp`. Every process runs with one thread (`set num_threads=1` beside the kit's `.spiceinit`) and `seed=1`, and no more processes run at once than the machine offers cores. The two corners run side by side.
+A deck holds copies of the cell, each with its own supply source, input sources and load. A copy is named by its index (`x12`, `clk_12`, `q_12`), and every deck is written into its own run folder under `build/characterise/CELL/CORNER/`, where it can be rerun with `ngspice -b deck.sp`. Every process runs with one thread (`set num_threads=1` beside the kit's `.spiceinit`) and `seed=1`, and no more processes run at once than the machine offers cores. The two corners run side by side. Each run empties the cell's corner folder first, so that the cost summary counts that run alone.
 
 Every copy starts from a DC solution with RESET_B asserted, which fixes every node, and RESET_B is released at 50 ps. A copy that must hold a one then takes it from a clock pulse at 0.2 ns with D high. No internal node of the cell is named, so the same preparation serves every cell of the table.
 
-| Deck | Copies | What it gives |
-|---|---|---|
-| `clk_q` | 49, one per slew and load | CLK to Q delay, slew and energy, rise and fall; each copy loads a one at one clock edge and a zero at the next |
-| `control_sides` | 12: four levels of CLK and D at three points | the side states that make RESET_B to Q slowest |
-| `control_q` | 49 per slowest side state | RESET_B to Q delay, slew and energy, each point from its slowest side state |
-| `pins` | 21, one per input and slew | pin capacitance and the energy of an input edge that leaves Q alone |
-| `leakage_states`, `leakage` | 12, one per state | leakage of every input state with each stored value that RESET_B allows |
-| one per constraint table | 18 in CI | setup, hold, recovery and removal (3 by 3) and the three pulse widths |
+The delay decks are split by input slew and by load, so that a deck lasts only as long as its own ramp and its heaviest load need. The loads fall into three groups: 1, 23.4 and 39 fF at a 10 ps step, and 64.8 and 108 fF, and 180 and 300 fF, each at a 20 ps step, because those loads drive output edges of 0.2 ns or longer.
 
-The transient's largest step is 10 ps in every deck but the leakage ones. At ngspice's default of 100 ps a copy's output slew into 1 fF read 25% slow, the charge drawn through an 18.6 ps input edge 20% low, and a copy alone in its deck resolved a slow output 10 ps late, because no other copy held the step short.
+| Deck | Decks and copies | What it gives |
+|---|---|---|
+| `clk_q` | one per slew and load group, 21 decks and 49 copies | CLK to Q delay, slew and energy, rise and fall; each copy loads a one at one clock edge and a zero at the next |
+| `control_sides` | one per slew, the four levels of CLK and D at 1 fF (28 copies) | RESET_B to Q at 1 fF, and the slowest side state of each slew |
+| `control_q` | one per slew and load group, 21 decks | RESET_B to Q at the other loads from each slew's slowest side state, and each side state within 15% of it at 300 fF |
+| `control_extra` | only where such a side state is the slower one at 300 fF | that side state's whole row |
+| `pins` | one per slew, one copy per input (7 decks, 21 copies) | pin capacitance and the energy of an input edge that leaves Q alone |
+| `leakage_states`, `leakage` | 12 copies each, one per state | leakage of every input state with each stored value that RESET_B allows |
+| one per constraint point | 54 decks of two copies and the three pulse widths (8, 8 and 16 copies) | setup, hold, recovery and removal (3 by 3) and the three pulse widths |
+
+RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and at_dffr_1's slowest side state changes along the table: CLK low is slower at fast RESET_B edges and CLK high at slow ones. Each row of the table (one RESET_B slew) is therefore taken from its own slowest side state at 1 fF. A side state that comes within 15% of it there is simulated again at 300 fF, the other end of the row, and where it turns out the slower one, its whole row is simulated and each point takes the slower of the two. A RESET_B copy waits for Q to settle from the later of the ramp's end and the row's delay at 1 fF. The side decks, which run before any delay is known, allow 1 ns, because at slow_1p08V_125C RESET_B to Q at 1 fF is 0.58 ns, longer than an unloaded output takes to settle.
+
+`tests/test_decks.py` compares each kind of deck with a deck that holds one of its copies alone, at 18.6 ps and 1 fF, at 2.507 ns and 1 fF and at 18.6 ps and 300 fF, at typ_1p20V_25C. The copy alone runs at 10 ps, or at the deck's own step where that is finer, so the comparison covers the 20 ps step of the heavy loads as well. Delays and slews must agree within 0.5 ps or 1%, and energy and capacitance within 1%. With a 40 ps step for 180 and 300 fF the same test failed at 300 fF in both the CLK and the RESET_B decks (run once while these decks were written, before commit 6ed792a), so 20 ps is the step the heavy loads keep.
+
+The constraint windows are read from the 1 fF decks, which keep the constraint decks' own 10 ps step. At the flattest constraint points the crossing moves 0.05 ps per ps of offset, so a window that moves by 1 ps moves the value by up to 20 ps. A first try that gave the 1 fF decks a 5 ps step moved setup on D rising at a D slew of 2.507 ns and a clock slew of 18.6 ps from 868 to 854 ps at typ_1p20V_25C (a full search with that step, run once while these decks were written, before commit 6ed792a), and was dropped.
 
 ## Definitions
 
-**Constraints.** A constraint is the least offset at which Q still reaches the right value within its settling window. The window opens at the clock's 50% point. Q must cross 50% towards the right value no later than the cell's own CLK to Q delay at that clock slew and 1 fF (read from the cell's `clk_q` table and interpolated in slew) plus a quarter of that delay at 18.6 ps. It must then stay on that side until 1.5 ns after the copy's last ramp ends, and be within 10% of its rail there. A removal copy must keep Q on its forced side of 50% throughout. A RESET_B pulse is judged the same way against RESET_B to Q. The same definition holds at every corner.
+**Constraints.** A constraint is the least offset at which Q still reaches the right value within its settling window. The window opens at the clock's 50% point. Q must cross 50% towards the right value no later than the cell's own CLK to Q delay at that clock slew and 1 fF (read from the cell's `clk_q` decks and interpolated in slew) plus a quarter of that delay at 18.6 ps. It must then stay on that side until 1.5 ns after the copy's last ramp ends, and be within 10% of its rail there. A removal copy must keep Q on its forced side of 50% throughout. A RESET_B pulse is judged the same way against RESET_B to Q. The same definition holds at every corner. The crossing is timed from the capture edge by a `trig`/`targ` measure, because an absolute time prints to only 0.01 ps.
 
 The margin is a fixed share of the fastest delay, not of the delay at the copy's own slew. Two other choices failed on noise:
 
-- With 10% the limit lay where CLK to Q changes by 0.04 ps per ps of offset (D slew 2.5 ns), so a tenth of a picosecond of solver noise moved the value by several picoseconds.
-- With 25% of the delay at the copy's own slew, the limit at a 2.5 ns clock lay 170 ps into the latch's metastable tail, where the same copy crossed 3 to 6 ps apart in two decks that differed only in one other copy, and 85 ps apart at a 10 ps and a 5 ps step. No value bracketed there.
+- With 10% the limit lay where Q's crossing hardly moves with the offset (D slew 2.5 ns), so solver noise alone moved the value.
+- With 25% of the delay at the copy's own slew, the limit at a 2.5 ns clock lay deep in the latch's metastable tail, where the crossing changed with the other copies of the deck and with the step, and no value bracketed.
 
 Note that a path timed at its setup limit can see a CLK to Q up to a quarter of the fastest delay above the table's.
 
@@ -57,19 +65,19 @@ Note that a path timed at its setup limit can see a CLK to Q up to a quarter of 
 
 A pulse width is a scalar, so it is the greatest of its copies' limits. A first version took RESET_B's pulse with CLK low and every pulse at 18.6 ps only, and `signoff run` found both too short: with CLK high a RESET_B pulse must clear the master as well, and signoff takes a scalar pulse at 50 ps edges.
 
-**Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less the load's C V^2 where the supply charged the load (Q rising). The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
+**Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less what the supply gave the load while Q rose: C VDD times Q's rise within the window. The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. The load's part is taken from Q's own rise rather than as C VDD^2, because a heavy load is still short of its rail when the window ends. At slow_1p08V_125C Q into 300 fF after an 18.6 ps clock edge stood at 1.0735 V at the end of its window (`make liberty` at commit f5f5ba7, deck `clk_q/0.0186ns_0.18pF`), and the missing 0.6% of C VDD^2 is about 2 fJ, some 15% of the internal energy. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
 
 **Capacitance.** The charge drawn from the pin's source over the edge's window, over VDD, at 18.6 ps. `capacitance` is the greater of `rise_capacitance` and `fall_capacitance`. D is measured with CLK low, when the master's transmission gate is open.
 
-**Leakage.** A node that the state leaves floating drifts for microseconds after an edge, so the supply current at the end of a transient is not the leakage (it read up to 4 nW where the operating point gives 0.24 nW). The `leakage_states` transient only sets each state, and the `leakage` deck then solves the operating point of every copy from the node voltages that the transient left (`.nodeset`). `cell_leakage_power` is the mean of the states.
+**Leakage.** A node that the state leaves floating drifts for microseconds after an edge, so the supply current at the end of a transient is not the leakage. The `leakage_states` transient only sets each state, and the `leakage` deck then solves the operating point of every copy from the node voltages that the transient left (`.nodeset`). `cell_leakage_power` is the mean of the states.
 
 ## Constraint check and search
 
-In CI (`make liberty`) each constraint table is one deck with two copies per point and variant: the committed value and one 1 ps tighter. The committed value must pass and the tighter one must fail. A pair that does not bracket stops the build as a stale Liberty, naming the point.
+Every constraint point has decks of its own, so that its verdict depends on its own copies only. In CI (`make liberty`) the check deck of a point holds two copies per variant: the committed value and one 1 ps tighter. The committed value must pass and the tighter one must fail. A pair that does not bracket makes the build fail as a stale Liberty once every point has been checked.
 
-A copy's crossing moves by up to 0.4 ps when another copy of its deck moves by 1 ps (seen at slow_1p08V_125C, hold with D rising at 18.6 ps). Where the limit falls within that noise, the committed value is loose in one deck and fails in the next, and no value brackets. The check therefore gives the committed copy 0.5 ps more than its window and the tighter copy 0.5 ps less. Both copies are still judged against the same limit to within 0.5 ps of crossing time, which at the flattest points measured (0.45 ps of crossing per ps of offset) is about 1 ps of offset.
+Copies in one deck share its time step, so a copy's crossing moves a little with the other copies, and a limit that falls within that noise would leave the committed value loose in one run and failing in the next. The check therefore gives the committed copy an allowance past its window and the tighter copy the same allowance short of it. The allowance is 0.5 ps of crossing time, or the pair's own step where that is less: the amount by which the tighter copy crosses later than the committed one in the same deck. Where the tighter copy crosses first, or either copy does not end at its value, the allowance is 0 or 0.5 ps respectively. At a 2.5 ns D or RESET_B slew the crossing moves only 0.05 to 0.09 ps per ps of offset, and a fixed 0.5 ps there let a value up to about 9 ps from its limit bracket (hold on D falling at 2.507 ns and 2.507 ns at typ_1p20V_25C, swept 1 ps at a time from 850 to 875 ps on commit 2d42031, where every value from 856 to 875 ps bracketed). With the allowance cut to the pair's step, a value brackets only within about one step of its limit, so two values that bracket are at most 2 ps apart, and at the steep points no more than 1 ps.
 
-`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects every open point of a table at once, one copy per point and level, on a 1 ps grid. A range whose ends do not fail and pass is moved, at most three times. A value is written only after the table's check deck has confirmed it. Copies in one deck share the time step, so a value found in the search can miss in the check composition, and the check is then repeated with that point moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 1,500 copies in a table or 24 check rounds.
+`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects each variant of the point on a 1 ps grid, one copy per variant and level. A range whose ends do not fail and pass is moved, at most three times. A pulse-width variant whose passing bound lies at or below another variant's failing bound, or another's found value, cannot set the scalar and ends there. A value is written only after the point's check deck has confirmed it, and where it does not, the check is repeated with the value moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 400 copies or 24 check rounds of a point.
 
 ## Cross-checks
 
@@ -80,32 +88,57 @@ A copy's crossing moves by up to 0.4 ps when another copy of its deck moves by 1
 | CLK to Q rise energy, 18.6 ps, 1 fF | supply charge of a separate run over 3 ns, less C V^2 and leakage, within 5% | `test_energy_against_supply_charge` |
 | CLK rise capacitance | charge over swing of a separate run, within 5% | `test_capacitance_against_charge_over_swing` |
 | leakage, all inputs low | an operating point with RESET_B low, within 2% | `test_leakage_against_operating_point` |
-| the whole Liberty | characterised from nothing and compared with `lib/`, 1% or 0.5 ps | `test_characterise_without_committed_liberty` |
+| one constraint of each kind and edge at typ_1p20V_25C | searched from nothing, confirmed in its check deck and compared with `lib/`, within 1 ps | `tests/test_fresh_liberty.py` |
+| every kind of delay deck at three table points | the same copy alone in a deck, within 0.5 ps or 1%, energy within 1% | `tests/test_decks.py` |
 
 The hand-written decks use a 5 ps step. Delays, slews, constraints at one point, pin capacitance, leakage and energy are also simulated again by `signoff run` (checks liberty and arcs).
 
+The check itself has two tests on the typical Liberty (`tests/test_check.py`). With setup on D falling at 18.6 ps and 18.6 ps moved 3 ps looser and hold on D rising at 0.3 ns and 18.6 ps moved 3 ps tighter, the check of those two tables names exactly those two points. With hold on D falling at the largest slews moved 4 ps under its committed value, the point's check must fail. Under the fixed 0.5 ps allowance that last case still bracketed.
+
 ## Run budget
 
-The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about 50 CPU-seconds per cell and corner. The figures below were measured on this machine under `taskset -c 0,1`, on the first drawing of at_dffr_1 except where the second is named.
+The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about 50 CPU-seconds per cell and corner. The CPU-seconds below are ngspice's own, as `ngspice.run` records them in each run folder's `deck.log`, summed by `python -m atchain.characterise.cost summary`.
 
-| Run | Processes | Copies | Time on 2 cores |
+`make liberty` in the CI run on commit f5f5ba7 (a clean clone under `taskset -c 0,1`, see the design review table) took 173 CPU-seconds for at_dffr_1 at both corners, in 230 processes and 630 copies: 84 at typ_1p20V_25C and 89 at slow_1p08V_125C. With the decks of commit 2d42031 the same check took 215 and 219 CPU-seconds (the cost summary at commit 69a3048, which changed no deck). Per deck, from the CI run:
+
+| Decks | Processes | Copies | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|---|
+| `clk_q` | 21 | 49 | 14.5 | 15.3 |
+| `control_sides` | 7 | 28 | 8.3 | 8.4 |
+| `control_q` | 21 | 53 | 14.8 | 21.2 |
+| `pins` | 7 | 21 | 5.3 | 5.4 |
+| `leakage_states` and `leakage` | 2 | 24 | 2.0 | 2.3 |
+| six 3 by 3 constraint tables | 54 | 108 | 32.3 | 29.7 |
+| three pulse widths | 3 | 32 | 6.8 | 7.1 |
+| all | 115 | 315 | 83.9 | 89.2 |
+
+The cost run (`python -m atchain.characterise.cost at_dffr_1`, under `taskset -c 0,1` at commit f5f5ba7) compares the 18 copies of setup_rising_D_rise at typ_1p20V_25C in one deck with its longest pair alone, both 7.1 ns long: 7.79 s against 1.06 s, so 0.42 s a copy. Its figure for a process came out at 0.22 s, and at -0.12 s for hold_rising_D_fall, which is within its noise.
+
+The miss against 50 stands in `signoff/pending` as `plan:budget:characterise`. Much of what is left comes before the first time step. ngspice expands the kit's transistor subcircuit, with its model parameters, for every transistor of every copy, and reads the corner's model library for every deck. The `.option acct` times of six decks of `make liberty` at commit 6ed792a, run again one at a time on one core, give about 0.07 s a copy and 0.1 s a deck for these, so about 34 of the 86 CPU-seconds of a corner are spent before any time step. Grouping copies into fewer decks saves library reads but makes every copy of a deck wait for its longest ramp and load.
+
+The full search of every point from nothing (the command of `make characterise` with `--committed` naming an empty folder, at commit 64fc7d9) took 408 s on two cores with 1,590 ngspice processes, 2,409 copies and 811 CPU-seconds for both corners. It runs only in `make characterise`, and the design review table records how its values compare with `lib/`.
+
+## Projected CI
+
+The plan caps CI at 60 minutes on 2 cores for release 0.3: ten cells at three corners, the chip core as the routed block, and the test chip. The projection below scales the stages measured for at_dffr_1 in the CI run on commit f5f5ba7 (the design review table) by what each cell adds. It is an estimate, and no part of it has run at that size.
+
+- Characterisation is taken per cell and corner as the arc decks of at_dffr_1 (about 50 CPU-seconds, 25 more for a second asynchronous control), 5 CPU-seconds for each 3 by 3 constraint table, and 7 CPU-seconds for the pulse widths (10 with two controls). A plain flip-flop has 6 tables, at_dffrs_1 8, at_edffr_1 10, the two scan flip-flops 14 and at_sedffr_1 18. That is about 1,090 CPU-seconds a corner for the library and 3,260 at three corners, and the kit comparison bench adds about 27 CPU-seconds a cell.
+- The pin-access report is taken at 12 s a signal pin, at_dffr_1's 49 s over its four pins, for about 49 pins.
+- signoff atchain is taken from its check times in the same run: logic and arcs about 16 and 19 s a cell and corner, spec 30 s and abutment 23 s a cell, drc 31 s and a few seconds a cell, and the ``pin_off_track`` fault 108 s, with two ``dffrs_reset_cut`` entries at about 60 s each. The checks ran about two at a time.
+- The routed block, the pads and seal ring, and signoff testchip are not built, and their lines are the plan's budgets.
+
+| Stage | Budget | Measured, at_dffr_1 | Projected |
 |---|---|---|---|
-| `make liberty`, at_dffr_1 at both corners (CI) | 30 | 688 | 200 s (372 CPU-seconds) |
-| `make liberty`, the second drawing, in the CI run on commit 82ada8d | 30 | 688 | 204 s |
-| `make characterise` from no committed Liberty, both corners, run one after the other | 262 | 2,694 | 677 s |
-| `python -m atchain.characterise.cost at_dffr_1`, setup_rising rise at typ_1p20V_25C | 2 | 2 and 18 | 0.58 s and 5.67 s |
+| Debian packages and venvs | 3 min | 25 s | 0.5 min |
+| netlists, rule table, layouts, LEF, extraction | 2 min | 3 s | 1 min |
+| characterisation | 10 min | 98 s | 30 min |
+| pytest | 2 min | 68 s | 2.5 min |
+| pin-access report | 5 min | 48 s | 10 min |
+| routed block, the chip core | 10 min | not built | 10 min |
+| pads, seal ring and merge | 1 min | not built | 1 min |
+| signoff atchain, with its faults | 13 min | 147 s | 16 min |
+| signoff testchip, with its faults | 8 min | not built | 8 min |
+| total | 54 min | 389 s | 79 min |
 
-The cost run compares the table's 18-copy check deck with a deck of its longest point's pair alone, both about 7 ns long. A copy costs 0.32 s, and a process costs nothing that the two runs can tell apart. One corner of at_dffr_1 in CI takes 198 CPU-seconds (typ_1p20V_25C, from the run folders' logs):
+The projection passes the cap by about 19 minutes, and characterisation alone by 20 minutes of its own budget. Most of a corner's CPU-seconds scale with its copies and decks, so the next saving must come from fewer of them, for example one copy that measures both the clock arc and the RESET_B arc at a table point, rather than from shorter decks.
 
-| Deck | Copies | CPU-seconds |
-|---|---|---|
-| `clk_q` | 49 | 48 |
-| `control_sides` and `control_q` (two slowest side states) | 12 and 98 | 85 |
-| `pins` | 21 | 12 |
-| `leakage_states` and `leakage` | 24 | 1 |
-| six 3 by 3 constraint tables | 108 | 39 |
-| three pulse widths | 32 | 7 |
-
-Projected to the library, the constraints take about 850 points per corner at two copies, 5,100 copies at three corners or 1,630 CPU-seconds, and the pulse widths about 340 more. The arc decks do not shrink with the constraint count, so at 146 CPU-seconds per cell and corner they add about 4,400. That is about 6,400 CPU-seconds, or 53 minutes on 2 cores, against 10. The miss stands in `signoff/pending` as `plan:budget:characterise`. Most of it is the 10 ps step of the delay decks, which simulate 16 to 20 ns for the largest slew and load while most copies are quiet.
-
-A full search from nothing costs 2,694 copies for the two corners, about 25 copies per constraint point. It is run by `make characterise` and by the test that compares it with `lib/`, never in the CI build itself.
