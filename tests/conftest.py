@@ -1,4 +1,6 @@
 import json
+import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -67,3 +69,15 @@ def inverter_gds(kit_rules, tmp_path_factory):
     path = tmp_path_factory.mktemp("inv") / "at_inv_example.gds"
     draw.write(drawing, path)
     return path
+
+
+# STAND-IN NGSPICE
+
+@pytest.fixture
+def crashing_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that dies with a segmentation fault."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    shutil.copy(CASES / "characterise" / "crash.sh", fake / "ngspice")
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+

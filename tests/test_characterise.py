@@ -1,6 +1,4 @@
 import itertools
-import os
-import shutil
 
 import pytest
 
@@ -50,11 +48,7 @@ def test_error_line():
         ngspice.measures(broken, ["rise_delay_0"])
 
 
-def test_ngspice_crash(tmp_path, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    shutil.copy(CASES / "characterise" / "crash.sh", fake / "ngspice")
-    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+def test_ngspice_crash(tmp_path, crashing_ngspice):
     with pytest.raises(ngspice.SimulationError, match="exited with -11"):
         ngspice.run("* deck\n.end\n", tmp_path / "run", ["rise_delay_0"])
 

@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 
 import pytest
 
@@ -148,11 +146,7 @@ def test_cpu_line_of_a_run(tmp_path):
         ngspice.measures(text, ["cpu"])
 
 
-def test_cpu_line_after_a_crash(tmp_path, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    shutil.copy(CASES / "characterise" / "crash.sh", fake / "ngspice")
-    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+def test_cpu_line_after_a_crash(tmp_path, crashing_ngspice):
     with pytest.raises(ngspice.SimulationError, match="exited with -11"):
         ngspice.run("* deck\n.end\n", tmp_path / "run", [])
     assert cost.cpu_seconds(tmp_path / "run") >= 0

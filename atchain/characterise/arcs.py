@@ -13,8 +13,7 @@ SETTLE_NS_PER_PF = 16.0   # and per pF of load
 SETTLED = 0.02            # share of the swing an output may still be from its rail before the next edge
 GAP = 0.3                 # ns between a data edge and the clock edge that follows it in a delay deck
 QUIET = 0.5               # ns between the copy's preparation and its first measured window
-MAX_STEP = 10             # ps; at 100 ps an output slew into 1 fF reads 25% slow and the charge drawn
-                          # through a fast input edge 20% low
+MAX_STEP = 10             # ps; a coarser step reads an output slew into 1 fF slow
 
 
 class ArcError(Exception):
@@ -166,12 +165,13 @@ def tables_of(found):
 
 
 # CONTROL TO OUTPUT
-PROBE_DELAY = 1.0   # ns that a control arc may take into the least load before its side states are known
 # RESET_B to Q depends on the levels of clock and data that the control edge meets. Every side state is
 # simulated at the least load of each slew, each row of the table is taken from the slowest of them there,
 # and a side state that comes within CLOSE of it is simulated again at the row's largest load. Where it is
 # the slower one there, its whole row is simulated too and each point takes the slower of the two.
 CLOSE = 0.15
+PROBE_DELAY = 1.0   # ns that a control arc may take into the least load before its side states are known
+LEAD_SIDES = 0.5    # ns after the preparation for clock and data to reach their side levels
 
 
 def side_states(cell):
@@ -208,8 +208,6 @@ def control_to_output(cell, corner, plan, name, step=MAX_STEP, delay=PROBE_DELAY
         level_measure(run, index, end, "q_after")
     return Table(run, list(plan), {"edge": edge, "end": end, "sense": sense, "pin": pin, "forced": forced})
 
-
-LEAD_SIDES = 0.5    # ns after the preparation for clock and data to reach their side levels
 
 
 def control_sense(cell):

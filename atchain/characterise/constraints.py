@@ -19,12 +19,11 @@ SWEEP = 1            # copies per point and level of a full search
 CHECK_ROUNDS = 24    # check decks per point in a full search
 COPY_LIMIT = 400     # copies per point in a full search
 WIDEN = 3            # times a search range may be widened
-NOISE = 0.0005       # ns; a crossing moves by up to 0.4 ps with the other copies of its deck, so the
-                     # committed copy may cross this late and the tighter one must cross this much later,
-                     # or less where the pair crosses closer together than this
+NOISE = 0.0005       # ns; a crossing moves a little with the other copies of its deck, so the committed
+                     # copy may cross this late and the tighter one must cross this much later, or less
+                     # where the pair crosses closer together than this
 WIDTH_SLEWS = corners.SLEWS[:2]    # a scalar pulse width holds at each of these slews
-MAX_STEP = 10        # ps; with ngspice's default 100 ps a copy alone in its deck resolves a slow output
-                     # 10 ps late, because no other copy keeps the time step short
+MAX_STEP = 10        # ps, the step of the 1 fF delay decks that give the windows
 
 
 class ConstraintError(Exception):
@@ -302,7 +301,7 @@ def allowances(corner, plans, values):
     """ns by which each copy's window is widened (narrowed where negative): NOISE for the committed copy of a
     check pair and -NOISE for the tighter one, or the pair's own crossing step where that is less.
 
-    Where Q's crossing moves 0.05 ps per ps of offset (a 2.5 ns D slew), a fixed NOISE let values up to 9 ps
+    Where Q's crossing moves 0.05 ps per ps of offset (a 2.5 ns D slew), a fixed NOISE let values several ps
     from the limit bracket. Cut to the pair's step, the allowance is never more than about 1 ps of offset."""
     offsets = {(plan.point, plan.variant, plan.offset): index for index, plan in enumerate(plans)}
     found = []
