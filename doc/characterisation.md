@@ -24,7 +24,7 @@ A deck holds copies of the cell, each with its own supply source, input sources 
 
 Every copy starts from a DC solution with RESET_B asserted, which fixes every node, and RESET_B is released at 50 ps. A copy that must hold a one then takes it from a clock pulse at 0.2 ns with D high. No internal node of the cell is named, so the same preparation serves every cell of the table.
 
-The delay decks are split by input slew and by load, so that a deck lasts only as long as its own ramp and its heaviest load need. The loads fall into three groups: 1, 23.4 and 39 fF at a 10 ps step, and 64.8 and 108 fF, and 180 and 300 fF, each at a 20 ps step, because those loads drive output edges of 0.2 ns or longer.
+The delay decks are split by input slew and by load, so that a deck lasts only as long as its own ramp and its heaviest load need. The loads fall into three groups: 1, 23.4 and 39 fF at a 10 ps step, and 64.8 and 108 fF, and 180 and 300 fF, each at a 20 ps step, because those loads drive output edges of 0.2 ns or longer (the transition tables of `lib/`).
 
 | Deck | Decks and copies | What it gives |
 |---|---|---|
@@ -36,7 +36,7 @@ The delay decks are split by input slew and by load, so that a deck lasts only a
 | `leakage_states`, `leakage` | 12 copies each, one per state | leakage of every input state with each stored value that RESET_B allows |
 | one per constraint point | 54 decks of two copies and the three pulse widths (8, 8 and 16 copies) | setup, hold, recovery and removal (3 by 3) and the three pulse widths |
 
-RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and at_dffr_1's slowest side state changes along the table: CLK low is slower at fast RESET_B edges and CLK high at slow ones. Each row of the table (one RESET_B slew) is therefore taken from its own slowest side state at 1 fF. A side state that comes within 15% of it there is simulated again at 300 fF, the other end of the row, and where it turns out the slower one, its whole row is simulated and each point takes the slower of the two. A RESET_B copy waits for Q to settle from the later of the ramp's end and the row's delay at 1 fF. The side decks, which run before any delay is known, allow 1 ns, because at slow_1p08V_125C RESET_B to Q at 1 fF is 0.58 ns, longer than an unloaded output takes to settle.
+RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and at_dffr_1's slowest side state changes along the table: CLK low is slower at fast RESET_B edges and CLK high at slow ones. Each row of the table (one RESET_B slew) is therefore taken from its own slowest side state at 1 fF. A side state that comes within 15% of it there is simulated again at 300 fF, the other end of the row, and where it turns out the slower one, its whole row is simulated and each point takes the slower of the two. A RESET_B copy waits for Q to settle from the later of the ramp's end and the row's delay at 1 fF. The side decks, which run before any delay is known, allow 1 ns, because at slow_1p08V_125C RESET_B to Q at 18.6 ps and 1 fF is 0.58 ns (`lib/atchain_slow_1p08V_125C.lib`), longer than an unloaded output takes to settle.
 
 `tests/test_decks.py` compares each kind of deck with a deck that holds one of its copies alone, at 18.6 ps and 1 fF, at 2.507 ns and 1 fF and at 18.6 ps and 300 fF, at typ_1p20V_25C. The copy alone runs at 10 ps, or at the deck's own step where that is finer, so the comparison covers the 20 ps step of the heavy loads as well. Delays and slews must agree within 0.5 ps or 1%, and energy and capacitance within 1%. With a 40 ps step for 180 and 300 fF the same test failed at 300 fF in both the CLK and the RESET_B decks (run once while these decks were written, before commit 6ed792a), so 20 ps is the step the heavy loads keep.
 
