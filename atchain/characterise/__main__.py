@@ -63,9 +63,9 @@ def figures(cell, corner, netlist, lef, work, committed, full):
 
 
 def one_corner(corner, entries, arguments):
-    """[(cell, Figures)] of one corner, and the stale errors of its cells; the cells run one after another,
-    the corners side by side, and a stale cell does not stop the next one."""
-    written, stale = [], []
+    """[(cell, Figures)] of one corner, the stale errors of its cells and the cost of each; the cells run one
+    after another, the corners side by side, and a stale cell does not stop the next one."""
+    written, stale, spent = [], [], []
     for cell in entries:
         netlist = Path(arguments.netlist.format(cell=cell.name))
         if not netlist.is_file():
@@ -82,10 +82,11 @@ def one_corner(corner, entries, arguments):
             stale += error.lines
             continue
         written.append((cell, found))
-        spent = cost.total(cost.summary(folder)[(cell.name, corner.name)].values())
-        print(f"characterise: {cell.name} at {corner.name}: {spent.processes} ngspice processes, {spent.copies} copies, "
-              f"{spent.seconds:.0f} CPU-seconds, {time.monotonic() - begun:.0f} s", flush=True)
-    return written, stale
+        spent.append(cost.total(cost.summary(folder)[(cell.name, corner.name)].values()))
+        print(f"characterise: {cell.name} at {corner.name}: {spent[-1].processes} ngspice processes, "
+              f"{spent[-1].copies} copies, {spent[-1].seconds:.0f} CPU-seconds, {time.monotonic() - begun:.0f} s",
+              flush=True)
+    return written, stale, spent
 
 
 def main(argv=None):
@@ -108,10 +109,10 @@ def main(argv=None):
         with ThreadPoolExecutor(len(chosen)) as pool:
             futures = {corner: pool.submit(one_corner, corner, entries, arguments) for corner in chosen}
             results = {corner: future.result() for corner, future in futures.items()}
-        stale = [line for _, lines in results.values() for line in lines]
+        stale = [line for _, lines, _ in results.values() for line in lines]
         if stale:
             raise constraints.StaleError(stale)
-        written = {corner: cells for corner, (cells, _) in results.items()}
+        written = {corner: cells for corner, (cells, _, _) in results.items()}
         for corner in chosen:
             path = Path(arguments.out) / f"atchain_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -124,8 +125,7 @@ def main(argv=None):
     except ERRORS as error:
         print(f"characterise: {error}")
         return 1
-    folders = [Path(arguments.work) / cell.name / corner.name for corner in chosen for cell in entries]
-    spent = cost.total(tally for folder in folders for kinds in cost.summary(folder).values() for tally in kinds.values())
+    spent = cost.total(tally for _, _, tallies in results.values() for tally in tallies)
     print(f"characterise: {spent.processes} ngspice processes, {spent.copies} copies, {spent.seconds:.0f} CPU-seconds, "
           f"{time.monotonic() - start:.0f} s in all")
     return 0
