@@ -492,7 +492,8 @@ def area_section(entry, found, lef_path, cell_size):
     area = width * height
     for library in found:
         value = float(library.cell.attributes.get("area", "nan"))
-        if not abs(value - area) <= AREA_TOLERANCE:
+        # rounded, so that a difference of exactly the tolerance passes on either side
+        if not round(abs(value - area), 6) <= AREA_TOLERANCE:
             raise library.error(f"area {library.cell.attributes.get('area')} differs from the LEF's {area:.4f} um²")
     return [
         "## Area", "",

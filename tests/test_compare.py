@@ -49,7 +49,7 @@ def test_nearest_cell_that_the_kit_lacks():
 
 
 def test_failed_measure(tmp_path, monkeypatch, capsys):
-    failed = LOG.replace("clk_q_rise          =  2.498834e-10 targ=  1.824988e-08 trig=  1.800000e-08",
+    failed = LOG.replace("clk_q_rise          =  1.328424e-10 targ=  1.813284e-08 trig=  1.800000e-08",
                          "Error: measure  clk_q_rise  trig : out of interval\n"
                          " .meas tran clk_q_rise trig at=18n targ v(q_dq) val=0.6 rise=1 td=18n failed!")
     assert failed != LOG
@@ -59,7 +59,7 @@ def test_failed_measure(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_log(tmp_path, monkeypatch, capsys):
-    garbled = LOG.replace("-8.56397e-14", "-8.56#97e-14")
+    garbled = LOG.replace("-5.71085e-14", "-5.71#85e-14")
     assert garbled != LOG
     fake_ngspice(tmp_path, monkeypatch, CASES / "compare" / "ngspice.sh", garbled)
     assert run(tmp_path) == 1
@@ -85,10 +85,13 @@ def test_signoff_mode_without_its_variables(tmp_path, monkeypatch, capsys):
     assert "--signoff needs SIGNOFF_CORNER" in capsys.readouterr().out
 
 
-def test_slew_just_past_the_range():
-    compare.stimulus(CELL, compare.MAX_SLEW)
-    with pytest.raises(compare.CompareError, match="outside the bench's range"):
-        compare.stimulus(CELL, compare.MAX_SLEW + 0.001)
+@pytest.mark.parametrize("slew, inside", [(0.3, True), (0.301, False), (0.001, True), (0.0, False), (-0.001, False)])
+def test_slew_just_past_the_range(slew, inside):
+    if inside:
+        compare.stimulus(CELL, slew)
+    else:
+        with pytest.raises(compare.CompareError, match="outside the bench's range"):
+            compare.stimulus(CELL, slew)
 
 
 # PORTS
@@ -140,9 +143,9 @@ def test_capacitance_is_the_greater_sense(rise, fall):
 
 def test_figures_of_the_stored_log():
     figures = compare.clock_figures(MEASURED, 1.2, 0, "log")
-    assert figures["clk_q_rise"] == pytest.approx(249.8834)
-    assert figures["clk_q_fall"] == pytest.approx(227.2885)
-    assert figures["d_cap"] == pytest.approx(7.38678 / 1.2)
+    assert figures["clk_q_rise"] == pytest.approx(132.8424)
+    assert figures["clk_q_fall"] == pytest.approx(128.0327)
+    assert figures["d_cap"] == pytest.approx(8.34027 / 1.2)
 
 
 @pytest.mark.parametrize("measure, limit, words", [("q_low_most", compare.HELD, "held low"),

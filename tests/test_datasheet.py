@@ -95,6 +95,19 @@ def test_missing_clock_energy(tmp_path):
         build(liberty_paths=[tmp_path / LIBERTY[0].name, LIBERTY[1]])
 
 
+@pytest.mark.parametrize("area, agrees", [("43.5556", True), ("43.5356", True), ("43.55565", False),
+                                           ("43.53555", False)])
+def test_liberty_area_just_past_the_tolerance(tmp_path, area, agrees):
+    text = LIBERTY[0].read_text().replace("area : 43.5456;", f"area : {area};")
+    (tmp_path / LIBERTY[0].name).write_text(text)
+    paths = [tmp_path / LIBERTY[0].name, LIBERTY[1]]
+    if agrees:
+        assert "| 11.52 um | 24 | 3.78 um | 43.55 um² |" in build(liberty_paths=paths)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match=f"area {area} differs from the LEF's 43.5456"):
+            build(liberty_paths=paths)
+
+
 def test_lef_not_whole_sites(tmp_path):
     text = (ROOT / "lef" / "at_dffr_1.lef").read_text()
     text = re.sub(r"SIZE (\S+) BY", lambda match: f"SIZE {float(match[1]) + 0.01:.2f} BY", text, count=1)
