@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -22,10 +23,17 @@ def in_tmp_path(tmp_path, monkeypatch):
 
 # RULE FILES
 
+def needed_text():
+    """The stored rules without their first line, which says what was cut from the kit's table."""
+    first, body = (FIXTURES / "rules" / "sg13g2_needed.jsonc").read_text().split("\n", 1)
+    assert first.startswith("// "), "the stored rules lack their first line"
+    return body
+
+
 @pytest.fixture(scope="session")
 def needed_rules():
-    """The needed rules as stored in tests/cases, keyed as in the deck (Gat_a)."""
-    return json.loads((CASES / "rules" / "sg13g2_needed.json").read_text())["drc_rules"]
+    """The needed rules as stored in tests/fixtures, keyed as in the deck (Gat_a)."""
+    return json.loads(needed_text())["drc_rules"]
 
 
 @pytest.fixture

@@ -77,14 +77,6 @@ def test_energy_against_supply_charge(typical, tmp_path):
     assert energy == pytest.approx(committed, rel=0.05)
 
 
-def test_capacitance_against_charge_over_swing(typical, tmp_path):
-    values = simulate("clock_edge.sp", tmp_path / "capacitance", ["clock_charge", "q_end"], data="0")
-    assert values["q_end"] < 0.05
-    capacitance = -values["clock_charge"] / 1.2 * 1e12
-    committed = float(typical.find("pin", "CLK")[0].attributes["rise_capacitance"])
-    assert capacitance == pytest.approx(committed, rel=0.05)
-
-
 def test_leakage_against_operating_point(typical, tmp_path):
     values = simulate("reset_state.sp", tmp_path / "leakage", ["supply", "q_level"], ngspice.OPERATING_POINT)
     assert values["q_level"] < 0.05

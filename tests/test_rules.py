@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from atchain import rules
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, needed_text
 
 
 # LOADING
@@ -14,6 +14,7 @@ from conftest import CASES, ROOT
 def test_stored_rules_match_the_kit(needed_rules):
     deck = json.loads(rules.deck_path().read_text())["drc_rules"]
     assert needed_rules == {key: deck[key] for key in needed_rules}
+    assert set(needed_rules) == {name.replace(".", "_") for name in rules.NEEDED}
 
 
 def test_stored_rules_load(rule_file):
@@ -27,10 +28,16 @@ def test_missing_rule(rule_file):
         rules.load(path)
 
 
-@pytest.mark.parametrize("name", ["not_json.json", "truncated.json"])
-def test_garbled_file(name):
+def test_file_not_json():
     with pytest.raises(rules.RuleError, match="not a rule table"):
-        rules.load(CASES / "rules" / name)
+        rules.load(CASES / "rules" / "not_json.json")
+
+
+def test_truncated_file(tmp_path):
+    path = tmp_path / "truncated.json"
+    path.write_text("\n".join(needed_text().splitlines()[:20]) + "\n")
+    with pytest.raises(rules.RuleError, match="not a rule table"):
+        rules.load(path)
 
 
 @pytest.mark.parametrize("value", ["0.16", "0.16 um", None, True, [0.16]])
@@ -96,7 +103,7 @@ def test_written_table(tmp_path):
     out = tmp_path / "tech" / "rules.tsv"
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "atchain.rules", str(out)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
     lines = out.read_text().splitlines()

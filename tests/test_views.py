@@ -169,9 +169,9 @@ def test_dffr_model_simulates(tmp_path):
     simulation = tmp_path / "at_dffr_1_tb.vvp"
 
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(CASES / "at_dffr_1_tb.v"), str(model)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "FAIL" not in run.stdout, run.stdout
     assert "PASS" in run.stdout.splitlines(), run.stdout

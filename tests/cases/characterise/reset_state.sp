@@ -2,6 +2,7 @@
 .lib {models} mos_tt
 .include "{netlist}"
 .temp 25
+.option seed=1
 
 x1 clk d reset_b q vdd 0 at_dffr_1
 vvdd vdd 0 1.2

@@ -2,7 +2,7 @@
 .lib {models} mos_tt
 .include "{netlist}"
 .temp 25
-.option noinit klu method=gear reltol=1e-3
+.option noinit klu method=gear reltol=1e-3 seed=1
 
 x1 clk d reset_b q vdd 0 at_dffr_1
 vvdd vdd 0 1.2

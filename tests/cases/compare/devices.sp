@@ -1,7 +1,7 @@
 * gate charge of one device of each type and the clock inverters' junctions, each over a 0 to 1.2 V ramp
 .lib {models} mos_tt
 .temp 25
-.option noinit klu method=gear reltol=1e-3
+.option noinit klu method=gear reltol=1e-3 seed=1
 
 vvdd vdd 0 1.2
 vramp ramp 0 pwl(0 0 1n 0 1.031n 1.2)
