@@ -95,15 +95,16 @@ $(KIT_EXTRACTED): build/extracted/%.spice:
 	$(SIGNOFF) extract signoff/atchain.toml $*
 
 # LIBERTY AND VERILOG
-# The build checks the committed constraints, two copies a point; make characterise searches where they are stale.
+# The build checks the committed constraints, two copies a point. make characterise searches where they are
+# stale and writes lib/ itself, and make update then checks those values and writes lib/ again from the check.
 liberty: $(LIBERTY) $(VERILOG) datasheets
 
 $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISE_SOURCES) $(wildcard lib/*.lib) $(VENV)/ready
-	$(PY) -m atchain.characterise $(DRAWN) --command "make characterise"
+	$(PY) -m atchain.characterise $(DRAWN) --command "make liberty"
 	$(PY) -m atchain.characterise.cost summary build/characterise
 
 characterise: $(EXTRACTED) $(LEF) $(VENV)/ready
-	$(PY) -m atchain.characterise $(DRAWN) --full --command "make characterise"
+	$(PY) -m atchain.characterise $(DRAWN) --full --out lib --command "make characterise"
 
 build/verilog/%.v: atchain/verilog.py atchain/cells.py $(TYPICAL) $(VENV)/ready
 	$(PY) -m atchain.verilog $* --liberty $(TYPICAL) --out build/verilog

@@ -1,4 +1,4 @@
-/* written by make characterise */
+/* written by make liberty, with the constraints of lib/ each confirmed by its check deck */
 library (atchain_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -1,4 +1,4 @@
-/* written by make characterise */
+/* written by make liberty, with the constraints of lib/ each confirmed by its check deck */
 library (atchain_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

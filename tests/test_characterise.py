@@ -1,8 +1,11 @@
+import argparse
+import collections
 import itertools
 
 import pytest
 
 from atchain import cells, verilog
+from atchain.characterise import __main__ as characterise
 from atchain.characterise import arcs, constraints, corners, deck, liberty, ngspice, state
 from conftest import CASES
 
@@ -14,26 +17,27 @@ LOG = (CASES / "characterise" / "measures.txt").read_text()
 # NGSPICE LOGS
 
 def test_measures_read():
-    values = ngspice.measures(LOG, ["rise_delay_0", "rise_slew_0", "q_cross_0", "q_cross_1"], {"q_cross_1"})
-    assert values["rise_delay_0"] == pytest.approx(2.215083e-10)
-    assert values["q_cross_0"] == pytest.approx(4.57692e-09)
-    assert values["q_cross_1"] is None
+    values = ngspice.measures(LOG, ["q_start_0", "q_delay_1", "q_end_2", "q_delay_0"], {"q_delay_0"})
+    assert values["q_start_0"] == pytest.approx(4.275549e-05)
+    assert values["q_delay_1"] == pytest.approx(1.031277e-10)
+    assert values["q_end_2"] == pytest.approx(1.2)
+    assert values["q_delay_0"] is None
 
 
 def test_failed_measure_that_may_not_fail():
-    with pytest.raises(ngspice.SimulationError, match="measure q_cross_1 failed"):
-        ngspice.measures(LOG, ["q_cross_1"])
+    with pytest.raises(ngspice.SimulationError, match="measure q_delay_0 failed"):
+        ngspice.measures(LOG, ["q_delay_0"])
 
 
 def test_missing_measure():
-    with pytest.raises(ngspice.SimulationError, match="no measure fall_delay_0"):
-        ngspice.measures(LOG, ["rise_delay_0", "fall_delay_0"])
+    with pytest.raises(ngspice.SimulationError, match="no measure q_delay_3"):
+        ngspice.measures(LOG, ["q_delay_1", "q_delay_3"])
 
 
 def test_garbled_value():
-    garbled = LOG.replace("2.215083e-10", "2.21#083e-10")
-    with pytest.raises(ngspice.SimulationError, match="rise_delay_0 reads"):
-        ngspice.measures(garbled, ["rise_delay_0"])
+    garbled = LOG.replace("1.031277e-10", "1.03#277e-10")
+    with pytest.raises(ngspice.SimulationError, match="q_delay_1 reads"):
+        ngspice.measures(garbled, ["q_delay_1"])
 
 
 def test_truncated_log():
@@ -43,9 +47,10 @@ def test_truncated_log():
 
 
 def test_error_line():
-    broken = LOG.replace("Initial Transient Solution", "Error: unknown subckt: x0 clk_0 at_dffr_9")
+    broken = LOG.replace("Using KLU as Direct Linear Solver", "Error: unknown subckt: x0 clk_0 at_dffr_9")
+    assert broken != LOG
     with pytest.raises(ngspice.SimulationError, match="unknown subckt"):
-        ngspice.measures(broken, ["rise_delay_0"])
+        ngspice.measures(broken, ["q_delay_1"])
 
 
 def test_ngspice_crash(tmp_path, crashing_ngspice):
@@ -112,6 +117,19 @@ def test_settled_output_just_past_the_limit():
     arcs.check_level({"q_0": 1.2 * (1 - arcs.SETTLED) + 1e-6}, "q", 0, 1, TYPICAL, "case")
     with pytest.raises(arcs.ArcError, match="should be settled"):
         arcs.check_level({"q_0": 1.2 * (1 - arcs.SETTLED) - 1e-6}, "q", 0, 1, TYPICAL, "case")
+
+
+@pytest.mark.parametrize("measure, level, moved", [("q_most", 0.12, False), ("q_most", 0.1201, True),
+                                                    ("q_least", -0.12, False), ("q_least", -0.1201, True)])
+def test_pins_deck_with_q_moved_just_past_a_tenth(measure, level, moved):
+    decks = arcs.pin_decks(CELL, TYPICAL)
+    results = {deck.run.name: collections.defaultdict(float) for deck in decks}
+    results[decks[-1].run.name][f"{measure}_1"] = level
+    if moved:
+        with pytest.raises(arcs.ArcError, match=r"copy 1 \(D\): Q moved while D toggled"):
+            arcs.pin_figures(CELL, TYPICAL, decks, results, 0.0)
+    else:
+        assert set(arcs.pin_figures(CELL, TYPICAL, decks, results, 0.0)) == set(CELL.inputs)
 
 
 # PASS OR FAIL OF ONE COPY
@@ -335,6 +353,55 @@ def test_search_gives_up_past_its_moves(threshold):
         constraints.search(CELL, TYPICAL, "net", "folder", table, {}, {})
 
 
+@pytest.mark.parametrize("above, gives_up", [(0, False), (1, True)])
+def test_search_range_moved_three_times(threshold, above, gives_up):
+    table = setup_table()
+    point = constraints.points(table)[0]
+    low, high = constraints.initial_range(point)
+    span = high - low
+    third = high + 14 * span     # the passing end after moves of 2, 4 and 8 spans
+    threshold[point] = third + above
+    if gives_up:
+        with pytest.raises(constraints.ConstraintError, match="3 moves of the search range"):
+            constraints.search(CELL, TYPICAL, "net", "folder", table, {}, {}, chosen=[point])
+    else:
+        outcome = constraints.search(CELL, TYPICAL, "net", "folder", table, {}, {}, chosen=[point])
+        assert outcome.values[point] == third
+
+
+@pytest.mark.parametrize("copies, stops", [(400, False), (401, True)])
+def test_copy_limit_of_a_point(copies, stops):
+    point = constraints.points(setup_table())[0]
+    outcome = constraints.Outcome(copies=copies - 1)
+    if stops:
+        with pytest.raises(constraints.ConstraintError, match="passed 400 copies"):
+            constraints.spend(CELL, TYPICAL, point, outcome, 1)
+    else:
+        constraints.spend(CELL, TYPICAL, point, outcome, 1)
+        assert outcome.copies == 400
+
+
+@pytest.mark.parametrize("failing, stops", [(23, False), (24, True)])
+def test_check_rounds_of_a_point(threshold, monkeypatch, failing, stops):
+    verdicts = ["fails"] * failing + [""]
+    checked = []
+
+    def check_point(cell, corner, netlist, folder, point, value, delays, outcome, name):
+        checked.append(value)
+        return verdicts[len(checked) - 1]
+
+    monkeypatch.setattr(constraints, "check_point", check_point)
+    point = constraints.points(setup_table())[0]
+    threshold[point] = 37
+    if stops:
+        with pytest.raises(constraints.ConstraintError, match="after 24 rounds"):
+            constraints.search_point(CELL, TYPICAL, "net", "folder", point, None, {}, constraints.Outcome())
+        assert len(checked) == 24
+    else:
+        value = constraints.search_point(CELL, TYPICAL, "net", "folder", point, None, {}, constraints.Outcome())
+        assert len(checked) == 24 and value == checked[-1] > 37
+
+
 def test_missing_committed_value(threshold):
     with pytest.raises(constraints.StaleError, match="no committed value"):
         constraints.characterise(CELL, TYPICAL, "net", "folder", {}, {}, full=False)
@@ -360,6 +427,16 @@ def test_liberty_round_trip():
     library = liberty.parse(text)
     assert library.find("cell", "at_dffr_1")[0].attributes["cell_leakage_power"] == "250"
     assert liberty.constraint_values(library, CELL, "at_dffr_1") == figures().constraints
+
+
+@pytest.mark.parametrize("full, first", [
+    (False, "/* written by make liberty, with the constraints of lib/ each confirmed by its check deck */"),
+    (True, "/* written by make characterise, with each constraint of lib/ that did not bracket searched again */")])
+def test_first_line_names_the_mode(full, first):
+    command = "make characterise" if full else "make liberty"
+    arguments = argparse.Namespace(command=command, committed="lib", full=full)
+    text = liberty.write(TYPICAL, [(CELL, figures())], characterise.generator(arguments))
+    assert text.splitlines()[0] == first
 
 
 def test_garbled_liberty():

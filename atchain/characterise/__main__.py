@@ -89,6 +89,13 @@ def one_corner(corner, entries, arguments):
     return written, stale, spent
 
 
+def generator(arguments):
+    """The Liberty's first line, which says where its constraints come from in either mode."""
+    if arguments.full:
+        return f"{arguments.command}, with each constraint of {arguments.committed}/ that did not bracket searched again"
+    return f"{arguments.command}, with the constraints of {arguments.committed}/ each confirmed by its check deck"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atchain.characterise")
     parser.add_argument("cells", nargs="+")
@@ -116,9 +123,10 @@ def main(argv=None):
         for corner in chosen:
             path = Path(arguments.out) / f"atchain_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty.write(corner, written[corner], arguments.command))
+            path.write_text(liberty.write(corner, written[corner], generator(arguments)))
     except constraints.StaleError as error:
-        print(f"characterise: {len(error.lines)} stale constraints; run make characterise and commit lib/")
+        print(f"characterise: {len(error.lines)} stale constraints; run make characterise and make update, "
+              "and commit lib/")
         for line in error.lines:
             print(f"  {line}")
         return 1

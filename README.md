@@ -34,7 +34,7 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 ## Liberty
 
-`make` and `make check` characterise every cell at typ_1p20V_25C and slow_1p08V_125C with ngspice, and check each committed setup, hold, recovery, removal and pulse width with two copies: the committed value must pass and one 1 ps tighter must fail. A pair that does not bracket stops the build as a stale Liberty. `make characterise` then searches those points in full, and `make update` copies the result to `lib/`. The definitions, the benches and the run budget are in the characterisation note.
+`make` and `make check` characterise every cell at typ_1p20V_25C and slow_1p08V_125C with ngspice, and check each committed setup, hold, recovery, removal and pulse width with two copies: the committed value must pass and one 1 ps tighter must fail. A pair that does not bracket stops the build as a stale Liberty. `make characterise` then searches those points in full and writes `lib/`, and `make update` checks the new values and writes `lib/` and `verilog/` again from that check. The definitions, the benches and the run budget are in the characterisation note.
 
 ## Cells
 
