@@ -203,7 +203,9 @@ def one_femtofarad(tmp_path_factory):
 def test_clk_to_q_against_liberty(one_femtofarad, sense):
     library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
     arc = group(liberty.cell(library, CELL.name), "Q", related_pin="CLK")
-    assert one_femtofarad[f"clk_q_{sense}"] == pytest.approx(first_value(arc, f"cell_{sense}") * 1000, abs=2)
+    committed = first_value(arc, f"cell_{sense}") * 1000
+    print(f"CLK to Q, Q {sense}: bench {one_femtofarad[f'clk_q_{sense}']:.2f} ps, cell_{sense} {committed:.2f} ps")
+    assert one_femtofarad[f"clk_q_{sense}"] == pytest.approx(committed, abs=2)
 
 
 CLOCK_NETS = {"CLK": 1, "clkn": -1, "clkp": 1}     # direction of each edge against CLK's
@@ -254,7 +256,10 @@ def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
 
     gates = (widths["nmos"] * abs(charges["gate_n_charge"]) + widths["pmos"] * abs(charges["gate_p_charge"])) / 1.2
     drains = sum(abs(charges[name]) for name in names[2:]) / 1.2
-    switched = wiring_capacitance(lines) + gates + drains
+    wiring = wiring_capacitance(lines)
+    switched = wiring + gates + drains
+    print(f"hand calculation: wiring {wiring * 1e15:.2f} fF, gates {gates * 1e15:.2f} fF, "
+          f"junctions {drains * 1e15:.2f} fF, {switched * 1.2 ** 2 * 1e15:.2f} fJ, bench {one_femtofarad['energy']:.2f} fJ")
     assert one_femtofarad["energy"] == pytest.approx(switched * 1.2 ** 2 * 1e15, rel=0.2)
 
 
@@ -284,6 +289,7 @@ def test_energy_against_liberty(one_femtofarad):
     library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
     power = liberty.cell(library, CELL.name).find("pin", "CLK")[0].find("internal_power")[0]
     cycle = sum(liberty.values(power.find(kind)[0])[0][0] for kind in ("rise_power", "fall_power")) * 1000
+    print(f"energy: bench {one_femtofarad['energy']:.2f} fJ, CLK internal_power {cycle:.2f} fJ")
     assert one_femtofarad["energy"] == pytest.approx(cycle, rel=0.05)
 
 
