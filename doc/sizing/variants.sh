@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# Rows of the sizing note's results table, each from a scratch copy of a commit.
-# Usage: doc/sizing/variants.sh          HEAD as committed, then HEAD with each patch of doc/sizing
-#        doc/sizing/variants.sh COMMIT   COMMIT as committed, for an earlier drawing
+# Rows of the sizing note's results table, from scratch copies of HEAD and of HEAD with each patch
+# beside this script, or of the commit given alone.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 root=$(pwd)
@@ -37,11 +36,13 @@ row() {
     awk -F '\t' -v name="$1" -v column="$3" '
         NR > 2 { value[$1 " " $2] = $column " " $6 }
         END {
-            printf "| %s", name
             split("typ_1p20V_25C clk_q_rise,typ_1p20V_25C clk_q_fall,slow_1p08V_125C clk_q_rise," \
                   "slow_1p08V_125C clk_q_fall,typ_1p20V_25C energy,typ_1p20V_25C clk_cap", wanted, ",")
-            for (i = 1; i <= 6; i++) printf " | %s", value[wanted[i]]
-            print " |"
+            for (i = 1; i <= 6; i++) {
+                if (!(wanted[i] in value)) { print "variants: no " wanted[i] " in " FILENAME > "/dev/stderr"; exit 1 }
+                cells = cells " | " value[wanted[i]]
+            }
+            print "| " name cells " |"
         }' "$2/build/compare/at_dffr_1.tsv"
 }
 
