@@ -1,6 +1,6 @@
 # Kit comparison
 
-Every cell is held against its nearest kit cell, as the cell table names it, on one ngspice bench. Both cells are simulated from the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), so both carry the same extraction. The kit's own Liberty is not used, because it does not re-simulate within 5% on this extraction. The bench is three decks in `benches/compare/`, filled in and run by `atchain/compare.py`:
+Every cell is held against its nearest kit cell, as the cell table names it, on one ngspice bench. Both cells are simulated from the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), so both carry the same extraction, and the kit's own Liberty is not used. The bench is three decks in `benches/compare/`, filled in and run by `atchain/compare.py`:
 
 | Deck | Copies | What it gives |
 |---|---|---|
@@ -42,20 +42,23 @@ Before it takes a figure, the bench requires Q to be within 2% of its rail ahead
 
 ## Runs
 
-`make compare` runs every drawn cell and its kit cell at both corners, with no more than two ngspice processes at once, and writes `build/compare/CELL.tsv`. It first makes the kit cell's netlist with `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1`, which takes about a second. Each run has its own folder, `build/compare/CELL/CORNER/NAME/` with `clock`, `states` and `leakage` under it, where a deck can be rerun with `ngspice -b deck.sp`.
+`make compare` runs every drawn cell and its kit cell at both corners, with no more than two ngspice processes at once, and writes `build/compare/CELL.tsv`. It first makes the kit cell's netlist with `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1`. Each run has its own folder, `build/compare/CELL/CORNER/NAME/` with `clock`, `states` and `leakage` under it, where a deck can be rerun with `ngspice -b deck.sp`.
 
 The table is the datasheet's input. Its first line is `# written by make compare`, then a header line `corner figure ours kit ratio unit` and one row per corner and figure, tab-separated, in the order of the figures above. Delays have one decimal, energy and capacitance two, leakage three and ratios three, so the file is the same on every run.
 
 `signoff run` runs the same code as the bench `compare` (`--signoff`), once per corner, with signoff's header and our netlist. Its `[[spec]]` rows hold each CLK to Q ratio and the energy ratio of at_dffr_1 to at most 1.0 at both corners.
 
-| Run | Time on 2 cores |
-|---|---|
-| `make compare`, at_dffr_1 and sg13g2_dfrbpq_1 at both corners (12 processes) | 15 s |
-| `signoff run signoff/atchain.toml --only spec` | 14 s |
+The times below are the median of three runs of each command under `taskset -c 0,1` at commit 6d159b9, with the views already built.
+
+| Run | Time on 2 cores | Range |
+|---|---|---|
+| `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1` | 0.9 s | 0.9 to 1.0 s |
+| `make compare`, at_dffr_1 and sg13g2_dfrbpq_1 at both corners (12 processes) | 10.4 s | 9.8 to 10.7 s |
+| `signoff run signoff/atchain.toml --only spec` | 13.0 s | 11.3 to 15.1 s |
 
 ## Results
 
-From `make compare` on the second drawing of at_dffr_1 (the sizing note gives the first):
+From `make compare` at commit 6d159b9, on the second drawing of at_dffr_1 (the sizing note gives the first):
 
 | Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
 |---|---|---|---|---|
@@ -72,7 +75,7 @@ From `make compare` on the second drawing of at_dffr_1 (the sizing note gives th
 | D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
 | leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
 
-The three `[[spec]]` rows are met at both corners. For the first drawing the figures of design review P2, which came from a bench outside the project, lay within 5% of ours for CLK to Q and 7% for energy.
+The three `[[spec]]` rows are met at both corners in each of the three `signoff run` runs above, and their worst ratios (0.923, 0.798 and 0.778) are those of the table. Design review P2 quotes figures of the first drawing from a bench outside the project. That bench cannot be rerun, so its figures are not compared with ours.
 
 ## Cross-checks
 
@@ -80,11 +83,18 @@ The three `[[spec]]` rows are met at both corners. For the first drawing the fig
 |---|---|---|
 | CLK to Q at 18.6 ps and 1 fF, both edges | the typical Liberty's `cell_rise` and `cell_fall` at (0.0186 ns, 0.001 pF), within 2 ps | `test_clk_to_q_against_liberty` |
 | energy, typical corner | a hand calculation from the clock nets' capacitance, within 20% | `test_energy_against_hand_calculation` |
-| energy, typical corner | the typical Liberty's `internal_power` of CLK, a rising and a falling edge at 18.6 ps with Q held (17.25 fJ), within 5% | `test_energy_against_liberty` |
+| energy, typical corner | the typical Liberty's `internal_power` of CLK, a rising and a falling edge at 18.6 ps with Q held, within 5% | `test_energy_against_liberty` |
 | CLK and D capacitance, typical corner | the typical Liberty's `capacitance` of each pin, from the characteriser's pins deck, within 5% | `test_pin_capacitance_against_liberty` |
 | leakage, typical corner | the mean of the typical Liberty's four `leakage_power` states with RESET_B high and D equal to Q, within 5% | `test_leakage_against_liberty` |
 
-Q rising matches `cell_rise` (104.4 against 104.3 ps) and Q falling matches `cell_fall` (104.1 against 104.0 ps), on the second drawing.
+The tests print the figures that they compare. At commit 6d159b9, `.venv/bin/python -m pytest -q -rP tests/test_compare.py -k against` gave these on the second drawing:
+
+| Cross-check | Bench at 1 fF | Second figure |
+|---|---|---|
+| CLK to Q, Q rising | 104.42 ps | 104.32 ps (`cell_rise`) |
+| CLK to Q, Q falling | 104.07 ps | 104.08 ps (`cell_fall`) |
+| energy | 16.93 fJ | 18.92 fJ (hand calculation) |
+| energy | 16.93 fJ | 17.25 fJ (`internal_power`) |
 
 The hand calculation takes the capacitance that the clock inverters charge from VDD once a cycle, times VDD squared:
 
@@ -94,4 +104,4 @@ The hand calculation takes the capacitance that the clock inverters charge from 
 
 The gates that CLK drives directly (the CLK inverter, and in at_dffr_1 the slave's n gate and the p device of its feedback) are charged by the clock's driver, not by VDD, so they count in the CLK capacitance and not here.
 
-For the second drawing this gives 7.2 fF of wiring, 4.5 fF of gates and 1.4 fF of junctions, or 18.9 fJ against the bench's 16.9 fJ. For the first it gave 28.5 fJ against 25.2 fJ. Because Q is steady, the load takes no charge, and the cross-check uses the 1 fF run.
+For the second drawing the same run printed 7.20 fF of wiring, 4.54 fF of gates and 1.40 fF of junctions, whose sum times 1.44 V² is the 18.92 fJ above. Because Q is steady, the load takes no charge, and the cross-check uses the 1 fF run.

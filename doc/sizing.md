@@ -1,10 +1,10 @@
 # Sizing of at_dffr_1
 
-The first drawing of at_dffr_1 (23 sites) was 1.66 times slower than sg13g2_dfrbpq_1 with Q rising and 1.42 times with Q falling at the typical corner, and it drew 1.15 times the kit cell's supply energy per clock cycle. The second drawing is 24 sites, against the kit cell's 27, and beats the kit cell on both edges and on energy at both corners. The figures below come from the kit comparison bench (18.6 ps clock slew, 6 fF on Q, 4 ns clock), whose method is in the kit comparison note.
+The first drawing of at_dffr_1 (23 sites, commit c48f452) was 1.66 times slower than sg13g2_dfrbpq_1 with Q rising and 1.42 times with Q falling at the typical corner, and it drew 1.15 times the kit cell's supply energy per clock cycle. These are the ratios of its row under Results. The second drawing is 24 sites, against the kit cell's 27 (the widths in the two LEFs, 11.52 and 12.96 um, over the 0.48 um site), and beats the kit cell on both edges and on energy at both corners. The figures below come from the kit comparison bench (18.6 ps clock slew, 6 fF on Q, 4 ns clock), whose method is in the kit comparison note.
 
 ## What was slow
 
-The slave's transmission gate opened on clkp, two inverter stages after CLK, and both clock inverters were near minimum while they drove long clock wires. The slave node took its value through a minimum gate from a NAND with a minimum series pull-down, and the output inverter hangs on that node. clkn and clkp ran side by side across the whole cell on t5 and t6, which coupled them by 1.7 fF. Because the two nets move in opposite directions, that coupling counts twice in the energy.
+The slave's transmission gate opened on clkp, two inverter stages after CLK, and both clock inverters were near minimum while they drove long clock wires. The slave node took its value through a minimum gate from a NAND with a minimum series pull-down, and the output inverter hangs on that node. clkn and clkp ran side by side across the whole cell on t5 and t6, which coupled them by 1.67 fF, against 0.45 fF in the second drawing. Because the two nets move in opposite directions, that coupling counts twice in the energy. Both values are the clkn to clkp capacitor of `build/extracted/at_dffr_1.spice` in the scratch copies of the results below, at commits 4dc0406 and 6d159b9.
 
 ## What was changed
 
@@ -17,10 +17,11 @@ The slave's transmission gate opened on clkp, two inverter stages after CLK, and
 
 ## Results
 
-Every row is the second drawing's stick, with the schematic's widths changed as listed, drawn by `make views`, extracted by `signoff extract` and run through `python -m atchain.compare at_dffr_1` (the bench of `make compare`). The first row is `make compare` on the first drawing. The kit cell reads 150.3 and 160.4 ps, 237.0 and 256.1 ps and 21.91 and 17.72 fJ on the same bench.
+Each row is made by `doc/sizing/variants.sh`, run at commit 6d159b9. The script copies the commit into `build/sizing/` with `git archive`, applies one patch of `doc/sizing/` to each copy, runs `make views` there and then the bench of `make compare` (`python -m atchain.compare at_dffr_1` at typ_1p20V_25C and slow_1p08V_125C), and prints the row. Each patch changes one width in `netlists/at_dffr_1.py`. The stick names its devices and takes every width from the schematic, so each variant is the second drawing's stick drawn at the new width. The first drawing's row is `doc/sizing/variants.sh 4dc0406`, the commit before the resizing, which holds the first drawing and the bench. `signoff run signoff/atchain.toml --only drc,lvs` passes in every variant's copy.
 
 | Drawing | CLK to Q rise, typ | CLK to Q fall, typ | CLK to Q rise, slow | CLK to Q fall, slow | Energy, typ | CLK capacitance, typ |
 |---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1 | 150.3 ps | 160.4 ps | 237.0 ps | 256.1 ps | 21.91 fJ | 3.29 fF |
 | first drawing, 23 sites | 249.9 ps | 227.3 ps | 408.1 ps | 366.5 ps | 25.23 fJ | 2.16 fF |
 | second drawing, 24 sites | 132.8 ps | 128.0 ps | 218.7 ps | 202.5 ps | 16.93 fJ | 4.59 fF |
 | mp_m_data 0.48 um | 133.3 ps | 149.6 ps | 219.4 ps | 236.5 ps | 16.92 fJ | 4.59 fF |
@@ -32,14 +33,22 @@ The NAND's n width sets the rising edge, which missed the kit cell at the slow c
 
 ## Limits that the drawing sets
 
-- mn_tg2 stays at 0.42 um, because clkn's contact on column 4 sits on t2 beside the stepped diffusion of the sx slot.
-- mp_tg2 stays at 0.74 um, because a taller m strap on slot 4 would meet the CLK pin on t5.
-- mn_m_reset stays at 0.42 um, because clkn climbs from t2 to t5 through a poly jumper on column 13, whose lower contact must keep Cnt.e from the VSS slot beside it.
-- mn_m_data can be 0.74 um only because clkn leaves t2 at that jumper, so the tall m strap of slot 15 no longer blocks it.
+Each limit is the widest that the stick compiler draws, found in 10 nm steps by `make build/gds/at_dffr_1.gds` in a copy of commit 6d159b9 with only that width changed. The last column is the compiler's refusal one step wider.
+
+| Device | Drawn | Widest drawn | Refused at the next step |
+|---|---|---|---|
+| mn_tg2 | 0.42 um | 0.43 um | Cnt.e from clkn's contact on column 4, on t2, to the stepped diffusion of the sx slot |
+| mp_tg2 | 0.74 um | 0.86 um | Cnt.e from CLK's contact on column 3, on t5, to the p diffusion. At 1.00 um it is M1.b, from the m strap of slot 4 to the CLK pin |
+| mn_m_reset | 0.42 um | 0.42 um | Cnt.e from the lower contact of clkn's jumper on column 13 to the VSS slot beside it |
+| mn_m_data | 0.74 um | 0.79 um | Cnt.e from m's contact on column 16, on t3, to the n diffusion |
+
+mn_m_data reaches 0.74 um only because clkn leaves t2 at the jumper of column 13, so the tall m strap of slot 15 no longer blocks it. mp_tg2 has room to 0.86 um, but the drawing keeps 0.74 um, and no wider mp_tg2 is among the variants above.
 
 ## What it costs
 
-- CLK capacitance is 4.59 fF against the kit cell's 3.29 fF, because CLK now drives two slave devices and runs as a pin over two empty columns. Counting the CLK pin's C V^2 with the supply energy, a clock cycle costs 16.93 + 4.59 × 1.44 = 23.5 fJ against 21.91 + 3.29 × 1.44 = 26.6 fJ for the kit cell at the typical corner.
-- D capacitance is 6.95 fF against 2.02 fF, because D drives the master node, which carries the wider NAND, through the open transmission gate.
-- Setup with D rising is 114 ps at 18.6 ps slews, and the least CLK low pulse is 270 ps, because the master node is slower to write through a 0.30 um gate (both from `make liberty` at the typical corner, in the datasheet).
-- RESET_B to Q is 357 ps at 18.6 ps and 1 fF, against 281 ps for the first drawing.
+The capacitances and energies are those of the second drawing's run above. Setup, pulse width and RESET_B to Q are typical-corner figures from `make liberty` at commit 6d159b9, which rebuilt the committed Liberty and datasheet unchanged.
+
+- CLK capacitance is 4.59 fF against the kit cell's 3.29 fF, because CLK now drives two slave devices and runs as a pin over two empty columns. Adding the CLK pin's C V^2 to the supply energy, a clock cycle costs 16.93 + 4.59 × 1.44 = 23.5 fJ against 21.91 + 3.29 × 1.44 = 26.6 fJ for the kit cell at the typical corner (1.44 V² is VDD squared).
+- D capacitance is 6.95 fF against 2.02 fF (the same run, quoted in the Results section of the kit comparison note), because D drives the master node, which carries the wider NAND, through the open transmission gate.
+- Setup with D rising is 114 ps at 18.6 ps slews, and the least CLK low pulse is 270 ps, because the master node is slower to write through a 0.30 um gate.
+- RESET_B to Q is 356.1 ps at 18.6 ps and 1 fF, against 281.1 ps for the first drawing (`make build/lib/atchain_typ_1p20V_25C.lib` at commit 4dc0406, which rebuilt that commit's Liberty unchanged).
