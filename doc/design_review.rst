@@ -86,7 +86,7 @@ Each finding of the plan's design review has a row here with the case that fails
      - CLK to Q of at_dffr_1 was 239 and 222 ps against 147 and 157 ps for sg13g2_dfrbpq_1.
      - high
      - A kit comparison ``[[spec]]`` row per cell, and at_dffr_1 resized within 24 sites. The slave's n gate now opens on CLK itself, and the master's NAND and the slave gate are wider (sizing note).
-     - The kit comparison bench in ``signoff run`` (check spec, rows ``at_dffr_1_clk_q_rise``, ``at_dffr_1_clk_q_fall`` and ``at_dffr_1_energy``, met at both corners), its cross-checks in ``tests/test_compare.py``, and the drawn variants of the sizing note
+     - The kit comparison bench in ``signoff run`` (check spec, rows ``at_dffr_1_clk_q_rise``, ``at_dffr_1_clk_q_fall`` and ``at_dffr_1_energy``, met at both corners), its cross-checks in ``tests/test_compare.py``, and the variants of the sizing note, section Results, each a patch that ``doc/sizing/variants.sh`` draws, extracts and runs on the bench again (all four and both drawings rerun at commit 6d159b9)
    * - C1
      - DRT-0073 stops ``pin_access`` at a pin with no point, which blanks the whole report.
      - high
@@ -200,6 +200,6 @@ The projection of the whole CI at ten cells, three corners, the block and the ch
 Characterisation on two cores
 -----------------------------
 
-``make liberty`` in the CI run above spent 173 CPU-seconds of ngspice on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C (84 and 89, from the run folders' logs), in 230 ngspice processes and 630 copies, against the plan's 50 a cell and corner. The first drawing's check took 372 CPU-seconds for the same work. The breakdown per deck, and what sets the floor, is in the characterisation note. Projected to ten cells at three corners it is about 30 minutes on two cores against 10, and the miss stands as ``plan:budget:characterise``.
+``make liberty`` in the CI run above spent 173 CPU-seconds of ngspice on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C (84 and 89, from the run folders' logs), in 230 ngspice processes and 630 copies, against the plan's 50 a cell and corner. At commit 6d7864e, on the first drawing with one deck per table, ``taskset -c 0,1 make liberty`` took 200 s and 372 CPU-seconds in all, in 30 processes and 688 copies, as the characterisation note of that commit records. The breakdown per deck, and what sets the floor, is in the characterisation note. Projected to ten cells at three corners it is about 30 minutes on two cores against 10, and the miss stands as ``plan:budget:characterise``.
 
 The command of ``make characterise`` with ``--committed`` naming an empty folder, at commit 64fc7d9, both corners side by side under ``taskset -c 4,5``, searched every constraint point from nothing in 408 s, with 1,590 ngspice processes, 2,409 copies and 811 CPU-seconds. At each corner 13 of the 57 values came out other than those in ``lib/``, each by 1 ps but slow_1p08V_125C's hold on D rising at 2.507 ns and 2.507 ns, by 2 ps, all within the band that the check accepts (see the characterisation note, section Constraint check and search). ``lib/`` keeps the values of the search that started from the committed ones. This run is not part of CI.

@@ -12,11 +12,11 @@ Units and thresholds are the kit's: ns, pF, pJ and pW, delay at 50% and slew fro
 ## Commands
 
     make liberty         # build/lib from the committed constraints, checked two copies a point (CI)
-    make characterise    # a full search wherever a committed constraint is stale or missing
-    make update          # copies build/lib to lib/ and the Verilog models to verilog/
+    make characterise    # lib/ with a full search wherever a committed constraint is stale or missing
+    make update          # checks lib/ again, then copies build/lib to lib/ and the Verilog models to verilog/
     python -m atchain.characterise.cost summary build/characterise    # CPU-seconds of every run folder
 
-`make liberty` checks every constraint of every table and cell before it stops, and then names each stale point with its cell, table, slews and corner. The remedy is `make characterise` and `make update`, and a commit of `lib/` and `verilog/`. Each run prints its ngspice processes, copies, CPU-seconds and time per cell and corner, and `make liberty` ends with the cost summary of its run folders, per deck.
+`make liberty` checks every constraint of every table and cell before it stops, and then names each stale point with its cell, table, slews and corner. The remedy is `make characterise` and `make update`, and a commit of `lib/` and `verilog/`. The first line of each Liberty file names the command that wrote it and where its constraints come from, so a file that `make characterise` wrote and `make update` did not check again differs from the build in that line. Each run prints its ngspice processes, copies, CPU-seconds and time per cell and corner, and `make liberty` ends with the cost summary of its run folders, per deck.
 
 ## Benches
 
@@ -38,18 +38,15 @@ The delay decks are split by input slew and by load, so that a deck lasts only a
 
 RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and at_dffr_1's slowest side state changes along the table: CLK low is slower at fast RESET_B edges and CLK high at slow ones. Each row of the table (one RESET_B slew) is therefore taken from its own slowest side state at 1 fF. A side state that comes within 15% of it there is simulated again at 300 fF, the other end of the row, and where it turns out the slower one, its whole row is simulated and each point takes the slower of the two. A RESET_B copy waits for Q to settle from the later of the ramp's end and the row's delay at 1 fF. The side decks, which run before any delay is known, allow 1 ns, because at slow_1p08V_125C RESET_B to Q at 18.6 ps and 1 fF is 0.58 ns (`lib/atchain_slow_1p08V_125C.lib`), longer than an unloaded output takes to settle.
 
-`tests/test_decks.py` compares each kind of deck with a deck that holds one of its copies alone, at 18.6 ps and 1 fF, at 2.507 ns and 1 fF and at 18.6 ps and 300 fF, at typ_1p20V_25C. The copy alone runs at 10 ps, or at the deck's own step where that is finer, so the comparison covers the 20 ps step of the heavy loads as well. Delays and slews must agree within 0.5 ps or 1%, and energy and capacitance within 1%. With a 40 ps step for 180 and 300 fF the same test failed at 300 fF in both the CLK and the RESET_B decks (run once while these decks were written, before commit 6ed792a), so 20 ps is the step the heavy loads keep.
+`tests/test_decks.py` compares each kind of deck with a deck that holds one of its copies alone, at 18.6 ps and 1 fF, at 2.507 ns and 1 fF and at 18.6 ps and 300 fF, at typ_1p20V_25C. The copy alone runs at 10 ps, or at the deck's own step where that is finer, so the comparison covers the 20 ps step of the heavy loads as well. Delays and slews must agree within 0.5 ps or 1%, and energy and capacitance within 1%. With the step of 180 and 300 fF set to 40 ps in `LOAD_GROUPS`, in a copy of commit 5f604ac, `pytest tests/test_decks.py` failed at 18.6 ps and 300 fF in both decks: the falling edge's energy in `clk_q` came out 1.4% from the copy alone, and RESET_B to Q in `control_q` 1.0% (1,109.7 against 1,098.3 ps). The heavy loads therefore keep 20 ps.
 
-The constraint windows are read from the 1 fF decks, which keep the constraint decks' own 10 ps step. At the flattest constraint points the crossing moves 0.05 ps per ps of offset, so a window that moves by 1 ps moves the value by up to 20 ps. A first try that gave the 1 fF decks a 5 ps step moved setup on D rising at a D slew of 2.507 ns and a clock slew of 18.6 ps from 868 to 854 ps at typ_1p20V_25C (a full search with that step, run once while these decks were written, before commit 6ed792a), and was dropped.
+The constraint windows are read from the 1 fF decks, which keep the constraint decks' own 10 ps step. At the flattest constraint points the crossing moves 0.05 ps per ps of offset (the sweep of hold on D falling in the section on the constraint check below), so a window that moves by 1 ps moves the value by up to 20 ps. With a 5 ps step for the 1 fF decks (the first group of `LOAD_GROUPS`, in a copy of commit 5f604ac), the command of `make characterise` at typ_1p20V_25C with `--committed` naming an empty folder put setup on D rising at a D slew of 2.507 ns and a clock slew of 18.6 ps at 854 ps, against 866 ps in `lib/`, so the windows keep the 10 ps step.
 
 ## Definitions
 
 **Constraints.** A constraint is the least offset at which Q still reaches the right value within its settling window. The window opens at the clock's 50% point. Q must cross 50% towards the right value no later than the cell's own CLK to Q delay at that clock slew and 1 fF (read from the cell's `clk_q` decks and interpolated in slew) plus a quarter of that delay at 18.6 ps. It must then stay on that side until 1.5 ns after the copy's last ramp ends, and be within 10% of its rail there. A removal copy must keep Q on its forced side of 50% throughout. A RESET_B pulse is judged the same way against RESET_B to Q. The same definition holds at every corner. The crossing is timed from the capture edge by a `trig`/`targ` measure, because an absolute time prints to only 0.01 ps.
 
-The margin is a fixed share of the fastest delay, not of the delay at the copy's own slew. Two other choices failed on noise:
-
-- With 10% the limit lay where Q's crossing hardly moves with the offset (D slew 2.5 ns), so solver noise alone moved the value.
-- With 25% of the delay at the copy's own slew, the limit at a 2.5 ns clock lay deep in the latch's metastable tail, where the crossing changed with the other copies of the deck and with the step, and no value bracketed.
+The margin is a fixed share of the fastest delay, not of the delay at the copy's own slew. At a 2.5 ns clock a quarter of the copy's own delay would put the limit deep in the latch's metastable tail, where the crossing moves with the other copies of the deck and with the time step. A much smaller share would put it at a D slew of 2.5 ns where the crossing hardly moves with the offset, so that solver noise alone would set the value.
 
 Note that a path timed at its setup limit can see a CLK to Q up to a quarter of the fastest delay above the table's.
 
@@ -63,7 +60,7 @@ Note that a path timed at its setup limit can see a CLK to Q up to a quarter of 
 | min_pulse_width on CLK, fall | low pulse | both stored values, at both slews |
 | min_pulse_width on RESET_B, fall | low pulse | every level of CLK and D, at both slews |
 
-A pulse width is a scalar, so it is the greatest of its copies' limits. A first version took RESET_B's pulse with CLK low and every pulse at 18.6 ps only, and `signoff run` found both too short: with CLK high a RESET_B pulse must clear the master as well, and signoff takes a scalar pulse at 50 ps edges.
+A pulse width is a scalar, so it is the greatest of its copies' limits. RESET_B's pulse is taken at every level of CLK and D, because with CLK high it must clear the master as well, and every pulse at the table's two least slews, because a scalar must hold for an edge between them too.
 
 **Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less what the supply gave the load while Q rose: C VDD times Q's rise within the window. The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. The load's part is taken from Q's own rise rather than as C VDD^2, because a heavy load is still short of its rail when the window ends. At slow_1p08V_125C Q into 300 fF after an 18.6 ps clock edge stood at 1.0735 V at the end of its window (`make liberty` at commit f5f5ba7, deck `clk_q/0.0186ns_0.18pF`), and the missing 0.6% of C VDD^2 is about 2 fJ, some 15% of the internal energy. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
 
@@ -83,23 +80,22 @@ Copies in one deck share its time step, so a copy's crossing moves a little with
 
 | Figure | Second simulation or calculation | Test |
 |---|---|---|
-| setup, D falling, 18.6 ps | bisection with one copy in a hand-written deck (`tests/cases/characterise/setup_fall.sp`), 1 ps step, within 3 ps | `test_setup_against_bisection` |
+| setup, D falling, 18.6 ps | bisection with one copy in a deck of its own (`tests/cases/characterise/setup_fall.sp`), 1 ps step, within 3 ps | `test_setup_against_bisection` |
 | hold, D rising, 18.6 ps | the same (`hold_rise.sp`) | `test_hold_against_bisection` |
 | CLK to Q rise energy, 18.6 ps, 1 fF | supply charge of a separate run over 3 ns, less C V^2 and leakage, within 5% | `test_energy_against_supply_charge` |
-| CLK rise capacitance | charge over swing of a separate run, within 5% | `test_capacitance_against_charge_over_swing` |
 | leakage, all inputs low | an operating point with RESET_B low, within 2% | `test_leakage_against_operating_point` |
 | one constraint of each kind and edge at typ_1p20V_25C | searched from nothing, confirmed in its check deck and compared with `lib/`, within 1 ps | `tests/test_fresh_liberty.py` |
 | every kind of delay deck at three table points | the same copy alone in a deck, within 0.5 ps or 1%, energy within 1% | `tests/test_decks.py` |
 
-The hand-written decks use a 5 ps step. Delays, slews, constraints at one point, pin capacitance, leakage and energy are also simulated again by `signoff run` (checks liberty and arcs).
+The decks of `tests/cases/characterise/` use a 5 ps step. Delays, slews, constraints at one point, pin capacitance, leakage and energy are also simulated again by `signoff run` (checks liberty and arcs).
 
-The check itself has two tests on the typical Liberty (`tests/test_check.py`). With setup on D falling at 18.6 ps and 18.6 ps moved 3 ps looser and hold on D rising at 0.3 ns and 18.6 ps moved 3 ps tighter, the check of those two tables names exactly those two points. With hold on D falling at the largest slews moved 4 ps under its committed value, the point's check must fail. Under the fixed 0.5 ps allowance that last case still bracketed.
+The check itself has two tests on the typical Liberty (`tests/test_check.py`). With setup on D falling at 18.6 ps and 18.6 ps moved 3 ps looser and hold on D rising at 0.3 ns and 18.6 ps moved 3 ps tighter, the check of those two tables names exactly those two points. With hold on D falling at the largest slews moved 4 ps under its committed value, the point's check must fail. Under the fixed 0.5 ps allowance of commit 2d42031 that last case still bracketed.
 
 ## Run budget
 
 The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about 50 CPU-seconds per cell and corner. The CPU-seconds below are ngspice's own, as `ngspice.run` records them in each run folder's `deck.log`, summed by `python -m atchain.characterise.cost summary`.
 
-`make liberty` in the CI run on commit f5f5ba7 (a clean clone under `taskset -c 0,1`, see the design review table) took 173 CPU-seconds for at_dffr_1 at both corners, in 230 processes and 630 copies: 84 at typ_1p20V_25C and 89 at slow_1p08V_125C. With the decks of commit 2d42031 the same check took 215 and 219 CPU-seconds (the cost summary at commit 69a3048, which changed no deck). Per deck, from the CI run:
+`make liberty` in the CI run on commit f5f5ba7 (a clean clone under `taskset -c 0,1`, see the design review table) took 173 CPU-seconds for at_dffr_1 at both corners, in 230 processes and 630 copies: 84 at typ_1p20V_25C and 89 at slow_1p08V_125C. With the decks of commit 2d42031 the same check took 215 and 219 CPU-seconds (the cost summary at commit 69a3048, which changed no deck). Per deck, from the CI run, each figure rounded to 0.1 CPU-second, so that a column's rows add up to within 0.2 of its total:
 
 | Decks | Processes | Copies | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
