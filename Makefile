@@ -40,8 +40,8 @@ define stage
 @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all check venvs views liberty characterise datasheets update test pin-access pin-access-kit pin-access-full compare \
-	signoff extract clean
+.PHONY: all check venvs views liberty characterise datasheets update test pin-access pin-access-kit pin-access-full \
+	pin-access-probes compare signoff extract clean
 .DELETE_ON_ERROR:
 
 all:
@@ -143,6 +143,10 @@ pin-access-kit: $(VENV)/ready
 pin-access-full: $(LEF) $(VENV)/ready
 	$(PY) -m atchain.pinaccess $(DRAWN) --lef $(LEF) --full --out doc/pin-access/full --work build/pin-access/full \
 		--misses doc/pin-access-misses.tsv --command "make pin-access-full"
+
+# One-pin probe cells beside chosen Metal2 links, for the drawing rules of the pin-access note.
+pin-access-probes: $(VENV)/ready
+	$(PY) -m atchain.pinaccess.probes --out build/pin-access/probes
 
 # Copies the views just built over the committed ones, after a change to their sources.
 # The datasheets read the committed pin-access reports, so they are made again once those are copied.

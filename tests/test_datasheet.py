@@ -79,6 +79,29 @@ def test_missing_pin_access_report_names_it(tmp_path, report):
         build(access_folder=tmp_path / "pin-access")
 
 
+def access_report(tmp_path, edit):
+    lines = (ACCESS / "at_dffr_1.tsv").read_text().splitlines()
+    path = tmp_path / "at_dffr_1.tsv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines[:1] + lines[2:], "the second line must be '# cell LEF FILE, sha256 DIGEST'"),
+    (lambda lines: [lines[0], lines[1][:-1]] + lines[2:], "the second line must be '# cell LEF FILE, sha256 DIGEST'"),
+    (lambda lines: [lines[0], "# cell LEF build/lef/at_dffr_1.lef"] + lines[2:], "the second line must be"),
+    (lambda lines: lines[:2] + lines[3:], "the third line must be the header"),
+])
+def test_pin_access_report_without_its_lef(tmp_path, edit, words):
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(words)):
+        datasheet.access(access_report(tmp_path, edit), "at_dffr_1", DFFR.pins)
+
+
+def test_pin_access_report_names_its_lef(tmp_path):
+    found = datasheet.access(access_report(tmp_path, lambda lines: lines), "at_dffr_1", DFFR.pins)
+    assert found.lef[0] == "build/lef/at_dffr_1.lef" and len(found.lef[1]) == 64
+
+
 def test_missing_constraint_table(tmp_path):
     text = LIBERTY[1].read_text().replace("timing_type : hold_rising;", "timing_type : hold_falling;")
     (tmp_path / LIBERTY[1].name).write_text(text)
@@ -235,7 +258,7 @@ def test_dffr_datasheet_from_stand_in():
     energy = text[text.index("## Clock energy"):]
     assert line_of(energy, "| typ_1p20V_25C | ").startswith(f"| typ_1p20V_25C | {edges[0]:.2f} fJ | {edges[1]:.2f} fJ |")
 
-    report = [line.split("\t") for line in (ACCESS / "full" / "at_dffr_1.tsv").read_text().splitlines()[2:]]
+    report = [line.split("\t") for line in (ACCESS / "full" / "at_dffr_1.tsv").read_text().splitlines()[3:]]
     one_track = sum(1 for row in report if row[1] == "Q" and row[8] == "1")
     access_row = [line for line in text.splitlines() if line.startswith("| Q |") and "of 112" in line]
     assert access_row[0].endswith(f", {one_track} of 112 |")

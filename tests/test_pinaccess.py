@@ -7,19 +7,22 @@ import pytest
 
 from atchain import cells as cell_table
 from atchain.pinaccess import __main__ as command
-from atchain.pinaccess import floorplan, macros, report, run
+from atchain.pinaccess import floorplan, macros, probes, report, run
 from atchain.pinaccess.floorplan import Placement
-from conftest import CASES
+from conftest import CASES, ROOT
 
 PROBES = CASES / "pinaccess" / "probes.lef"
 PROBE_CELLS = ["at_probe_tracks", "at_probe_one", "at_probe_none"]
 HEADER = "\t".join(report.MISS_COLUMNS) + "\n"
+LEF = ROOT / "lef" / "at_dffr_1.lef"
+KIT_REPORTS = ["doc/pin-access/kit/sg13g2_dfrbpq_1.tsv", "doc/pin-access/kit/sg13g2_sdfrbpq_1.tsv"]
 
 
 def rows_of(path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# written by ")
-    table = [line.split("\t") for line in lines[1:]]
+    assert report.SOURCE.fullmatch(lines[1])
+    table = [line.split("\t") for line in lines[2:]]
     assert table[0] == report.COLUMNS
     return {(cells[1], cells[2], cells[3], cells[4]): dict(zip(report.COLUMNS, cells)) for cells in table[1:]}
 
@@ -37,11 +40,22 @@ def make_row(pin, placement, points, tracks=None):
 # OPENROAD ON THE PROBE CELLS
 
 @pytest.fixture(scope="module")
-def probe_report(tmp_path_factory):
+def probe_rows(tmp_path_factory):
     out = tmp_path_factory.mktemp("probe")
     code = command.main(PROBE_CELLS + ["--lef", str(PROBES), "--out", str(out / "rows"), "--work", str(out / "work")])
     assert code == 0
-    return {cell: rows_of(out / "rows" / f"{cell}.tsv") for cell in PROBE_CELLS}
+    return out / "rows"
+
+
+@pytest.fixture(scope="module")
+def probe_report(probe_rows):
+    return {cell: rows_of(probe_rows / f"{cell}.tsv") for cell in PROBE_CELLS}
+
+
+def test_probe_report_records_its_lef(probe_rows):
+    for cell in PROBE_CELLS:
+        assert report.source(probe_rows / f"{cell}.tsv")[0] == PROBES.as_posix()
+        report.check_source(probe_rows / f"{cell}.tsv", PROBES)
 
 
 def hand_count(box, pitch=420, reach=145):
@@ -152,6 +166,75 @@ def test_point_off_the_pin(tmp_path, monkeypatch, capsys):
                          "--work", str(tmp_path / "work"), "--jobs", "1"])
     assert code == 1
     assert "lies off the pin" in capsys.readouterr().out
+
+
+# THE LEF OF EACH REPORT
+
+@pytest.mark.parametrize("path", ["doc/pin-access/full/at_dffr_1.tsv", "doc/pin-access/at_dffr_1.tsv"])
+def test_committed_report_is_of_the_committed_lef(path):
+    report.check_source(ROOT / path, LEF)
+
+
+@pytest.mark.parametrize("path", KIT_REPORTS)
+def test_kit_report_is_of_the_platform_lef(path):
+    assert report.source(ROOT / path)[0] == "$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"
+    report.check_source(ROOT / path, run.platform("ihp-sg13g2").cell_lef)
+
+
+def test_report_of_another_lef_fails(tmp_path):
+    other = tmp_path / "at_dffr_1.lef"
+    other.write_text(LEF.read_text().replace("SIZE 11.52 BY", "SIZE 12.00 BY"))
+    with pytest.raises(report.ReportError, match="which differs from"):
+        report.check_source(ROOT / "doc/pin-access/full/at_dffr_1.tsv", other)
+
+
+def report_with(tmp_path, edit):
+    lines = (ROOT / "doc/pin-access/at_dffr_1.tsv").read_text().splitlines()
+    path = tmp_path / "at_dffr_1.tsv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+DIGEST = "206af6af7ddbdf3ec131af2ef6d629dd83bb095b470f9885cd22e794ed60a54b"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines[:1] + lines[2:], "the second line must be"),
+    (lambda lines: lines[1:], "the first line must be"),
+    (lambda lines: lines[:1], "the second line must be"),
+    (lambda lines: [lines[0], f"# cell LEF build/lef/at_dffr_1.lef, sha256 {DIGEST[:40]}"] + lines[2:],
+     "the second line must be"),
+    (lambda lines: [lines[0], f"# cell LEF build/lef/at_dffr_1.lef sha256 {DIGEST}"] + lines[2:],
+     "the second line must be"),
+    (lambda lines: [lines[0], f"# cell LEF build/lef/at_dffr_1.lef, sha256 {DIGEST.upper()}"] + lines[2:],
+     "the second line must be"),
+    (lambda lines: [lines[0], f"# cell LEF , sha256 {DIGEST}"] + lines[2:], "the second line must be"),
+])
+def test_missing_or_garbled_lef_record(tmp_path, edit, words):
+    with pytest.raises(report.ReportError, match=words):
+        report.check_source(report_with(tmp_path, edit), LEF)
+
+
+def test_lef_record_read(tmp_path):
+    path = report_with(tmp_path, lambda lines: lines)
+    assert report.source(path) == ("build/lef/at_dffr_1.lef", DIGEST)
+
+
+def test_report_or_lef_missing(tmp_path):
+    with pytest.raises(report.ReportError, match="absent.tsv: cannot read"):
+        report.check_source(tmp_path / "absent.tsv", LEF)
+    with pytest.raises(report.ReportError, match="absent.lef: cannot read"):
+        report.check_source(ROOT / "doc/pin-access/at_dffr_1.tsv", tmp_path / "absent.lef")
+
+
+@pytest.mark.parametrize("path, named", [
+    ("/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef", "$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"),
+    ("/flowing/at_dffr_1.lef", "/flowing/at_dffr_1.lef"),
+    ("build/lef/at_dffr_1.lef", "build/lef/at_dffr_1.lef"),
+])
+def test_lef_named_from_the_flow(monkeypatch, path, named):
+    monkeypatch.setenv("FLOW_HOME", "/flow")
+    assert command.lef_name(path) == named
 
 
 # OPENROAD PROCESSES
@@ -395,3 +478,108 @@ def test_placements():
     assert len(floorplan.placements(full=True)) == 112
     rows = {placement.row_index for placement in floorplan.placements(full=True)}
     assert rows == {floorplan.ROW_SPREAD * row for row in range(8)}
+
+
+# PROBE CELLS FOR THE DRAWING RULES
+
+def probe_macro(family, value, offset):
+    path = Path("probes.lef")
+    path.write_text(probes.lef_text([(family, value, offset)]))
+    return macros.read(path, [probes.name(family, value, offset)])[probes.name(family, value, offset)]
+
+
+def metal2(macro):
+    text = macro.text[macro.text.index("LAYER Metal2"):] if "LAYER Metal2" in macro.text else ""
+    return [tuple(macros.nm(word) for word in line.split()[1:5]) for line in text.splitlines() if "RECT" in line]
+
+
+@pytest.mark.parametrize("family, value, offset", [("bar", 540, 30), ("beside", 350, 0), ("between", 1400, 10),
+                                                   ("short", 260, 50)])
+def test_probe_geometry(family, value, offset):
+    macro = probe_macro(family, value, offset)
+    assert macro.pins == ["A"] and (macro.width, macro.height) == (probes.WIDTH, floorplan.HEIGHT)
+    [(left, bottom, right, top)] = macro.boxes["A"]
+    assert (left, bottom, top) == (probes.START + offset, probes.TRACK - 80, probes.TRACK + 80)
+    links = metal2(macro)
+    if family == "bar":
+        assert right - left == value and links == []
+    elif family == "beside":
+        assert right - left == probes.BAR and [left - link[2] for link in links] == [value]
+    elif family == "between":
+        assert links[1][0] - links[0][2] == value and (left, right) == (links[0][0], links[1][2])
+        assert all(link[1] < bottom and link[3] > top for link in links)
+    else:
+        assert bottom - links[0][3] == value and links[0][0] - left == probes.BAR // 2 - probes.LINK // 2
+
+
+def test_probe_names_are_unique():
+    names = [probes.name(*item) for item in probes.probes()]
+    assert len(set(names)) == len(names) == sum(len(family.values) for family in probes.FAMILIES) * len(probes.OFFSETS)
+
+
+def test_unknown_probe_family():
+    with pytest.raises(probes.ProbeError, match="no probe family wide"):
+        probes.shapes("wide", 500, 0)
+
+
+def results(passing):
+    """{(value, offset): passed} over two offsets, each value passing at both or failing at the second."""
+    return {(value, offset): passed or offset == 0 for value, passed in passing for offset in (0, 10)}
+
+
+@pytest.mark.parametrize("passing, least", [
+    ([(500, False), (520, False), (540, True), (560, True)], 540),
+    ([(560, True), (540, True), (520, False), (500, False)], 540),
+    ([(500, False), (520, True), (540, False), (560, True)], 560),
+    ([(560, True), (540, False), (520, True), (500, False)], 560),
+])
+def test_figure_is_the_least_value_after_the_last_failure(passing, least):
+    assert probes.figure(results(passing)) == least
+
+
+@pytest.mark.parametrize("passing, words", [
+    ([(500, True), (520, True)], "the least value 500 nm already passes"),
+    ([(500, False), (520, False)], "the greatest value 520 nm still fails"),
+    ([], "no probe ran"),
+])
+def test_figure_outside_the_sweep_fails(passing, words):
+    with pytest.raises(probes.ProbeError, match=words):
+        probes.figure(results(passing))
+
+
+@pytest.mark.parametrize("tracks, passed", [((2, 2), True), ((2, 1), False), ((1, 2), False), ((), False)])
+def test_probe_passes_with_two_tracks_everywhere(tracks, passed):
+    rows = [make_row("A", placement, 2, tracks=count) for placement, count in zip((N0, N1), tracks)]
+    assert probes.passes(rows) is passed
+
+
+def test_probes_with_no_point_fail(tmp_path, monkeypatch, capsys):
+    fake_openroad(tmp_path, monkeypatch, answering("none $name A\\n"))
+    code = probes.main(["--out", str(tmp_path / "probes"), "--jobs", "2"])
+    output = capsys.readouterr().out
+    assert code == 1
+    assert "probes: bar: the greatest value 600 nm still fails" in output
+    assert "every offset passes" not in output
+
+
+def test_probes_without_openroad(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert probes.main(["--out", str(tmp_path / "probes")]) == 1
+    assert "openroad is not on PATH" in capsys.readouterr().out
+
+
+# Each figure of the drawing rules with the value below it, at an offset where that value fails.
+# One test runs them all, so that pytest's workers start OpenROAD on them once.
+EDGES = [("bar", 540, 560, 30), ("beside", 350, 400, 0), ("between", 1400, 1450, 0), ("short", 260, 280, 0)]
+
+
+def test_drawing_rule_figures(tmp_path):
+    items = [(family, value, offset) for family, below, figure, offset in EDGES for value in (below, figure)]
+    (tmp_path / "probes.lef").write_text(probes.lef_text(items))
+    found = macros.read(tmp_path / "probes.lef", [probes.name(*item) for item in items])
+    units = [(probes.name(*item), "A", placement) for item in items for placement in floorplan.placements()]
+    searches = run.search(units, found, run.platform("ihp-sg13g2"), tmp_path / "work", 2)
+    passed = {item: probes.passes([report.row(*unit, searches[unit]) for unit in units
+                                   if unit[0] == probes.name(*item)]) for item in items}
+    assert [(family, passed[(family, below, offset)], passed[(family, figure, offset)])
+            for family, below, figure, offset in EDGES] == [(family, False, True) for family, *_ in EDGES]

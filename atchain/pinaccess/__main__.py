@@ -29,6 +29,14 @@ def lookup(names, lefs, platform):
     return found
 
 
+def lef_name(path):
+    """A LEF under the flow is named from $FLOW_HOME, so that a committed report reads the same on every machine."""
+    home = os.environ.get("FLOW_HOME")
+    if home and Path(path).is_relative_to(home):
+        return "$FLOW_HOME/" + Path(path).relative_to(home).as_posix()
+    return Path(path).as_posix()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atchain.pinaccess")
     parser.add_argument("cells", nargs="+")
@@ -60,7 +68,8 @@ def main(argv=None):
 
     rows = {cell: [report.row(*unit, searches[unit]) for unit in units if unit[0] == cell] for cell in arguments.cells}
     for cell, cell_rows in rows.items():
-        report.write(cell_rows, Path(arguments.out) / f"{cell}.tsv", arguments.command)
+        report.write(cell_rows, Path(arguments.out) / f"{cell}.tsv", arguments.command, lef_name(found[cell].lef),
+                     found[cell].sha256)
 
     print(f"{'cell':<18} {'pin':<8} {'points':>6} {'tracks':>6} {'under 2':>7}  fewest at")
     for cell, pin, points, tracks, under, fewest in report.summary([item for items in rows.values() for item in items]):

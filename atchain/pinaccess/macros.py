@@ -1,7 +1,8 @@
 """LEF macros as text: size, signal pins and pin boxes, and renamed copies with extra Metal2 obstructions."""
 
+import hashlib
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 SUPPLY_USES = {"POWER", "GROUND"}
@@ -20,6 +21,8 @@ class Macro:
     height: int
     pins: list             # signal pins, in LEF order
     boxes: dict = field(default_factory=dict)   # pin: [(left, bottom, right, top)] in nm, Metal1 only
+    lef: str = ""          # the file it was read from, as named to read()
+    sha256: str = ""       # of that file
 
     def copy(self, name, obstructions=()):
         """The macro renamed, with Metal2 obstruction boxes (nm, in its own coordinates) added."""
@@ -48,14 +51,16 @@ def read(path, names):
     """{name: Macro} for the named macros of a LEF file."""
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise MacroError(f"{path}: cannot read ({error.strerror})") from None
+    text = data.decode()
+    digest = hashlib.sha256(data).hexdigest()
     found = {}
     for name in names:
         match = re.search(rf"^MACRO {re.escape(name)}\s*\n.*?^END {re.escape(name)}\s*$", text, re.M | re.S)
         if match:
-            found[name] = parse(match[0], name, path)
+            found[name] = replace(parse(match[0], name, path), lef=path.as_posix(), sha256=digest)
     return found
 
 

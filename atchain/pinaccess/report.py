@@ -1,7 +1,9 @@
 """Rows of the pin-access report, and the judgement against the accepted misses."""
 
 import csv
+import hashlib
 import io
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +13,8 @@ from .run import TRACK_LIMIT
 COLUMNS = ["cell", "pin", "orientation", "site", "row", "access_x", "access_y", "points", "tracks", "note"]
 MISS_COLUMNS = ["cell", "pin", "orientation", "site", "row", "reason"]
 SHARE = 0.90   # of the library's signal pins, with two points at every placement
+SOURCE = re.compile(r"# cell LEF (.+), sha256 ([0-9a-f]{64})")
+SOURCE_FORM = "# cell LEF FILE, sha256 DIGEST"
 
 
 class ReportError(Exception):
@@ -46,15 +50,44 @@ def row(cell, pin, placement, search):
 
 # FILES
 
-def write(rows, path, command):
+def write(rows, path, command, lef, sha256):
+    """The report of one cell. Its second line names the LEF that held the cell and that file's sha256."""
     buffer = io.StringIO()
     buffer.write(f"# written by {command}\n")
+    buffer.write(f"# cell LEF {lef}, sha256 {sha256}\n")
     writer = csv.writer(buffer, delimiter="\t", lineterminator="\n")
     writer.writerow(COLUMNS)
     for item in rows:
         writer.writerow(item.cells())
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(buffer.getvalue())
+
+
+def source(path):
+    """(LEF, sha256) that a report names on its second line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines or not lines[0].startswith("# written by "):
+        raise ReportError(f"{path}: the first line must be '# written by COMMAND'")
+    match = SOURCE.fullmatch(lines[1]) if len(lines) > 1 else None
+    if not match:
+        raise ReportError(f"{path}: the second line must be '{SOURCE_FORM}'")
+    return match[1], match[2]
+
+
+def check_source(path, lef):
+    """Fails unless the report at path was made from a LEF equal to the file lef."""
+    named, recorded = source(path)
+    try:
+        digest = hashlib.sha256(Path(lef).read_bytes()).hexdigest()
+    except OSError as error:
+        raise ReportError(f"{lef}: cannot read ({error.strerror})") from None
+    if digest != recorded:
+        raise ReportError(f"{path} was made from {named} (sha256 {recorded}), which differs from {lef} "
+                          f"(sha256 {digest})")
 
 
 def read_misses(path):

@@ -16,8 +16,8 @@ ROUND_LIMIT = 10     # rounds of pin_access per pin and placement
 OPENDB_ORIENTATIONS = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
 LEF_HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
-# OpenROAD spends about a third of pin_access in malloc and free. A deeper per-thread cache in glibc
-# saves about a sixth of its time and changes no result.
+# pin_access spends much of its time in malloc and free. A deeper per-thread cache in glibc shortens it
+# and changes no result.
 MALLOC = "glibc.malloc.tcache_count=65535"
 
 
