@@ -32,8 +32,8 @@ OpenROAD also offers points just off a pin, where the via landing still overlaps
 The rounds of one pin and placement depend on each other, while different pins and placements are independent. The report starts one OpenROAD process per job (`--jobs`, by default the cores it may run on), and each process reads the technology LEF, the platform's cell LEF, an empty floorplan and the platform's tracks once. A process takes the next pin and placement and asks all of its rounds before it takes another, so no process waits for the rounds of the others. For each question the report writes the copy with that round's obstructions. The process reads it, places one instance on the spot of that pin and placement, connects the pin, runs `pin_access`, and then removes the instance, its net and the copy's library.
 
 - Every pin and placement has its own spot in one floorplan of all of them, at its site phase and row, so each of its rounds sees the same tracks in whichever process it is asked.
-- Once it has run, the router of OpenROAD 26Q2 follows every change to the block, and it stops with map::at when an instance of a master that it has not read is made. The script therefore runs `pin_access` once with no pin connected after it reads each copy, which costs about 8 ms.
-- In a profile of one call (perf), OpenROAD spent about a third of `pin_access` in malloc and free. The processes run with glibc's per-thread cache raised to 65535 chunks (`GLIBC_TUNABLES=glibc.malloc.tcache_count=65535`). In eight runs with it, each paired with one without, of two floorplans written by 2d42031 (the first of round 1 with 16 CLK placements, and one Q placement of round 3), the time fell to 0.83 and 0.84 of that without it.
+- Once it has run, the router of OpenROAD 26Q2 follows every change to the block, and it stops with map::at when an instance of a master that it has not read is made. The script therefore runs `pin_access` once with no pin connected after it reads each copy.
+- OpenROAD spends much of `pin_access` in malloc and free, so the processes run with glibc's per-thread cache raised to 65535 chunks (`GLIBC_TUNABLES=glibc.malloc.tcache_count=65535`). A `perf record` of the command of `make pin-access` at efc71de found 43% of OpenROAD's samples in glibc's malloc and free with the cache at its default, and 34% with it raised. In three pairs of runs of that command at efc71de under `taskset -c 0,1`, one with the cache raised and one with `run.MALLOC` set to the empty string, the run with it took 0.76 of the CPU time of the run without (median of the pairs, 0.75 to 0.90). Every run wrote the committed rows.
 
 ## Judgement
 
@@ -45,7 +45,9 @@ The report fails:
 
 ## Figures
 
-Figures come from `make pin-access`, `make pin-access-full` and `make pin-access-kit` on this tree. Points and tracks are the fewest over the placements of the run.
+Figures come from the committed reports, which `make pin-access`, `make pin-access-full` and `make pin-access-kit` wrote at efc71de. Points and tracks are the fewest over the placements of the run.
+
+Each report names on its second line the LEF that held its cell and that file's sha256, for example `# cell LEF build/lef/at_dffr_1.lef, sha256 206af6af...`. CI does not rerun the full sweep or the kit's rows, so the pin-access tests fail when `lef/at_dffr_1.lef` differs from the LEF named by the committed CI or full report, and when the platform's cell LEF differs from the one named by the kit's reports. A change to the LEF therefore needs `make pin-access-full` as well as `make update`.
 
 at_dffr_1 is 24 sites wide in its second drawing. Every pin has two points on tracks at every one of the 112 placements.
 
@@ -82,35 +84,42 @@ The times below are of the command of `make pin-access` on at_dffr_1 alone, five
 | 2d42031 | a round at a time, in floorplans of 16 pins and placements | 71.7 s | 80.5 s | 95.8 s | 128 s |
 | c9b8e63 | whole pins and placements in 2 OpenROAD processes | 47.3 s | 53.2 s | 55.6 s | 106 s |
 
-Taken pair by pair, c9b8e63 needed 0.65 of the time of 2d42031 (median of the five pairs). The rows of every run equal `doc/pin-access/at_dffr_1.tsv` byte for byte. One run each of `make pin-access-full` (189 s) and `make pin-access-kit` (266 s) at c9b8e63 wrote the committed rows of `doc/pin-access/full/` and `doc/pin-access/kit/` byte for byte too.
+Taken pair by pair, c9b8e63 needed 0.65 of the time of 2d42031 (median of the five pairs). The rows of every run equal `doc/pin-access/at_dffr_1.tsv` byte for byte. One run each of `make pin-access-full` (189 s) and `make pin-access-kit` (266 s) at c9b8e63 wrote the committed rows of `doc/pin-access/full/` and `doc/pin-access/kit/` byte for byte too. At efc71de, which added the LEF line, one run each of `make pin-access` (43 s), `make pin-access-full` (162 s) and `make pin-access-kit` (217 s) under `taskset -c 0,1` wrote the committed reports byte for byte.
 
-In 2d42031 a round began only when every floorplan of the last one had ended. Its third round was one floorplan of the eight Q placements with a single track, which took 26 s on one core while the other had nothing to do.
+In the runs of 2d42031 a round began only when every floorplan of the last one had ended. Its third round was one floorplan of the eight Q placements with a single track, which took 26 s on one core while the other had nothing to do.
 
-Nearly all of the time is in `pin_access` itself. With clock readings added around each call of the `access.tcl` of c9b8e63 (one run of 62 s), the calls took these CPU times:
+Nearly all of the time is in `pin_access` itself. We added readings of the process's CPU time (from `/proc/self/stat`, in 10 ms ticks) around each `pin_access` call of a scratch copy of `access.tcl` at efc71de. That edit is not committed, so the table can only be made again with the same edit. One run of the command of `make pin-access` with it under `taskset -c 0,1` (40 s, 80 CPU-seconds) wrote the committed rows, and its calls took these CPU times:
 
 | Pin | Answer | Calls | CPU | Per call |
 |---|---|---|---|---|
-| CLK | a point | 56 | 38.6 s | 0.69 s |
-| D | a point | 56 | 26.7 s | 0.48 s |
-| RESET_B | a point | 56 | 15.1 s | 0.27 s |
-| Q | a point | 64 | 9.0 s | 0.14 s |
-| Q | none | 8 | 30.2 s | 3.78 s |
+| CLK | a point | 56 | 26.0 s | 0.46 s |
+| D | a point | 56 | 15.3 s | 0.27 s |
+| RESET_B | a point | 56 | 9.1 s | 0.16 s |
+| Q | a point | 64 | 6.0 s | 0.09 s |
+| Q | none | 8 | 21.4 s | 2.68 s |
 
-The calls that read each new copy took 2.0 s in all. A call that finds nothing tries every kind of point and every via before it gives up. Q needs such a call at each of its eight placements with one track, to show that no other track is left, and those eight calls are a quarter of the time. Because the wall time on two cores is about half the CPU time of the calls, 30 s per cell needs a cell's calls to take about 60 CPU-seconds, where the whole runs of at_dffr_1 above took 106 CPU-seconds (median).
+The 240 calls that read each new copy took 1.4 s in all, about 6 ms each. A call that finds nothing tries every kind of point and every via before it gives up. Q needs such a call at each of its eight placements with one track, to show that no other track is left, and those eight calls are over a quarter of the time (21.4 of 77.8 s). Because the wall time on two cores is about half the CPU time of the calls, 30 s per cell needs a cell's calls to take about 60 CPU-seconds, where the whole runs of at_dffr_1 above took 106 CPU-seconds (median).
 
 ## Drawing for access
 
-The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 links, and OpenROAD found no point for CLK or D at 64 of 112 placements. Probes with one pin and chosen obstructions (run with this report) gave the rules the redrawn cell follows:
+The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 links. The report at efc71de, run on the LEF of that drawing (`lef/at_dffr_1.lef` of a6b3512) with `python -m atchain.pinaccess at_dffr_1 --lef LEF --full` (958 s under `taskset -c 0,1`), finds no access point at all for CLK or D at 64 of the 112 placements, 32 each, and CLK, D and RESET_B have two points on tracks at none of them.
 
-- A Metal1 bar of 0.6 um or more on a track has points on two tracks at every placement, with wires on the tracks next to it.
-- A Metal2 link that crosses the bar's track kills the points within about 0.4 um of it. The bar passes when its usable part ends 0.1 um or more from the link, and when two links bound it, they must be 1.43 um or more apart.
-- A Metal2 link that stops 0.3 um or more short of the bar's track does no harm.
+The redrawn cell follows rules found with probe cells of one pin. Those probes were not kept, so `make pin-access-probes` draws such probes again (`atchain/pinaccess/probes.py`) and runs them at the 28 placements of the CI report. Each probe is 4.32 um wide. It has a Metal1 bar 0.16 um high on t4 of at_dffr_1, Metal1 wires on t3 and t5 across the cell, and the Metal2 links of its kind, 0.2 um wide and from 0.485 um to 3.295 um as in at_dffr_1. Every value is drawn at six offsets 0.01 um apart, which span the 0.06 um between site phases, and it passes when every offset has two tracks at every placement. The run at efc71de (367 s under `taskset -c 0,1`) gave these rules:
 
-The first redrawn at_dffr_1 spread the two RESET_B gates over two empty columns and ran D and CLK over the columns before its clock inverters. The second drawing (see the sizing note) moved the clock inverters, so its pins sit as follows:
+| Probe | Value | Passes from | The value below |
+|---|---|---|---|
+| A bar alone | its length | 0.56 um | 0.54 um passes at five offsets of six |
+| A 0.6 um bar beside a link across its track | the gap from the bar's end to the link | 0.40 um | 0.35 um passes at one |
+| A bar under two links across its track | the gap between the links | 1.45 um | 1.40 um passes at one |
+| A 0.6 um bar over the end of a link that stops below it | the gap from the bar's lower edge to the link's end | 0.28 um | 0.26 um passes at none |
 
-- CLK runs on t5 from its two gate contacts over the two empty columns after the CLK inverter, where no Metal2 link crosses t5 for 1.04 um.
-- RESET_B runs on t4 between its two gates, over one empty column. The poly jumper that lifts clkn from t2 to t5 crosses under it without a Metal2 link.
-- D runs on t6 from its n-side link over the empty column before the clkp inverter, and turns down to t5 at its end. D on t6 alone had one point at four of the 28 placements while clkn ran on t5 below it, and at two once clkn had moved to t4. The second bar on t5 gives it two at all 112.
+A link across the bar's track therefore costs the bar about 0.4 um beside the link, and the rest must still be a bar of 0.56 um. `test_drawing_rule_figures` runs each of the four figures and the value below it at an offset where the lower value fails, so a change of OpenROAD that moves a rule fails CI.
+
+The first redrawn at_dffr_1 spread the two RESET_B gates over two empty columns and ran D and CLK over the columns before its clock inverters. The second drawing (see the sizing note) moved the clock inverters, so its pins sit as follows. The distances are from `lef/at_dffr_1.lef` at efc71de.
+
+- CLK runs on t5 from its two gate contacts over the two empty columns after the CLK inverter. It continues 1.355 um past the Metal2 link of clkn and ends 0.485 um short of the next link across t5.
+- RESET_B runs on t4 between its two gates, over one empty column, where the Metal2 links across t4 are 1.84 um apart. The poly jumper that lifts clkn from t2 to t5 crosses under it without a Metal2 link.
+- D runs on t6 from its n-side link over the empty column before the clkp inverter, and turns down to t5 at its end, so that it has a second bar below the first.
 - Q adds a stub on t6 to its edge strap.
 
-With the CLK bar ended at its second gate contact, the stretch between the Metal2 links of sx and clkn is 0.53 um, and CLK has one point at many placements. The planted fault pin_off_track is that change. With it, the fault's command at c9b8e63 prints twelve miss lines for CLK and the share line and fails, as it does at 2d42031, in 58 s against 98 s (one run each under `taskset -c 0,1`).
+With the CLK bar ended at its second gate contact, its usable part lies between the Metal2 links of sx and clkn, which are 1.33 um apart, under the 1.45 um of the rules. CLK then has one point at many placements. The planted fault pin_off_track is that change. With it, the command of the fault in the sign-off configuration prints twelve miss lines for CLK and the share line and fails, at c9b8e63 in 58 s and at 2d42031 in 98 s, one run each under `taskset -c 0,1`. At efc71de, in a copy of the tree with the patch applied, it prints the same lines in 44 s.
