@@ -50,8 +50,8 @@ The other cells of the plan, the routed block and the test chip are not built ye
 
 ## Pin access
 
-`make pin-access` places every row cell at 28 placements (seven offsets to the Metal2 tracks in each of N, FN, FS and S) and runs OpenROAD's `pin_access` on the platform's tracks. A pin passes at a placement when OpenROAD offers two access points on Metal2 tracks. The report fails on a pin with no such point, on any miss that `doc/pin-access-misses.tsv` does not list, and when fewer than 90% of the signal pins pass everywhere. `make pin-access-full` sweeps all 112 placements, and `make pin-access-kit` writes the same rows for the nearest kit flip-flops. The method and the figures are in the pin-access note.
+`make pin-access` places every row cell at 28 placements (seven offsets to the Metal2 tracks in each of N, FN, FS and S) and runs OpenROAD's `pin_access` on the platform's tracks. A pin passes at a placement when OpenROAD offers two access points on Metal2 tracks. The report fails on a pin with no such point, on any miss that `doc/pin-access-misses.tsv` does not list, and when fewer than 90% of the signal pins pass everywhere. `make pin-access-full` sweeps all 112 placements, `make pin-access-kit` writes the same rows for the nearest kit flip-flops, and `make pin-access-probes` runs the one-pin probe cells behind the drawing rules. Every report names the LEF it was made from and that file's sha256, and the tests fail when the committed LEF differs from it. The method and the figures are in the pin-access note.
 
 ## Documents
 
-The `doc/` folder holds the stick format, the row template, the pin-access note, the characterisation note, the kit comparison note, the sizing note of at_dffr_1, a datasheet per cell in `doc/cells/` and `design_review.rst`, the table of review findings with the test or run that covers each.
+The `doc/` folder holds the stick format, the row template, the pin-access note, the characterisation note, the kit comparison note, the sizing note of at_dffr_1 (whose variants are patches in `doc/sizing/`, drawn and compared again by `doc/sizing/variants.sh`), a datasheet per cell in `doc/cells/` and `design_review.rst`, the table of review findings with the test or run that covers each.
