@@ -402,7 +402,6 @@ def comparison(path, corner_names):
 class Access:
     path: Path
     command: str
-    lef: tuple       # (file, sha256) of the LEF the report was made from
     placements: int
     pins: dict       # pin: (fewest points, fewest tracks, placements under two points, placements under two tracks)
 
@@ -412,8 +411,7 @@ def access(path, cell, pins=None, full=False):
     path = Path(path)
     lines = read(path, "pin-access report").splitlines()
     command = written_by(path, lines)
-    source = report.SOURCE.fullmatch(lines[1]) if len(lines) > 1 else None
-    if not source:
+    if len(lines) < 2 or not report.SOURCE.fullmatch(lines[1]):
         raise DatasheetError(f"{path}: the second line must be '{report.SOURCE_FORM}'")
     if len(lines) < 3 or lines[2].split("\t") != report.COLUMNS:
         raise DatasheetError(f"{path}: the third line must be the header {' '.join(report.COLUMNS)}")
@@ -444,7 +442,7 @@ def access(path, cell, pins=None, full=False):
                         sum(value < 2 for value in tracks))
     if not summary:
         raise DatasheetError(f"{path}: no rows")
-    return Access(path, command, (source[1], source[2]), len(expected), summary)
+    return Access(path, command, len(expected), summary)
 
 
 def count(value):

@@ -97,11 +97,6 @@ def test_pin_access_report_without_its_lef(tmp_path, edit, words):
         datasheet.access(access_report(tmp_path, edit), "at_dffr_1", DFFR.pins)
 
 
-def test_pin_access_report_names_its_lef(tmp_path):
-    found = datasheet.access(access_report(tmp_path, lambda lines: lines), "at_dffr_1", DFFR.pins)
-    assert found.lef[0] == "build/lef/at_dffr_1.lef" and len(found.lef[1]) == 64
-
-
 def test_missing_constraint_table(tmp_path):
     text = LIBERTY[1].read_text().replace("timing_type : hold_rising;", "timing_type : hold_falling;")
     (tmp_path / LIBERTY[1].name).write_text(text)
