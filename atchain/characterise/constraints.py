@@ -290,6 +290,11 @@ class Outcome:
     copies: int = 0
     values: dict = field(default_factory=dict)    # Point -> ps
 
+    @classmethod
+    def joined(cls, counts, values):
+        """One table's outcome from the counts of its points."""
+        return cls(sum(count.runs for count in counts), sum(count.copies for count in counts), values)
+
 
 def point_folder(table, point):
     if table.scalar:
@@ -375,8 +380,7 @@ def confirm(cell, corner, netlist, folder, table, values, delays):
     verdicts = in_parallel(lambda point: check_point(cell, corner, netlist, folder, point, values[point], delays,
                                                      counts[point]),
                            values)
-    outcome = Outcome(sum(count.runs for count in counts.values()), sum(count.copies for count in counts.values()),
-                      dict(values))
+    outcome = Outcome.joined(counts.values(), dict(values))
     stale = [stale_line(cell, corner, point, values[point], verdict) for point, verdict in verdicts.items() if verdict]
     if stale:
         raise StaleError(stale)
@@ -500,8 +504,7 @@ def search(cell, corner, netlist, folder, table, committed, delays, chosen=None)
     values = in_parallel(lambda point: search_point(cell, corner, netlist, folder, point, committed.get(point),
                                                     delays, counts[point]),
                          wanted)
-    return Outcome(sum(count.runs for count in counts.values()), sum(count.copies for count in counts.values()),
-                   values)
+    return Outcome.joined(counts.values(), values)
 
 
 def characterise(cell, corner, netlist, folder, committed, delays, full):
