@@ -34,6 +34,8 @@ PIN_ACCESS := $(DRAWN:%=build/doc/pin-access/%.tsv)
 PIN_ACCESS_SOURCES := $(wildcard atchain/pinaccess/*.py atchain/pinaccess/*.tcl) doc/pin-access-misses.tsv
 COMPARE := $(DRAWN:%=build/compare/%.tsv)
 COMPARE_SOURCES := atchain/compare.py $(wildcard benches/compare/*.sp) $(CHARACTERISE_SOURCES)
+STA := $(DRAWN:%=build/sta/%.tsv)
+STA_SOURCES := atchain/sta.py atchain/cells.py atchain/characterise/corners.py atchain/characterise/state.py
 DATASHEETS := $(DRAWN:%=build/doc/cells/%.md)
 
 define stage
@@ -41,7 +43,7 @@ define stage
 endef
 
 .PHONY: all check venvs views liberty characterise datasheets update test pin-access pin-access-kit pin-access-full \
-	pin-access-probes compare signoff extract clean
+	pin-access-probes compare sta signoff extract clean
 .DELETE_ON_ERROR:
 
 all:
@@ -125,6 +127,13 @@ compare: $(COMPARE)
 
 $(COMPARE) &: $(EXTRACTED) $(KIT_EXTRACTED) $(COMPARE_SOURCES) $(VENV)/ready
 	$(PY) -m atchain.compare $(DRAWN) --out build/compare --command "make compare"
+
+# The least period of a loop of each drawn cell and of its nearest kit cell in OpenSTA, each with its own Liberty,
+# ours from the committed lib/.
+sta: $(STA)
+
+$(STA) &: $(wildcard lib/*.lib) $(STA_SOURCES) $(VENV)/ready
+	$(PY) -m atchain.sta $(DRAWN) --liberty 'lib/atchain_{corner}.lib' --out build/sta --command "make sta"
 
 # PIN ACCESS
 # Every row cell at 28 placements, judged together against the accepted misses.
