@@ -28,9 +28,10 @@ HELD = 0.1            # share of the swing that a held Q may move
 LEAKAGE_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))     # (CLK, Q), D equal to Q, control released
 
 # FIGURES
-FIGURES = (("clk_q_rise", "ps", 1), ("clk_q_fall", "ps", 1), ("energy", "fJ", 2),
-           ("clk_cap", "fF", 2), ("d_cap", "fF", 2), ("leakage", "nW", 3))     # name, unit, decimals
-PARTS = (("energy_q_low", "fJ"), ("energy_q_high", "fJ"))
+FIGURES = (("clk_q_rise", "ps", 1), ("clk_q_fall", "ps", 1), ("reset_q", "ps", 1), ("energy", "fJ", 2),
+           ("clk_cap", "fF", 2), ("d_cap", "fF", 2), ("reset_cap", "fF", 2),
+           ("leakage", "nW", 3))     # name, unit, decimals
+PARTS = (("energy_q_low", "fJ"), ("energy_q_high", "fJ"), ("reset_q_clk_low", "ps"), ("reset_q_clk_high", "ps"))
 
 
 class CompareError(Exception):
@@ -87,10 +88,14 @@ def rising(edge):
     return FIRST_EDGE + edge * PERIOD
 
 
-def stimulus(cell, slew):
-    """{copy: {role: Wave}} of the clock deck and the times in ns that its measures use."""
+def check_slew(slew):
     if not 0 < slew <= MAX_SLEW:
         raise CompareError(f"a slew of {slew} ns is outside the bench's range, above 0 and up to {MAX_SLEW} ns")
+
+
+def stimulus(cell, slew):
+    """{copy: {role: Wave}} of the clock deck and the times in ns that its measures use."""
+    check_slew(slew)
     _, asserted, forced = state.control(cell)
     half_ramp = corners.ramp(slew) / 2
     ahead = PERIOD / 4
@@ -127,6 +132,36 @@ def stimulus(cell, slew):
         "d_rise_from": rising(2) - ahead - half_ramp, "d_fall_from": rising(3) - ahead - half_ramp,
         "d_next_from": rising(4) - ahead - half_ramp,
         "end": rising(EDGES - 1) + SETTLE,
+    }
+    return copies, times
+
+
+def reset_stimulus(cell, slew):
+    """{copy: {role: Wave}} of the reset deck and the times in ns that its measures use. The control is
+    asserted where the second clock edge would be, with Q loaded at the first."""
+    check_slew(slew)
+    _, asserted, forced = state.control(cell)
+    half_ramp = corners.ramp(slew) / 2
+    edge = rising(1)
+    held = 1 - forced
+
+    control = Wave(asserted).to(RELEASE, slew, 1 - asserted).to(edge, slew, asserted)
+    clock_low = Wave(0).to(rising(0), slew, 1).to(rising(0) + PERIOD / 2, slew, 0)
+    clock_high = Wave(0).to(rising(0), slew, 1)
+    toggled = Wave(asserted).to(rising(0), slew, 1 - asserted).to(rising(0) + PERIOD / 2, slew, asserted)
+    copies = {
+        "clk_low": {"clk": clock_low, "d": Wave(held), "control": control},
+        "clk_high": {"clk": clock_high, "d": Wave(held), "control": control},
+        "pin": {"clk": Wave(0), "d": Wave(forced), "control": toggled},
+    }
+
+    release = (rising(0) - half_ramp, rising(0) + PERIOD / 2 - half_ramp)
+    assertion = (rising(0) + PERIOD / 2 - half_ramp, rising(1) - half_ramp)
+    rise, fall = (release, assertion) if asserted == 0 else (assertion, release)
+    times = {
+        "edge": edge, "before": edge - PERIOD / 4, "end": edge + SETTLE,
+        "rise_from": rise[0], "rise_to": rise[1], "fall_from": fall[0], "fall_to": fall[1],
+        "pin_from": release[0], "pin_to": assertion[1],
     }
     return copies, times
 
@@ -177,6 +212,22 @@ def clock_deck(cell, name, ports, header, netlist, corner, slew, load):
     text = substitute("clock.sp", cell, name, ports, header, netlist, corner, lines, **fields,
                       half=f"{corner.vdd / 2:.6g}", step=arcs.MAX_STEP)
     return text, CLOCK_MEASURES
+
+
+RESET_MEASURES = ["reset_q_clk_low", "reset_q_clk_high", "q_before_clk_low", "q_before_clk_high", "q_end_clk_low",
+                  "q_end_clk_high", "reset_rise_charge", "reset_fall_charge", "q_pin_most", "q_pin_least"]
+
+
+def reset_deck(cell, name, ports, header, netlist, corner, slew, load):
+    copies, times = reset_stimulus(cell, slew)
+    lines = []
+    for copy, waves in copies.items():
+        lines += copy_lines(copy, waves, load, corner.vdd) + [""]
+    fields = {key: f"{value:.6g}" for key, value in times.items()}
+    sense = "fall" if state.control(cell)[2] == 0 else "rise"
+    text = substitute("reset.sp", cell, name, ports, header, netlist, corner, lines, **fields,
+                      half=f"{corner.vdd / 2:.6g}", sense=sense, step=arcs.MAX_STEP)
+    return text, RESET_MEASURES
 
 
 def states_deck(cell, name, ports, header, netlist, corner, nodes, slew):
@@ -244,6 +295,25 @@ def clock_figures(values, vdd, forced, what):
     }
 
 
+def reset_figures(values, vdd, forced, what):
+    for level in ("low", "high"):
+        where = f"{what}, CLK held {level}"
+        settled(values[f"q_before_clk_{level}"], 1 - forced, vdd, arcs.SETTLED, f"{where}, before the control moves")
+        settled(values[f"q_end_clk_{level}"], forced, vdd, arcs.SETTLED, f"{where}, after the control is asserted")
+    for measure in ("q_pin_most", "q_pin_least"):
+        settled(values[measure], forced, vdd, HELD, f"{what}, while the control toggles")
+
+    # The figure is the greater of the two clock levels, because which of them is slower depends on the
+    # cell, the corner and the slew.
+    low, high = values["reset_q_clk_low"] * 1e12, values["reset_q_clk_high"] * 1e12
+    return {
+        "reset_q": max(low, high),
+        "reset_q_clk_low": low,
+        "reset_q_clk_high": high,
+        "reset_cap": capacitance(values["reset_rise_charge"], values["reset_fall_charge"], vdd),
+    }
+
+
 def leakage_figure(values, vdd, what):
     """nW, the mean of the leakage states."""
     found = []
@@ -255,7 +325,7 @@ def leakage_figure(values, vdd, what):
 
 
 def measure(cell, name, netlist, corner, header, folder, slew=SLEW, load=LOAD):
-    """{figure: value} of one cell, ours or the kit's, at one corner: three ngspice processes, one after another."""
+    """{figure: value} of one cell, ours or the kit's, at one corner: an ngspice process a deck, one after another."""
     netlist = Path(netlist).resolve()
     ports = connections(cell, subckt_ports(netlist, name), name)
     nodes = arcs.internal_nodes(netlist, name)
@@ -264,6 +334,9 @@ def measure(cell, name, netlist, corner, header, folder, slew=SLEW, load=LOAD):
 
     text, expected = clock_deck(cell, name, ports, header, netlist, corner, slew, load)
     figures = clock_figures(ngspice.run(text, Path(folder) / "clock", expected), corner.vdd, forced, what)
+
+    text, expected = reset_deck(cell, name, ports, header, netlist, corner, slew, load)
+    figures |= reset_figures(ngspice.run(text, Path(folder) / "reset", expected), corner.vdd, forced, what)
 
     text, expected = states_deck(cell, name, ports, header, netlist, corner, nodes, slew)
     voltages = ngspice.run(text, Path(folder) / "states", expected)
@@ -373,8 +446,8 @@ def standalone(entries, arguments):
     def task(cell, name, netlist, corner, folder):
         begun = time.monotonic()
         found = measure(cell, name, netlist, corner, kit_header(corner), folder, arguments.slew, arguments.load)
-        print(f"compare: {cell.name} at {corner.name}, {name}: 3 ngspice processes, {time.monotonic() - begun:.1f} s",
-              flush=True)
+        print(f"compare: {cell.name} at {corner.name}, {name}: 4 ngspice processes, "
+              f"{time.monotonic() - begun:.1f} s", flush=True)
         return found
 
     workers = min(2, len(os.sched_getaffinity(0)))

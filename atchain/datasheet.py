@@ -20,9 +20,11 @@ COMPARE_HEADER = ["corner", "figure", "ours", "kit", "ratio", "unit"]
 LABELS = {
     "clk_q_rise": "CLK to Q, Q rising",
     "clk_q_fall": "CLK to Q, Q falling",
+    "reset_q": "RESET_B to Q, Q falling",
     "energy": "energy per clock cycle, Q steady",
     "clk_cap": "CLK capacitance",
     "d_cap": "D capacitance",
+    "reset_cap": "RESET_B capacitance",
     "leakage": "leakage",
 }
 FIGURES = {figure: (unit, LABELS[figure]) for figure, unit, _ in compare.FIGURES}
@@ -517,7 +519,8 @@ def comparison_section(entry, found, compared):
         *table(["Figure", "Corner", entry.name, entry.nearest, "Ratio"], rows), "",
         f"From `{compared.command}` on the extracted netlists of both cells, with a clock slew of "
         f"{with_unit(CLOCK_SLEW, 'ps')} (20% to 80%), a load of {LOAD:g} fF and a clock period of {PERIOD:g} ns. "
-        "CLK to Q is taken with D toggling every other cycle. The energy is the supply energy per clock cycle "
+        "CLK to Q is taken with D toggling every other cycle. RESET_B to Q is taken from Q at 1 with CLK held, "
+        "the greater of CLK held low and CLK held high. The energy is the supply energy per clock cycle "
         "with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.", ""]
 
 

@@ -180,16 +180,18 @@ def test_leakage_state_that_lost_its_value():
 
 
 def test_table_format():
-    rows = compare.compared({"clk_q_rise": 249.88, "clk_q_fall": 227.29, "energy": 25.2253, "clk_cap": 2.1575,
-                             "d_cap": 6.1557, "leakage": 0.24668},
-                            {"clk_q_rise": 150.32, "clk_q_fall": 160.43, "energy": 21.9052, "clk_cap": 3.2900,
-                             "d_cap": 2.0200, "leakage": 0.41200})
+    rows = compare.compared({"clk_q_rise": 249.88, "clk_q_fall": 227.29, "reset_q": 351.26, "energy": 25.2253,
+                             "clk_cap": 2.1575, "d_cap": 6.1557, "reset_cap": 3.1254, "leakage": 0.24668},
+                            {"clk_q_rise": 150.32, "clk_q_fall": 160.43, "reset_q": 210.04, "energy": 21.9052,
+                             "clk_cap": 3.2900, "d_cap": 2.0200, "reset_cap": 5.7100, "leakage": 0.41200})
     lines = compare.table([("typ_1p20V_25C", rows)], "make compare").splitlines()
     assert lines[:3] == ["# written by make compare", "corner\tfigure\tours\tkit\tratio\tunit",
                          "typ_1p20V_25C\tclk_q_rise\t249.9\t150.3\t1.662\tps"]
-    assert [line.split("\t")[1] for line in lines[2:]] == ["clk_q_rise", "clk_q_fall", "energy", "clk_cap", "d_cap",
-                                                           "leakage"]
-    assert lines[4] == "typ_1p20V_25C\tenergy\t25.23\t21.91\t1.152\tfJ"
+    assert [line.split("\t")[1] for line in lines[2:]] == ["clk_q_rise", "clk_q_fall", "reset_q", "energy", "clk_cap",
+                                                           "d_cap", "reset_cap", "leakage"]
+    assert lines[4] == "typ_1p20V_25C\treset_q\t351.3\t210.0\t1.672\tps"
+    assert lines[5] == "typ_1p20V_25C\tenergy\t25.23\t21.91\t1.152\tfJ"
+    assert lines[8] == "typ_1p20V_25C\treset_cap\t3.13\t5.71\t0.547\tfF"
 
 
 # CROSS-CHECKS WITH NGSPICE
