@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from atchain import cells, compare
-from atchain.characterise import arcs, corners, liberty, ngspice
+from atchain.characterise import arcs, bench, corners, liberty, ngspice, state
 from conftest import CASES, ROOT
 from test_crosscheck import first_value, group
 
@@ -15,6 +15,8 @@ TYPICAL = corners.corner("typ_1p20V_25C")
 STUBS = str(CASES / "compare" / "{cell}.spice")
 LOG = (CASES / "compare" / "clock.txt").read_text()
 MEASURED = ngspice.measures(LOG, compare.CLOCK_MEASURES)
+RESET_LOG = (CASES / "compare" / "reset.txt").read_text()
+RESET_MEASURED = ngspice.measures(RESET_LOG, compare.RESET_MEASURES)
 NETLIST = ROOT / "build" / "extracted" / "at_dffr_1.spice"
 
 
@@ -58,6 +60,43 @@ def test_failed_measure(tmp_path, monkeypatch, capsys):
     assert "measure clk_q_rise failed" in capsys.readouterr().out
 
 
+def logs_by_deck(tmp_path, monkeypatch, reset_log):
+    """The stored clock log for the clock deck and reset_log for the reset deck."""
+    folder = tmp_path / "logs"
+    folder.mkdir()
+    (folder / "clock.txt").write_text(LOG)
+    (folder / "reset.txt").write_text(reset_log)
+    fake_ngspice(tmp_path, monkeypatch, CASES / "compare" / "ngspice_by_deck.sh")
+    monkeypatch.setenv("COMPARE_LOGS", str(folder))
+
+
+def test_failed_reset_measure(tmp_path, monkeypatch, capsys):
+    failed = RESET_LOG.replace("reset_q_clk_high    =  2.263650e-10 targ=  6.226365e-09 trig=  6.000000e-09",
+                               "Error: measure  reset_q_clk_high  targ : out of interval\n"
+                               " .meas tran reset_q_clk_high trig at=6n targ v(q_clk_high) val=0.6 fall=1 td=6n failed!")
+    assert failed != RESET_LOG
+    logs_by_deck(tmp_path, monkeypatch, failed)
+    assert run(tmp_path) == 1
+    assert "reset/deck.log: measure reset_q_clk_high failed" in capsys.readouterr().out
+
+
+def test_missing_reset_measure(tmp_path, monkeypatch, capsys):
+    lines = RESET_LOG.splitlines(keepends=True)
+    missing = "".join(line for line in lines if not line.startswith("reset_q_clk_low "))
+    assert len(missing) < len(RESET_LOG)
+    logs_by_deck(tmp_path, monkeypatch, missing)
+    assert run(tmp_path) == 1
+    assert "reset/deck.log: no measure reset_q_clk_low" in capsys.readouterr().out
+
+
+def test_garbled_reset_charge(tmp_path, monkeypatch, capsys):
+    garbled = RESET_LOG.replace("6.88043e-15", "6.88#43e-15")
+    assert garbled != RESET_LOG
+    logs_by_deck(tmp_path, monkeypatch, garbled)
+    assert run(tmp_path) == 1
+    assert "measure reset_fall_charge reads" in capsys.readouterr().out
+
+
 def test_garbled_log(tmp_path, monkeypatch, capsys):
     garbled = LOG.replace("-5.71085e-14", "-5.71#85e-14")
     assert garbled != LOG
@@ -85,13 +124,14 @@ def test_signoff_mode_without_its_variables(tmp_path, monkeypatch, capsys):
     assert "--signoff needs SIGNOFF_CORNER" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("deck", [compare.stimulus, compare.reset_stimulus])
 @pytest.mark.parametrize("slew, inside", [(0.3, True), (0.301, False), (0.001, True), (0.0, False), (-0.001, False)])
-def test_slew_just_past_the_range(slew, inside):
+def test_slew_just_past_the_range(deck, slew, inside):
     if inside:
-        compare.stimulus(CELL, slew)
+        deck(CELL, slew)
     else:
         with pytest.raises(compare.CompareError, match="outside the bench's range"):
-            compare.stimulus(CELL, slew)
+            deck(CELL, slew)
 
 
 # PORTS
@@ -158,6 +198,89 @@ def test_q_level_just_past_its_limit(measure, limit, words, past, passes):
     else:
         with pytest.raises(compare.CompareError, match=words):
             compare.clock_figures(values, 1.2, 0, "log")
+
+
+# RESET_B TO Q AND RESET_B CAPACITANCE
+
+def test_reset_figures_of_the_stored_log():
+    figures = compare.reset_figures(RESET_MEASURED, 1.2, 0, "log")
+    assert figures["reset_q_clk_low"] == pytest.approx(203.6019)
+    assert figures["reset_q_clk_high"] == pytest.approx(226.3650)
+    assert figures["reset_q"] == pytest.approx(226.3650)
+    assert figures["reset_cap"] == pytest.approx(6.88043 / 1.2)
+
+
+@pytest.mark.parametrize("low, high", [(2.1e-10, 3.4e-10), (3.4e-10, 2.1e-10)])
+def test_reset_q_is_the_greater_clock_level(low, high):
+    figures = compare.reset_figures(RESET_MEASURED | {"reset_q_clk_low": low, "reset_q_clk_high": high},
+                                    1.2, 0, "log")
+    assert figures["reset_q"] == pytest.approx(340.0)
+    assert (figures["reset_q_clk_low"], figures["reset_q_clk_high"]) == (pytest.approx(low * 1e12),
+                                                                         pytest.approx(high * 1e12))
+
+
+@pytest.mark.parametrize("rise, fall", [(-2.4e-15, 3.6e-15), (-3.6e-15, 2.4e-15)])
+def test_reset_cap_is_the_greater_sense(rise, fall):
+    values = RESET_MEASURED | {"reset_rise_charge": rise, "reset_fall_charge": fall}
+    assert compare.reset_figures(values, 1.2, 0, "log")["reset_cap"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_q_that_does_not_fall(level):
+    values = RESET_MEASURED | {f"q_end_clk_{level}": 1.2}
+    with pytest.raises(compare.CompareError, match=f"CLK held {level}, after the control is asserted"):
+        compare.reset_figures(values, 1.2, 0, "log")
+
+
+@pytest.mark.parametrize("measure, level, limit, words", [
+    ("q_end_clk_high", 0, arcs.SETTLED, "CLK held high, after the control is asserted"),
+    ("q_before_clk_low", 1, arcs.SETTLED, "CLK held low, before the control moves"),
+    ("q_pin_most", 0, compare.HELD, "while the control toggles"),
+])
+@pytest.mark.parametrize("past, passes", [(-0.001, True), (0.001, False)])
+def test_reset_q_level_just_past_its_limit(measure, level, limit, words, past, passes):
+    share = limit + past
+    values = RESET_MEASURED | {measure: (share if level == 0 else 1 - share) * 1.2}
+    if passes:
+        compare.reset_figures(values, 1.2, 0, "log")
+    else:
+        with pytest.raises(compare.CompareError, match=words):
+            compare.reset_figures(values, 1.2, 0, "log")
+
+
+def test_reset_deck_follows_the_control():
+    # An active-high clear: the release is the falling edge of the pin, and Q still falls.
+    entry = dataclasses.replace(CELL, clear="RESET_B")
+    _, times = compare.reset_stimulus(entry, 0.0186)
+    assert (times["fall_from"], times["rise_from"]) == (pytest.approx(1.9845), pytest.approx(3.9845))
+    text, _ = compare.reset_deck(entry, CELL.name, ["clk", "d", "control", "q", "vdd", "vss"], "", "cell.spice",
+                                 TYPICAL, 0.0186, 0.006)
+    assert "targ v(q_clk_low) val=0.6 fall=1 td=6n" in text
+    assert "vcontrol_clk_low control_clk_low 0 pwl(0n 1.2 0.4845n 1.2 0.5155n 0 5.9845n 0 6.0155n 1.2)" in text
+
+
+def test_preset_deck_times_q_rising():
+    entry = dataclasses.replace(CELL, clear="", preset="!SET_B")
+    text, _ = compare.reset_deck(entry, CELL.name, ["clk", "d", "control", "q", "vdd", "vss"], "", "cell.spice",
+                                 TYPICAL, 0.0186, 0.006)
+    assert "targ v(q_clk_high) val=0.6 rise=1 td=6n" in text
+    assert "vd_clk_high d_clk_high 0 pwl(0n 0)" in text
+
+
+def figures_of(value):
+    figures = {name: value for name, _, _ in compare.FIGURES}
+    return figures | {name: value for name, _ in compare.PARTS}
+
+
+@pytest.mark.parametrize("ours, kit, expected", [(300.0, 150.0, 2.0), (150.0, 300.0, 0.5)])
+def test_printed_reset_lines(ours, kit, expected):
+    mine, theirs = figures_of(ours), figures_of(kit)
+    lines = compare.printed(mine, theirs, compare.compared(mine, theirs)).splitlines()
+    assert f"reset_q_ps = {ours:g}" in lines
+    assert f"kit_reset_q_ps = {kit:g}" in lines
+    assert f"reset_q_ratio = {expected:g}" in lines
+    assert f"reset_cap_ratio = {expected:g}" in lines
+    assert f"reset_q_clk_low_ps = {ours:g}" in lines
 
 
 def leakage_values(currents, levels=(0, 1, 0, 1)):
@@ -271,11 +394,24 @@ def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
 # PIN CAPACITANCE AND LEAKAGE AGAINST THE LIBERTY
 # The characteriser's pins and leakage decks are a second simulation of the same figures.
 
-@pytest.mark.parametrize("pin", ["CLK", "D"])
-def test_pin_capacitance_against_liberty(one_femtofarad, pin):
+@pytest.mark.parametrize("pin, figure", [("CLK", "clk_cap"), ("D", "d_cap"), ("RESET_B", "reset_cap")])
+def test_pin_capacitance_against_liberty(one_femtofarad, pin, figure):
     library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
     committed = float(liberty.cell(library, CELL.name).find("pin", pin)[0].attributes["capacitance"]) * 1000
-    assert one_femtofarad[f"{pin.lower()}_cap"] == pytest.approx(committed, rel=0.05)
+    assert one_femtofarad[figure] == pytest.approx(committed, rel=0.05)
+
+
+def test_reset_q_against_the_characteriser(one_femtofarad, tmp_path):
+    # The Liberty keeps only the slowest of four side states, two of which (D low) the bench does not take,
+    # so the characteriser's own control deck is run at the bench's two.
+    sides = [((CELL.clock, level), (state.DATA, 1)) for level in (0, 1)]
+    table = arcs.control_to_output(CELL, TYPICAL, [(side, 0.0186, 0.001) for side in sides], "control_sides")
+    values = bench.execute(table.run, CELL, TYPICAL, NETLIST, tmp_path)
+    for index, level in enumerate(("low", "high")):
+        delay = values[f"fall_delay_{index}"] * 1e12
+        print(f"RESET_B to Q, CLK {level}: bench {one_femtofarad[f'reset_q_clk_{level}']:.2f} ps, "
+              f"control deck {delay:.2f} ps")
+        assert one_femtofarad[f"reset_q_clk_{level}"] == pytest.approx(delay, abs=2)
 
 
 def test_leakage_against_liberty(one_femtofarad):
