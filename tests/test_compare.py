@@ -398,6 +398,7 @@ def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
 def test_pin_capacitance_against_liberty(one_femtofarad, pin, figure):
     library = liberty.parse((ROOT / "lib" / "atchain_typ_1p20V_25C.lib").read_text())
     committed = float(liberty.cell(library, CELL.name).find("pin", pin)[0].attributes["capacitance"]) * 1000
+    print(f"{pin} capacitance: bench {one_femtofarad[figure]:.3f} fF, Liberty {committed:.3f} fF")
     assert one_femtofarad[figure] == pytest.approx(committed, rel=0.05)
 
 
