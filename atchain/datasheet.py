@@ -519,8 +519,8 @@ def comparison_section(entry, found, compared):
         *table(["Figure", "Corner", entry.name, entry.nearest, "Ratio"], rows), "",
         f"From `{compared.command}` on the extracted netlists of both cells, with a clock slew of "
         f"{with_unit(CLOCK_SLEW, 'ps')} (20% to 80%), a load of {LOAD:g} fF and a clock period of {PERIOD:g} ns. "
-        "CLK to Q is taken with D toggling every other cycle. RESET_B to Q is taken from Q at 1 with CLK held, "
-        "the greater of CLK held low and CLK held high. The energy is the supply energy per clock cycle "
+        "CLK to Q is taken with D toggling every other cycle. RESET_B falls with the same slew while Q holds 1 "
+        "and CLK is held, and RESET_B to Q is the greater of CLK held low and CLK held high. The energy is the supply energy per clock cycle "
         "with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.", ""]
 
 

@@ -40,18 +40,22 @@ From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite site
 |---|---|---|---|---|
 | CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 |
 | CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 |
+| RESET_B to Q, Q falling | typ_1p20V_25C | 376.3 ps | 226.4 ps | 1.663 |
 | Energy per clock cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 |
 | CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 |
 | D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 |
+| RESET_B capacitance | typ_1p20V_25C | 3.13 fF | 5.73 fF | 0.547 |
 | Leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 |
 | CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 |
 | CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 |
+| RESET_B to Q, Q falling | slow_1p08V_125C | 614.1 ps | 362.9 ps | 1.692 |
 | Energy per clock cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 |
 | CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 |
 | D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
+| RESET_B capacitance | slow_1p08V_125C | 3.03 fF | 5.58 fF | 0.543 |
 | Leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
 
-From `make compare` on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. The energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.
+From `make compare` on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. RESET_B falls with the same slew while Q holds 1 and CLK is held, and RESET_B to Q is the greater of CLK held low and CLK held high. The energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.
 
 ## Timing
 
