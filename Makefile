@@ -33,7 +33,10 @@ CHARACTERISE_SOURCES := $(wildcard atchain/characterise/*.py) atchain/cells.py
 PIN_ACCESS := $(DRAWN:%=build/doc/pin-access/%.tsv)
 PIN_ACCESS_SOURCES := $(wildcard atchain/pinaccess/*.py atchain/pinaccess/*.tcl) doc/pin-access-misses.tsv
 COMPARE := $(DRAWN:%=build/compare/%.tsv)
-COMPARE_SOURCES := atchain/compare.py $(wildcard benches/compare/*.sp) $(CHARACTERISE_SOURCES)
+COMPARE_SOURCES := atchain/compare.py $(filter-out benches/compare/loop.sp,$(wildcard benches/compare/*.sp)) \
+	$(CHARACTERISE_SOURCES)
+PERIOD := $(DRAWN:%=build/period/%.tsv)
+PERIOD_SOURCES := atchain/period.py benches/compare/loop.sp atchain/compare.py $(CHARACTERISE_SOURCES)
 DATASHEETS := $(DRAWN:%=build/doc/cells/%.md)
 
 define stage
@@ -41,7 +44,7 @@ define stage
 endef
 
 .PHONY: all check venvs views liberty characterise datasheets update test pin-access pin-access-kit pin-access-full \
-	pin-access-probes compare signoff extract clean
+	pin-access-probes compare period signoff extract clean
 .DELETE_ON_ERROR:
 
 all:
@@ -125,6 +128,12 @@ compare: $(COMPARE)
 
 $(COMPARE) &: $(EXTRACTED) $(KIT_EXTRACTED) $(COMPARE_SOURCES) $(VENV)/ready
 	$(PY) -m atchain.compare $(DRAWN) --out build/compare --command "make compare"
+
+# A loop of two copies of each drawn cell and of its nearest kit cell, searched for its least clock period.
+period: $(PERIOD)
+
+$(PERIOD) &: $(EXTRACTED) $(KIT_EXTRACTED) $(PERIOD_SOURCES) $(VENV)/ready
+	$(PY) -m atchain.period $(DRAWN) --out build/period --command "make period"
 
 # PIN ACCESS
 # Every row cell at 28 placements, judged together against the accepted misses.
