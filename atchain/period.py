@@ -26,8 +26,8 @@ SHARE = 0.1                # of the swing, the farthest a sampled Q may be from 
 LOWEST = 100               # ps, the range searched
 HIGHEST = 2000
 GRID = 2                   # ps
-# One loop a deck, because the loops of a deck share its time points: four loops took 4.5 CPU-seconds
-# against 1.0 s for one, more than the start-up that they save.
+# One loop a deck. The loops of a deck share its time points, so each costs more than its own process
+# would, start-up included.
 LOOPS = 1
 
 # ENERGY
@@ -90,7 +90,7 @@ def counted(forced):
 
 def loop_lines(label, period, cell, vdd):
     _, asserted, _ = state.control(cell)
-    if period / 2000 <= ramp():
+    if period / 2000 - ramp() < 1e-6:
         raise PeriodError(f"a period of {period} ps leaves no flat part in a clock phase of {SLEW * 1000:g} ps slew")
     clock = Wave(0)
     for edge in range(EDGES):
