@@ -115,7 +115,7 @@ build/verilog/%.v: atchain/verilog.py atchain/cells.py $(TYPICAL) $(VENV)/ready
 datasheets: $(DATASHEETS)
 
 $(DATASHEETS): build/doc/cells/%.md: build/lef/%.lef build/compare/%.tsv doc/pin-access/%.tsv doc/pin-access/full/%.tsv \
-		$(wildcard doc/pin-access/kit/*.tsv) $(LIBERTY) atchain/datasheet.py atchain/cells.py $(VENV)/ready
+		$(wildcard doc/pin-access/kit/*.tsv) $(LIBERTY) $(wildcard atchain/datasheet/*.py) atchain/cells.py $(VENV)/ready
 	$(PY) -m atchain.datasheet $* --liberty $(LIBERTY) --lef build/lef --compare build/compare \
 		--pin-access doc/pin-access --out build/doc/cells --command "make datasheets"
 

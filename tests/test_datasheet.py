@@ -3,7 +3,9 @@ import shutil
 
 import pytest
 
-from atchain import cells, datasheet
+from atchain import cells
+from atchain.datasheet import access, bench, library, writer
+from atchain.datasheet.common import DatasheetError
 from atchain.characterise import corners, liberty
 from conftest import CASES, ROOT
 
@@ -28,7 +30,7 @@ TINY_LIBERTY = """library (tiny) {
 def build(**changes):
     given = {"liberty_paths": LIBERTY, "lef_folder": ROOT / "lef", "compare_folder": STAND_IN,
              "access_folder": ACCESS, "command": "make datasheets"}
-    return datasheet.sheet(DFFR, **(given | changes))
+    return writer.sheet(DFFR, **(given | changes))
 
 
 def compare_file(tmp_path, edit):
@@ -40,7 +42,7 @@ def compare_file(tmp_path, edit):
 def tiny_library(tmp_path, body):
     path = tmp_path / "tiny.lib"
     path.write_text(TINY_LIBERTY % body)
-    return datasheet.load_library(path, "at_dffr_1")
+    return library.load_library(path, "at_dffr_1")
 
 
 def line_of(text, start):
@@ -52,22 +54,22 @@ def line_of(text, start):
 # MISSING INPUTS
 
 def test_missing_comparison_names_it(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match=r"at_dffr_1\.tsv: cannot read the kit comparison.*make compare"):
+    with pytest.raises(DatasheetError, match=r"at_dffr_1\.tsv: cannot read the kit comparison.*make compare"):
         build(compare_folder=tmp_path)
 
 
 def test_missing_liberty_names_it(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match=r"atchain_slow_1p08V_125C\.lib: cannot read the Liberty"):
+    with pytest.raises(DatasheetError, match=r"atchain_slow_1p08V_125C\.lib: cannot read the Liberty"):
         build(liberty_paths=[LIBERTY[0], tmp_path / LIBERTY[1].name])
 
 
 def test_liberty_of_one_corner_only():
-    with pytest.raises(datasheet.DatasheetError, match="no Liberty given for slow_1p08V_125C"):
+    with pytest.raises(DatasheetError, match="no Liberty given for slow_1p08V_125C"):
         build(liberty_paths=LIBERTY[:1])
 
 
 def test_missing_lef_names_it(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match=r"at_dffr_1\.lef: cannot read"):
+    with pytest.raises(DatasheetError, match=r"at_dffr_1\.lef: cannot read"):
         build(lef_folder=tmp_path)
 
 
@@ -75,7 +77,7 @@ def test_missing_lef_names_it(tmp_path):
 def test_missing_pin_access_report_names_it(tmp_path, report):
     shutil.copytree(ACCESS, tmp_path / "pin-access")
     (tmp_path / "pin-access" / report).unlink()
-    with pytest.raises(datasheet.DatasheetError, match=f"{re.escape(report)}: cannot read the pin-access report"):
+    with pytest.raises(DatasheetError, match=f"{re.escape(report)}: cannot read the pin-access report"):
         build(access_folder=tmp_path / "pin-access")
 
 
@@ -93,14 +95,14 @@ def access_report(tmp_path, edit):
     (lambda lines: lines[:2] + lines[3:], "the third line must be the header"),
 ])
 def test_pin_access_report_without_its_lef(tmp_path, edit, words):
-    with pytest.raises(datasheet.DatasheetError, match=re.escape(words)):
-        datasheet.access(access_report(tmp_path, edit), "at_dffr_1", DFFR.pins)
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        access.access(access_report(tmp_path, edit), "at_dffr_1", DFFR.pins)
 
 
 def test_missing_constraint_table(tmp_path):
     text = LIBERTY[1].read_text().replace("timing_type : hold_rising;", "timing_type : hold_falling;")
     (tmp_path / LIBERTY[1].name).write_text(text)
-    with pytest.raises(datasheet.DatasheetError, match="no hold table on D rising"):
+    with pytest.raises(DatasheetError, match="no hold table on D rising"):
         build(liberty_paths=[LIBERTY[0], tmp_path / LIBERTY[1].name])
 
 
@@ -109,7 +111,7 @@ def test_missing_clock_energy(tmp_path):
     start = text.index("pin (CLK)")
     edited = text[:start] + text[start:].replace("internal_power ()", "internal_energy ()", 1)
     (tmp_path / LIBERTY[0].name).write_text(edited)
-    with pytest.raises(datasheet.DatasheetError, match="no internal_power on CLK"):
+    with pytest.raises(DatasheetError, match="no internal_power on CLK"):
         build(liberty_paths=[tmp_path / LIBERTY[0].name, LIBERTY[1]])
 
 
@@ -122,7 +124,7 @@ def test_liberty_area_just_past_the_tolerance(tmp_path, area, agrees):
     if agrees:
         assert "| 11.52 um | 24 | 3.78 um | 43.55 um² |" in build(liberty_paths=paths)
     else:
-        with pytest.raises(datasheet.DatasheetError, match=f"area {area} differs from the LEF's 43.5456"):
+        with pytest.raises(DatasheetError, match=f"area {area} differs from the LEF's 43.5456"):
             build(liberty_paths=paths)
 
 
@@ -130,7 +132,7 @@ def test_lef_not_whole_sites(tmp_path):
     text = (ROOT / "lef" / "at_dffr_1.lef").read_text()
     text = re.sub(r"SIZE (\S+) BY", lambda match: f"SIZE {float(match[1]) + 0.01:.2f} BY", text, count=1)
     (tmp_path / "at_dffr_1.lef").write_text(text)
-    with pytest.raises(datasheet.DatasheetError, match="not a whole number of 0.48 um sites"):
+    with pytest.raises(DatasheetError, match="not a whole number of 0.48 um sites"):
         build(lef_folder=tmp_path)
 
 
@@ -153,26 +155,26 @@ def replace_row(figure, corner, row):
 ])
 def test_garbled_comparison_row(tmp_path, row, why):
     folder = compare_file(tmp_path, replace_row("clk_q_rise", "typ_1p20V_25C", row))
-    with pytest.raises(datasheet.DatasheetError, match=f"line 3: .*{re.escape(why)}"):
+    with pytest.raises(DatasheetError, match=f"line 3: .*{re.escape(why)}"):
         build(compare_folder=folder)
 
 
 def test_comparison_row_twice(tmp_path):
     folder = compare_file(tmp_path, lambda lines: lines + [lines[2]])
-    with pytest.raises(datasheet.DatasheetError, match="a second row of clk_q_rise at typ_1p20V_25C"):
+    with pytest.raises(DatasheetError, match="a second row of clk_q_rise at typ_1p20V_25C"):
         build(compare_folder=folder)
 
 
 def test_comparison_without_header(tmp_path):
     folder = compare_file(tmp_path, lambda lines: lines[:1] + lines[2:])
-    with pytest.raises(datasheet.DatasheetError, match="the second line must be the header"):
+    with pytest.raises(DatasheetError, match="the second line must be the header"):
         build(compare_folder=folder)
 
 
 def test_comparison_missing_a_figure(tmp_path):
     dropped = "slow_1p08V_125C\tleakage\t"
     folder = compare_file(tmp_path, lambda lines: [line for line in lines if not line.startswith(dropped)])
-    with pytest.raises(datasheet.DatasheetError, match="no leakage at slow_1p08V_125C"):
+    with pytest.raises(DatasheetError, match="no leakage at slow_1p08V_125C"):
         build(compare_folder=folder)
 
 
@@ -182,10 +184,10 @@ def test_ratio_tolerance(tmp_path, share, passes):
     path = compare_file(tmp_path, replace_row("energy", "typ_1p20V_25C", row)) / "at_dffr_1.tsv"
     names = [corner.name for corner in corners.CORNERS]
     if passes:
-        assert datasheet.comparison(path, names).rows[("typ_1p20V_25C", "energy")][0] == 23.6
+        assert bench.comparison(path, names).rows[("typ_1p20V_25C", "energy")][0] == 23.6
     else:
-        with pytest.raises(datasheet.DatasheetError, match="not ours over the kit's"):
-            datasheet.comparison(path, names)
+        with pytest.raises(DatasheetError, match="not ours over the kit's"):
+            bench.comparison(path, names)
 
 
 # LEAST AND GREATEST
@@ -200,14 +202,14 @@ def test_fewest_points_over_placements(tmp_path, first, last):
         lines[index] = "\t".join(fields)
     path = tmp_path / "at_dffr_1.tsv"
     path.write_text("\n".join(lines) + "\n")
-    assert datasheet.access(path, "at_dffr_1", DFFR.pins).pins["CLK"][:2] == (0, 0)
+    assert access.access(path, "at_dffr_1", DFFR.pins).pins["CLK"][:2] == (0, 0)
 
 
 @pytest.mark.parametrize("values, greatest", [((120, 480), "B"), ((480, 120), "A")])
 def test_greatest_leakage_state(tmp_path, values, greatest):
     body = "".join(f'    leakage_power () {{\n      value : {value};\n      when : "{when}";\n    }}\n'
                    for value, when in zip(values, "AB"))
-    mean, most, when, number = datasheet.leakage(tiny_library(tmp_path, body))
+    mean, most, when, number = library.leakage(tiny_library(tmp_path, body))
     assert (mean, most, when, number) == (pytest.approx(0.3), pytest.approx(0.48), greatest, 2)
 
 
@@ -221,9 +223,9 @@ def test_spread_of_a_constraint_table(tmp_path, rows, least, greatest):
             '        rise_constraint (constraint_3x3) {\n'
             '          index_1 ("0.0186, 0.3, 2.5074");\n          index_2 ("0.0186, 0.3, 2.5074");\n'
             f'          values ({values});\n        }}\n      }}\n    }}\n')
-    library = tiny_library(tmp_path, body)
-    group = datasheet.timings(datasheet.pin_group(library, "D"))[0]
-    corner_values, low, high, axes = datasheet.constraint(library, group, "rise_constraint", "setup")
+    tiny = tiny_library(tmp_path, body)
+    group = library.timings(library.pin_group(tiny, "D"))[0]
+    corner_values, low, high, axes = library.constraint(tiny, group, "rise_constraint", "setup")
     assert (low, high) == (pytest.approx(least), pytest.approx(greatest))
     assert corner_values[1] == pytest.approx(20) and axes[0][-1] == pytest.approx(2507.4)
 
@@ -273,7 +275,7 @@ def test_dffr_datasheet_from_stand_in():
 
 
 def test_command_line_fails_on_missing_comparison(tmp_path, capsys):
-    code = datasheet.main(["at_dffr_1", "--out", str(tmp_path / "out"), "--liberty", *map(str, LIBERTY),
+    code = writer.main(["at_dffr_1", "--out", str(tmp_path / "out"), "--liberty", *map(str, LIBERTY),
                            "--lef", str(ROOT / "lef"), "--compare", str(tmp_path), "--pin-access", str(ACCESS)])
     assert code == 1
     assert "at_dffr_1.tsv: cannot read the kit comparison" in capsys.readouterr().err
