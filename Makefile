@@ -111,13 +111,16 @@ build/verilog/%.v: atchain/verilog.py atchain/cells.py $(TYPICAL) $(VENV)/ready
 
 # DATASHEETS
 # Pin access comes from the committed reports, because the full sweep and the kit's rows are not rerun in CI.
-# The rule is a static pattern, so that make names a missing input rather than the datasheet.
+# The loop periods come from make period (build/period) and make sta (build/sta), and the kit's Liberty and LEF
+# from PDK_ROOT. The rule is a static pattern, so that make names a missing input rather than the datasheet.
 datasheets: $(DATASHEETS)
 
-$(DATASHEETS): build/doc/cells/%.md: build/lef/%.lef build/compare/%.tsv doc/pin-access/%.tsv doc/pin-access/full/%.tsv \
-		$(wildcard doc/pin-access/kit/*.tsv) $(LIBERTY) $(wildcard atchain/datasheet/*.py) atchain/cells.py $(VENV)/ready
+$(DATASHEETS): build/doc/cells/%.md: build/lef/%.lef build/compare/%.tsv build/period/%.tsv build/sta/%.tsv \
+		doc/pin-access/%.tsv doc/pin-access/full/%.tsv $(wildcard doc/pin-access/kit/*.tsv) $(LIBERTY) \
+		$(wildcard atchain/datasheet/*.py) atchain/cells.py $(VENV)/ready
 	$(PY) -m atchain.datasheet $* --liberty $(LIBERTY) --lef build/lef --compare build/compare \
-		--pin-access doc/pin-access --out build/doc/cells --command "make datasheets"
+		--period build/period --sta build/sta --pin-access doc/pin-access --out build/doc/cells \
+		--command "make datasheets"
 
 # KIT COMPARISON
 # Each drawn cell beside its nearest kit cell at both corners, for the datasheets.

@@ -15,17 +15,22 @@ def timing_section(entry, found):
     rows = [[label, where] + [with_unit(column[index][1].value, "ps") for column in columns]
             for index, (label, _) in enumerate(columns[0])]
     widths = [pulse_widths(library, entry) for library in found]
-    if any([label for label, _ in column] != [label for label, _ in widths[0]] for column in widths):
+    shape = [(label, width.point) for label, width in widths[0]]
+    if any([(label, width.point) for label, width in column] != shape for column in widths):
         raise DatasheetError(f"{liberty_names(found)}: the pulse widths differ between the corners")
-    rows += [[f"Minimum {label}", "scalar"] + [with_unit(column[index][1], "ps") for column in widths]
-             for index, (label, _) in enumerate(widths[0])]
+    rows += [[f"Minimum {label}", point] + [with_unit(column[index][1].value, "ps") for column in widths]
+             for index, (label, point) in enumerate(shape)]
+    if all(point == "scalar" for _, point in shape):
+        widths_text = ("A pulse width is a scalar, the greatest limit over the stored values, input levels and "
+                       "edge slews that the characterisation note lists.")
+    else:
+        widths_text = "A pulse width table is read at the pin transition in its row, with no interpolation."
     return [
         "## Timing", "",
         *table(["Arc or check", "Table point"] + [library.corner for library in found], rows), "",
         f"From `{LIBERTY_COMMAND}` ({liberty_names(found)}). Delays are read at the table point of "
         f"{duration(slew)} input slew and {with_unit(load, 'fF')}, the load nearest the comparison's "
-        f"{LOAD:g} fF, with no interpolation. A pulse width is a scalar, the greatest limit over the stored "
-        "values, input levels and edge slews that the characterisation note lists.", ""]
+        f"{LOAD:g} fF, with no interpolation. {widths_text}", ""]
 
 
 def energy_section(entry, found):

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from .. import compare
+from ..characterise import corners
 
 LIBERTY_COMMAND = "make liberty"
 LEF_COMMAND = "make views"
@@ -10,6 +11,10 @@ LEF_COMMAND = "make views"
 CLOCK_SLEW = round(compare.SLEW * 1000, 1)     # ps, 20% to 80%
 LOAD = round(compare.LOAD * 1000, 3)           # fF
 PERIOD = compare.PERIOD              # ns
+
+# LIBERTY POINT OF THE KIT COMPARISON, the first index of both cells' tables
+FIRST_SLEW = round(corners.SLEWS[0] * 1000, 1)     # ps
+FIRST_LOAD = round(corners.LOADS[0] * 1000, 3)     # fF
 
 # PRINTED PRECISION
 DIGITS = {"ps": 1, "fJ": 2, "fF": 2, "nW": 3, "um": 2, "um²": 2, "ratio": 3}

@@ -1,10 +1,12 @@
+import functools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import verilog
 from ..characterise import corners, liberty, state
-from .common import CLOCK_SLEW, LOAD, DatasheetError, read
+from .common import CLOCK_SLEW, FIRST_LOAD, FIRST_SLEW, LOAD, DatasheetError, duration, read, with_unit
 
 # LIBERTY UNITS, as ps, fF, nW and V
 TIME_UNITS = {"1ps": 1.0, "1ns": 1000.0}
@@ -25,10 +27,11 @@ class Library:
     capacitance: float    # fF per unit
     leakage: float        # nW per unit
     energy: float = 0.0   # fJ per unit of internal_power
+    kit: bool = False
 
     @property
     def name(self):
-        return f"lib/{self.path.name}"
+        return self.path.name if self.kit else f"lib/{self.path.name}"
 
     def error(self, text):
         return DatasheetError(f"{self.path}: {self.cell.arguments[0]}: {text}")
@@ -43,21 +46,63 @@ def unit(path, top, attribute, table):
     return table[key]
 
 
+def parsed(path, what):
+    try:
+        return liberty.parse(read(path, what))
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def with_units(path, top, group, corner, kit=False):
+    capacitance = unit(path, top, "capacitive_load_unit", CAPACITANCE_UNITS)
+    volts = unit(path, top, "voltage_unit", VOLTAGE_UNITS)
+    return Library(path, corner, top, group, unit(path, top, "time_unit", TIME_UNITS), capacitance,
+                   unit(path, top, "leakage_power_unit", LEAKAGE_UNITS), capacitance * volts ** 2, kit)
+
+
 def load_library(path, name):
     path = Path(path)
-    text = read(path, "Liberty")
+    top = parsed(path, "Liberty")
     try:
-        top = liberty.parse(text)
         group = liberty.cell(top, name)
     except liberty.LibertyError as error:
         raise DatasheetError(f"{path}: {error}") from None
     corner = top.attributes.get("default_operating_conditions")
     if corner not in corners.BY_NAME:
         raise DatasheetError(f"{path}: default_operating_conditions names no corner of the library ({corner})")
-    capacitance = unit(path, top, "capacitive_load_unit", CAPACITANCE_UNITS)
-    volts = unit(path, top, "voltage_unit", VOLTAGE_UNITS)
-    return Library(path, corner, top, group, unit(path, top, "time_unit", TIME_UNITS), capacitance,
-                   unit(path, top, "leakage_power_unit", LEAKAGE_UNITS), capacitance * volts ** 2)
+    return with_units(path, top, group, corner)
+
+
+@functools.lru_cache(maxsize=4)
+def parsed_once(path, modified, length):
+    return parsed(path, "kit's Liberty")
+
+
+def kit_top(path):
+    # The kit's files are large and never change, so each is parsed once a process, keyed by its time and size.
+    try:
+        status = path.stat()
+    except OSError:
+        return parsed(path, "kit's Liberty")
+    return parsed_once(path, status.st_mtime_ns, status.st_size)
+
+
+def kit_library(folder, entry, corner):
+    """The nearest kit cell in the kit's own Liberty of the corner, sg13g2_stdcell_CORNER.lib."""
+    path = Path(folder) / f"sg13g2_stdcell_{corner}.lib"
+    top = kit_top(path)
+    found = top.find("cell", entry.nearest)
+    if not found:
+        raise DatasheetError(f"{path}: the kit's Liberty holds no cell {entry.nearest}, which the cell table "
+                             f"names as the nearest to {entry.name}")
+    conditions = top.attributes.get("default_operating_conditions", "")
+    if not conditions.endswith(corner):
+        raise DatasheetError(f"{path}: default_operating_conditions is {conditions}, not of {corner}")
+    return with_units(path, top, found[0], corner, kit=True)
+
+
+def kit_libraries(folder, entry, found):
+    return [kit_library(folder, entry, library.corner) for library in found]
 
 
 def libraries(paths, name):
@@ -148,6 +193,29 @@ class Point:
     load: float       # fF
 
 
+def index_at(library, indices, wanted, scale, where, unit_name):
+    """The position of wanted in a table's indices, which must hold it."""
+    for position, value in enumerate(indices):
+        if math.isclose(value * scale, wanted, rel_tol=1e-3):
+            return position
+    raise library.error(f"{where}: no index at {with_unit(wanted, unit_name)}")
+
+
+def delay_at(library, group, kind, where, slew=FIRST_SLEW, load=FIRST_LOAD):
+    """A delay table's value in ps at exactly the given slew and load, with no interpolation."""
+    rows, slews, loads = grid(library, group, kind, where)
+    row = index_at(library, slews, slew, library.time, f"{where}, {kind} slew", "ps")
+    column = index_at(library, loads, load, library.capacitance, f"{where}, {kind} load", "fF")
+    return rows[row][column] * library.time
+
+
+def control_delay(library, entry):
+    """ps from the first asynchronous control to the output, at 18.6 ps and 1 fF."""
+    pin, _, forced = state.control(entry)
+    group = arc(library, entry.output, pin, "clear" if forced == 0 else "preset")
+    return delay_at(library, group, "cell_fall" if forced == 0 else "cell_rise", f"{pin} to {entry.output}")
+
+
 def delay(library, group, kind, where):
     """A delay table's value at the index nearest 18.6 ps and the load nearest the bench's."""
     rows, slews, loads = grid(library, group, kind, where)
@@ -169,8 +237,34 @@ def delays(library, entry):
     return found
 
 
+@dataclass(frozen=True)
+class Width:
+    value: float      # ps
+    point: str        # scalar, or the pin transition it is read at
+
+
+def pulse_width(library, group, kind, where):
+    """A min_pulse_width table, a scalar or indexed by the pin's transition alone, read at 18.6 ps."""
+    table = group.find(kind)[0]
+    try:
+        first, second = verilog.indices(library.top, table)
+        rows = liberty.values(table)
+    except liberty.LibertyError as error:
+        raise library.error(f"{where}: {error}") from None
+    if table.arguments[:1] in ([], ["scalar"]):
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise library.error(f"{where}: a scalar {kind} with {sum(map(len, rows))} values")
+        return Width(rows[0][0] * library.time, "scalar")
+    if second != [0.0]:
+        raise library.error(f"{where}: {kind} is indexed by more than the pin's transition")
+    if len(rows) != 1 or len(rows[0]) != len(first):
+        raise library.error(f"{where}: {kind} has {sum(map(len, rows))} values for {len(first)} indices")
+    position = index_at(library, first, FIRST_SLEW, library.time, where, "ps")
+    return Width(rows[0][position] * library.time, duration(first[position] * library.time))
+
+
 def pulse_widths(library, entry):
-    """[(label, ps)] of every min_pulse_width. Both clock levels and each control's asserted level must be there."""
+    """[(label, Width)] of every min_pulse_width. Both clock levels and each control's asserted level must be there."""
     found = []
     for pin in entry.inputs:
         for group in timings(pin_group(library, pin)):
@@ -178,8 +272,10 @@ def pulse_widths(library, entry):
                 continue
             for sense, level in (("rise", "high"), ("fall", "low")):
                 if group.find(f"{sense}_constraint"):
-                    rows, _, _ = grid(library, group, f"{sense}_constraint", f"{pin} pulse width")
-                    found.append((f"{pin} {level} pulse", rows[0][0] * library.time))
+                    label = f"{pin} {level} pulse"
+                    if label in [item for item, _ in found]:
+                        raise library.error(f"a second minimum pulse width for the {label}")
+                    found.append((label, pulse_width(library, group, f"{sense}_constraint", f"{pin} pulse width")))
     needed = [f"{entry.clock} high pulse", f"{entry.clock} low pulse"]
     needed += [f"{pin} {'low' if level == 0 else 'high'} pulse" for pin, level, _ in state.controls(entry)]
     labels = [label for label, _ in found]
@@ -231,6 +327,21 @@ def constraints(library, entry):
     axes = {item.axes for item in found}
     if len(axes) > 1:
         raise library.error("the constraint tables have different indices")
+    return found
+
+
+def first_constraints(library, entry):
+    """{(check, pin): ps} of every constraint table at 18.6 ps on both the constrained pin and CLK."""
+    items = constraints(library, entry)
+    first, second = items[0].axes
+    if not (math.isclose(first[0], FIRST_SLEW, rel_tol=1e-3) and math.isclose(second[0], FIRST_SLEW, rel_tol=1e-3)):
+        raise library.error(f"the constraint tables start at {duration(first[0])} and {duration(second[0])}, "
+                            f"not at {duration(FIRST_SLEW)} on both pins")
+    found = {}
+    for item in items:
+        if (item.check, item.pin) in found:
+            raise library.error(f"a second {item.check} table on {item.pin}")
+        found[(item.check, item.pin)] = item.points[0]
     return found
 
 

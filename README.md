@@ -28,7 +28,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and calls `make c
 | Liberty | `atchain/characterise/`, ngspice on the extracted netlist | `lib/` | `build/lib/` |
 | Verilog | `atchain/verilog.py`, from the cell table and the typical Liberty | `verilog/` | `build/verilog/` |
 | Pin-access report | `atchain/pinaccess/`, OpenROAD's `pin_access` on the LEF | `doc/pin-access/` | `build/doc/pin-access/` |
-| Datasheet | `atchain/datasheet/`, from the cell table, the Liberty, the LEF, the kit comparison and the pin-access reports | `doc/cells/` | `build/doc/cells/` |
+| Datasheet | `atchain/datasheet/`, from the cell table, the Liberty, the LEF, the kit comparison, the loop period tables, the kit's Liberty and LEF and the pin-access reports | `doc/cells/` | `build/doc/cells/` |
 
 The build writes only under `build/`. After a change to a source, `make update` copies the built views over the committed ones, and `signoff` checks on every run that the two agree.
 
