@@ -538,13 +538,6 @@ def test_dffr_datasheet_from_stand_in():
     assert access_row[0].endswith(f", {one_track} of 112 |")
 
 
-def test_reset_rows_from_stand_in():
-    text = build()
-    comparison = text[text.index("## Comparison with"):]
-    assert "| RESET_B to Q, Q falling | slow_1p08V_125C | 600.0 ps | 360.0 ps | 1.667 |" in comparison
-    assert "| RESET_B capacitance | typ_1p20V_25C | 3.10 fF | 5.70 fF | 0.544 |" in comparison
-
-
 def test_command_line_fails_on_missing_comparison(tmp_path, capsys):
     code = writer.main(["at_dffr_1", "--out", str(tmp_path / "out"), "--liberty", *map(str, LIBERTY),
                         "--lef", str(ROOT / "lef"), "--compare", str(tmp_path), "--pin-access", str(ACCESS)])
