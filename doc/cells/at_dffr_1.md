@@ -1,4 +1,4 @@
-<!-- written by make datasheets from the cell table, the Liberty, the LEF, the kit comparison and the pin-access reports -->
+<!-- written by make datasheets from the cell table, the Liberty, the LEF, the kit comparison, the loop period tables, the kit's Liberty and LEF and the pin-access reports -->
 # at_dffr_1
 
 ## Function
@@ -36,26 +36,72 @@ From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite site
 
 ## Comparison with sg13g2_dfrbpq_1
 
-| Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
-|---|---|---|---|---|
-| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 |
-| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 |
-| RESET_B to Q, Q falling | typ_1p20V_25C | 376.3 ps | 226.4 ps | 1.663 |
-| Energy per clock cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 |
-| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 |
-| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 |
-| RESET_B capacitance | typ_1p20V_25C | 3.13 fF | 5.73 fF | 0.547 |
-| Leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 |
-| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 |
-| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 |
-| RESET_B to Q, Q falling | slow_1p08V_125C | 614.1 ps | 362.9 ps | 1.692 |
-| Energy per clock cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 |
-| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 |
-| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
-| RESET_B capacitance | slow_1p08V_125C | 3.03 fF | 5.58 fF | 0.543 |
-| Leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
+| Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio | Result | From |
+|---|---|---|---|---|---|---|
+| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 | wins | `make compare` |
+| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 | wins | `make compare` |
+| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 | wins | `make compare` |
+| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 | wins | `make compare` |
+| Least clock period of a two-flop loop, extracted | typ_1p20V_25C | 458.0 ps | 336.0 ps | 1.363 | loses | `make period` |
+| Least clock period of a two-flop loop, extracted | slow_1p08V_125C | 750.0 ps | 550.0 ps | 1.364 | loses | `make period` |
+| Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 540.0 ps, set by min_pulse_width CLK low | 298.0 ps, set by setup of the first flip-flop's D | 1.812 | loses | `make sta` |
+| Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 884.0 ps, set by min_pulse_width CLK low | 478.0 ps, set by setup of the first flip-flop's D | 1.849 | loses | `make sta` |
+| Minimum CLK high pulse | typ_1p20V_25C | 173.0 ps | 92.6 ps | 1.868 | loses | Liberty of both cells |
+| Minimum CLK high pulse | slow_1p08V_125C | 245.0 ps | 143.9 ps | 1.703 | loses | Liberty of both cells |
+| Minimum CLK low pulse | typ_1p20V_25C | 270.0 ps | 131.1 ps | 2.060 | loses | Liberty of both cells |
+| Minimum CLK low pulse | slow_1p08V_125C | 442.0 ps | 214.4 ps | 2.062 | loses | Liberty of both cells |
+| Minimum RESET_B low pulse | typ_1p20V_25C | 249.0 ps | 111.8 ps | 2.226 | loses | Liberty of both cells |
+| Minimum RESET_B low pulse | slow_1p08V_125C | 367.0 ps | 166.3 ps | 2.207 | loses | Liberty of both cells |
+| Setup, D rising | typ_1p20V_25C | 114.0 ps | 112.5 ps | 1.014 | loses | Liberty of both cells |
+| Setup, D rising | slow_1p08V_125C | 191.0 ps | 190.7 ps | 1.001 | loses | Liberty of both cells |
+| Setup, D falling | typ_1p20V_25C | 42.0 ps | 112.5 ps | 0.373 | wins | Liberty of both cells |
+| Setup, D falling | slow_1p08V_125C | 75.0 ps | 178.5 ps | 0.420 | wins | Liberty of both cells |
+| Hold, D rising | typ_1p20V_25C | 24.0 ps | -58.7 ps | - | - | Liberty of both cells |
+| Hold, D rising | slow_1p08V_125C | 36.0 ps | -97.8 ps | - | - | Liberty of both cells |
+| Hold, D falling | typ_1p20V_25C | 2.0 ps | -34.2 ps | - | - | Liberty of both cells |
+| Hold, D falling | slow_1p08V_125C | 4.0 ps | -48.9 ps | - | - | Liberty of both cells |
+| Recovery, RESET_B rising | typ_1p20V_25C | 66.0 ps | 119.8 ps | 0.551 | wins | Liberty of both cells |
+| Recovery, RESET_B rising | slow_1p08V_125C | 110.0 ps | 203.0 ps | 0.542 | wins | Liberty of both cells |
+| Removal, RESET_B rising | typ_1p20V_25C | 34.0 ps | -100.3 ps | - | - | Liberty of both cells |
+| Removal, RESET_B rising | slow_1p08V_125C | 60.0 ps | -166.3 ps | - | - | Liberty of both cells |
+| RESET_B to Q, Q falling | typ_1p20V_25C | 376.3 ps | 226.4 ps | 1.663 | loses | `make compare` |
+| RESET_B to Q, Q falling | slow_1p08V_125C | 614.1 ps | 362.9 ps | 1.692 | loses | `make compare` |
+| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 | loses | `make compare` |
+| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 | loses | `make compare` |
+| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 | loses | `make compare` |
+| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 | loses | `make compare` |
+| RESET_B capacitance | typ_1p20V_25C | 3.13 fF | 5.73 fF | 0.547 | wins | `make compare` |
+| RESET_B capacitance | slow_1p08V_125C | 3.03 fF | 5.58 fF | 0.543 | wins | `make compare` |
+| Energy per clock cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 | wins | `make compare` |
+| Energy per clock cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 | wins | `make compare` |
+| Energy per clock cycle with the CLK pin's C V^2 | typ_1p20V_25C | 23.54 fJ | 26.65 fJ | 0.883 | wins | `make compare` |
+| Energy per clock cycle with the CLK pin's C V^2 | slow_1p08V_125C | 19.03 fJ | 21.44 fJ | 0.887 | wins | `make compare` |
+| Energy per cycle of the two-flop loop | typ_1p20V_25C | 60.26 fJ | 77.29 fJ | 0.780 | wins | `make period` |
+| Energy per cycle of the two-flop loop | slow_1p08V_125C | 48.28 fJ | 62.30 fJ | 0.775 | wins | `make period` |
+| Leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 | wins | `make compare` |
+| Leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 | wins | `make compare` |
+| Area | both | 43.55 um² | 48.99 um² | 0.889 | wins | `make views`, the kit's LEF |
+| Width in sites | both | 24 sites | 27 sites | 0.889 | wins | `make views`, the kit's LEF |
 
-From `make compare` on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. RESET_B falls with the same slew while Q holds 1 and CLK is held, and RESET_B to Q is the greater of CLK held low and CLK held high. The energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The ratio is ours over the kit's.
+Rows from `make compare` come from one ngspice bench on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. The clock energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The row after it adds the CLK capacitance of the same bench times VDD squared, which the clock's driver spends and the supply figure leaves out.
+
+The least clock period is that of a loop of two flip-flops, one Q driving the next D, with a kit inverter closing the loop. `make period` (build/period/at_dffr_1.tsv) finds it in a transient of the extracted netlists and gives the loop's energy per cycle, and `make sta` (build/sta/at_dffr_1.tsv) finds it in OpenSTA with each cell's own Liberty and names the check that sets each period.
+
+Rows from the Liberty of both cells are not from our bench. They are read from our Liberty (`make liberty`, lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib) and from the kit's own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib), whose tables do not re-simulate within 5% on our extraction, so these rows compare two characterisations. Setup, hold, recovery and removal are read at 18.6 ps on both the constrained pin and CLK. A pulse width is read at a pin transition of 18.6 ps where it is a table and taken as it stands where it is a scalar.
+
+The area is the SIZE of both macros, ours from `make views` (lef/at_dffr_1.lef) and the kit's from sg13g2_stdcell.lef, in 0.48 um CoreSite sites. The ratio is ours over the kit's, and less is better for every figure, so a row loses where its ratio is above 1.000. Where either value is zero or negative, as a constraint can be, a ratio means nothing, so the ratio and the result are a dash.
+
+The figures that lose to sg13g2_dfrbpq_1:
+
+- Least clock period of a two-flop loop, extracted, 1.363 at typ_1p20V_25C and 1.364 at slow_1p08V_125C
+- Least clock period of a two-flop loop, OpenSTA, 1.812 at typ_1p20V_25C and 1.849 at slow_1p08V_125C
+- Minimum CLK high pulse, 1.868 at typ_1p20V_25C and 1.703 at slow_1p08V_125C
+- Minimum CLK low pulse, 2.060 at typ_1p20V_25C and 2.062 at slow_1p08V_125C
+- Minimum RESET_B low pulse, 2.226 at typ_1p20V_25C and 2.207 at slow_1p08V_125C
+- Setup, D rising, 1.014 at typ_1p20V_25C and 1.001 at slow_1p08V_125C
+- RESET_B to Q, Q falling, 1.663 at typ_1p20V_25C and 1.692 at slow_1p08V_125C
+- CLK capacitance, 1.396 at typ_1p20V_25C and 1.409 at slow_1p08V_125C
+- D capacitance, 3.445 at typ_1p20V_25C and 3.498 at slow_1p08V_125C
 
 ## Timing
 
