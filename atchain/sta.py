@@ -317,24 +317,6 @@ def run(entries, arguments):
         print(f"sta: wrote {path}")
 
 
-def under_signoff(cell, arguments):
-    """One corner, named by signoff run, with our Liberty as built for it; figures on stdout."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (name and folder):
-        raise StaError("--signoff needs SIGNOFF_CORNER and SIGNOFF_DIR, which signoff run sets")
-    corner = corners.corner(name)
-    kit = kit_cell(cell)
-    kit_liberty = arguments.kit_liberty or kit_pattern()
-    inverter = liberty(kit_liberty, corner, INVERTER[0])
-    loops = ((cell.name, [inverter, liberty(arguments.liberty, corner, cell.name)]),
-             (kit, [liberty(kit_liberty, corner, kit)]))
-    found = [least_period(cell, loop, libraries, Path(folder) / loop, arguments.shortest, arguments.longest)[0]
-             for loop, libraries in loops]
-    sys.stdout.write(f"{FIGURE}_ps = {found[0]}\nkit_{FIGURE}_ps = {found[1]}\n"
-                     f"{FIGURE}_ratio = {found[0] / found[1]:.6g}\n")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atchain.sta")
     parser.add_argument("cells", nargs="+")
@@ -346,18 +328,11 @@ def main(argv=None):
     parser.add_argument("--longest", type=int, default=LONGEST, help="ps")
     parser.add_argument("--out", default="build/sta")
     parser.add_argument("--command", default="python -m atchain.sta")
-    parser.add_argument("--signoff", action="store_true",
-                        help="the corner that signoff run names, figures on stdout")
     arguments = parser.parse_args(argv)
 
     try:
         entries = [cell_table.cell(name) for name in arguments.cells]
-        if arguments.signoff:
-            if len(entries) != 1:
-                raise StaError("--signoff takes exactly one cell, the bench's")
-            under_signoff(entries[0], arguments)
-        else:
-            run(entries, arguments)
+        run(entries, arguments)
     except (StaError, KeyError, ValueError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"sta: {message}", flush=True)

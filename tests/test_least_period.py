@@ -87,3 +87,14 @@ def test_a_garbled_value_fails():
     row = f"| {EXTRACTED} | typ_1p20V_25C | n/a | 336.0 ps | - | - | `make period` |\n"
     with pytest.raises(ValueError, match="0 rows"):
         sheet_period(EXTRACTED, "typ_1p20V_25C", text=row)
+
+
+# AGAINST THE KIT
+# signoff run cannot hold the OpenSTA figure as a spec row, because it is read from the Liberty and not from
+# the extracted netlist, so this case stands in for it.
+@pytest.mark.xfail(reason="at_dffr_1's OpenSTA least period is 1.8 times the kit's, set by its CLK low pulse "
+                          "(signoff/pending, plan:compare:least-period-sta)", strict=True)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_period_is_no_longer_than_the_kit(corner):
+    ours, kit = sheet_period(STA, corner)
+    assert ours <= kit
