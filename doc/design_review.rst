@@ -121,7 +121,7 @@ Each finding of the plan's design review has a row here with the case that fails
      - A loop of at_dffr_1 needs a longer clock period than one of sg13g2_dfrbpq_1, which CLK to Q and clock energy alone do not show.
      - high
      - The least period of a loop, in a transient and in OpenSTA, as a comparison ``[[spec]]`` row per cell.
-     - not built yet (``plan:compare:least-period``)
+     - spec row ``at_dffr_1_least_period`` (bench ``period``, pending as ``atchain:spec:at_dffr_1_least_period``); the OpenSTA figure in ``tests/test_least_period.py`` (pending as ``plan:compare:least-period-sta``); every figure beside the kit's in the datasheet
    * - Q3
      - Hold on D falling at D and clock slews of 2.507 ns, moved 4 ps optimistic, still bracketed, and a stale Liberty named only its first stale table.
      - medium

@@ -40,7 +40,7 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 24 (43.55 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners, faster than sg13g2_dfrbpq_1 on both edges at both corners with less clock energy (datasheet `doc/cells/at_dffr_1.md`) |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 24 (43.55 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners. Against sg13g2_dfrbpq_1 it wins CLK to Q, clock energy, loop energy, leakage and area, and loses the least clock period of a loop (1.36 times after extraction, 1.8 times in OpenSTA), the minimum pulse widths, RESET_B to Q and CLK and D capacitance (datasheet `doc/cells/at_dffr_1.md`, `signoff/pending`) |
 
 The other cells of the plan, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
 
