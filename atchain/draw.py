@@ -445,6 +445,14 @@ def legalise(drawing):
             stick.fail(lines[-1] if lines else 0,
                        f"{what} {gap:g} um apart {place}, {rule} needs {distance / 1000:g}{also}")
 
+    def overlap(shared, shapes, what):
+        for polygon in shared.each():
+            box = polygon.bbox()
+            lines = sorted({shape.line for shape in shapes if shape.box.touches(box)})
+            at = box.center()
+            stick.fail(lines[-1], f"{what} overlap at ({at.x / 1000:g}, {at.y / 1000:g})"
+                                  + (f" (lines {', '.join(map(str, lines))})" if len(lines) > 1 else ""))
+
     def spacing(layer, rule, name, what, same_net=True):
         shapes = by_layer.get(layer, [])
         distance = rules.nm(rule)
@@ -457,6 +465,8 @@ def legalise(drawing):
             if same_net:
                 report(rule, distance, merged[net].space_check(distance), nets[net], nets[net], f"{name} of {net or 'one net'}")
             for other in keys[number + 1:]:
+                # a separation check sees no edge pair where two nets overlap, so overlaps are looked for apart
+                overlap(merged[net] & merged[other], nets[net] + nets[other], f"{name} of {net} and {other}")
                 pairs = merged[net].separation_check(merged[other], distance)
                 report(rule, distance, pairs, nets[net], nets[other], f"{name} of {net} and {other}")
 

@@ -110,6 +110,11 @@ def test_metal1_just_inside_spacing_fails():
     assert "(lines 8, 9)" in message
 
 
+def test_metal1_of_two_nets_overlapping_fails():
+    message = fails_at("inv_m1_overlap.stick", 9, "Metal1 of A and Y overlap")
+    assert "(lines 8, 9)" in message
+
+
 def test_gate_contact_at_cnt_e_compiles():
     compile_case("inv_cnt_e_clear.stick", CASES / "inv_one_p_contact.spice")
 
