@@ -22,43 +22,41 @@ class at_dffr_1:
     Q = h.Output()
     VDD, VSS = h.Inouts(2)
 
-    clkn, clkp, r = h.Signals(3)
+    clkn = h.Signal()
     mx, m, sx, s = h.Signals(4)  # master and slave store and output nodes
-    mfp, mfn, mrn, sfp, sfn, sn = h.Signals(6)  # series stacks
+    mrn, mfp, mfn, sfp, sfn, srn = h.Signals(6)  # series stacks
 
-    # CLOCK AND RESET INVERTERS
-    mp_clkn = pmos(420 * n)(d=clkn, g=CLK, s=VDD, b=VDD)
-    mn_clkn = nmos(740 * n)(d=clkn, g=CLK, s=VSS, b=VSS)  # clkn falls fast, it opens the slave's p gate
-    mp_clkp = pmos(420 * n)(d=clkp, g=clkn, s=VDD, b=VDD)
-    mn_clkp = nmos(300 * n)(d=clkp, g=clkn, s=VSS, b=VSS)
-    mp_r = pmos(420 * n)(d=r, g=RESET_B, s=VDD, b=VDD)
-    mn_r = nmos(420 * n)(d=r, g=RESET_B, s=VSS, b=VSS)
+    # CLOCK INVERTER
+    mp_clkn = pmos(550 * n)(d=clkn, g=CLK, s=VDD, b=VDD)
+    mn_clkn = nmos(740 * n)(d=clkn, g=CLK, s=VSS, b=VSS)
 
     # MASTER, TRANSPARENT WHILE CLK IS LOW
-    mp_tg1 = pmos(300 * n)(d=mx, g=clkp, s=D, b=VDD)
-    mn_tg1 = nmos(300 * n)(d=mx, g=clkn, s=D, b=VSS)
-    mp_m_data = pmos(1000 * n)(d=m, g=mx, s=VDD, b=VDD)
-    mp_m_reset = pmos(420 * n)(d=m, g=RESET_B, s=VDD, b=VDD)
+    # CLK itself gates the p side of the input gate and the n side of the feedback, so the master opens and
+    # closes without waiting for clkn. No second clock inverter is needed.
+    mp_tg1 = pmos(420 * n)(d=mx, g=CLK, s=D, b=VDD)
+    mn_tg1 = nmos(550 * n)(d=mx, g=clkn, s=D, b=VSS)
+    mp_m_data = pmos(740 * n)(d=m, g=mx, s=VDD, b=VDD)
+    mp_m_reset = pmos(300 * n)(d=m, g=RESET_B, s=VDD, b=VDD)
     mn_m_data = nmos(740 * n)(d=m, g=mx, s=mrn, b=VSS)
-    mn_m_reset = nmos(420 * n)(d=mrn, g=RESET_B, s=VSS, b=VSS)
-    mp_mfb = pmos(300 * n)(d=mfp, g=m, s=VDD, b=VDD)
-    mp_mfb_clk = pmos(300 * n)(d=mx, g=clkn, s=mfp, b=VDD)
-    mn_mfb = nmos(300 * n)(d=mfn, g=m, s=VSS, b=VSS)
-    mn_mfb_clk = nmos(300 * n)(d=mx, g=clkp, s=mfn, b=VSS)
+    mn_m_reset = nmos(740 * n)(d=mrn, g=RESET_B, s=VSS, b=VSS)
+    mp_mfb = pmos(300 * n)(d=mx, g=m, s=mfp, b=VDD)
+    mp_mfb_clk = pmos(300 * n)(d=mfp, g=clkn, s=VDD, b=VDD)
+    mn_mfb = nmos(300 * n)(d=mx, g=m, s=mfn, b=VSS)
+    mn_mfb_clk = nmos(300 * n)(d=mfn, g=CLK, s=VSS, b=VSS)
 
     # SLAVE, TRANSPARENT WHILE CLK IS HIGH
-    # CLK itself gates the slave's n gate and its feedback's p device, so that the slave opens at once
-    # on the rising edge. The master still closes on clkn and clkp, which hold depends on.
+    # RESET_B pulls sx up directly and opens the feedback's pull-down, so reset reaches Q in one stage
+    # whichever latch is open.
     mp_tg2 = pmos(740 * n)(d=sx, g=clkn, s=m, b=VDD)
-    mn_tg2 = nmos(420 * n)(d=sx, g=CLK, s=m, b=VSS)
-    mp_s_data = pmos(420 * n)(d=sn, g=sx, s=VDD, b=VDD)
-    mp_s_reset = pmos(420 * n)(d=s, g=r, s=sn, b=VDD)
-    mn_s_data = nmos(420 * n)(d=s, g=sx, s=VSS, b=VSS)
-    mn_s_reset = nmos(420 * n)(d=s, g=r, s=VSS, b=VSS)
+    mn_tg2 = nmos(550 * n)(d=sx, g=CLK, s=m, b=VSS)
+    mp_sx_reset = pmos(300 * n)(d=sx, g=RESET_B, s=VDD, b=VDD)
+    mp_s = pmos(300 * n)(d=s, g=sx, s=VDD, b=VDD)
+    mn_s = nmos(300 * n)(d=s, g=sx, s=VSS, b=VSS)
     mp_sfb = pmos(300 * n)(d=sfp, g=s, s=VDD, b=VDD)
     mp_sfb_clk = pmos(300 * n)(d=sx, g=CLK, s=sfp, b=VDD)
-    mn_sfb = nmos(300 * n)(d=sfn, g=s, s=VSS, b=VSS)
     mn_sfb_clk = nmos(300 * n)(d=sx, g=clkn, s=sfn, b=VSS)
+    mn_sfb = nmos(300 * n)(d=sfn, g=s, s=srn, b=VSS)
+    mn_sfb_reset = nmos(300 * n)(d=srn, g=RESET_B, s=VSS, b=VSS)
 
     # OUTPUT
     mp_q = pmos(1120 * n)(d=Q, g=sx, s=VDD, b=VDD)
