@@ -91,6 +91,8 @@ def table_value(library, group, kind, slew=corners.SLEWS[0], load=SPECIFY_LOAD):
         raise liberty.LibertyError(f"no {kind} table")
     first, second = indices(library, found[0])
     rows = liberty.values(found[0])
+    if second == [0.0] and len(rows) == 1:
+        rows = [[value] for value in rows[0]]    # a table over index_1 alone is written as one row
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
         raise liberty.LibertyError(f"{kind}: {len(rows)} rows for {len(first)} indices")
     return rows[nearest(first, slew)][nearest(second, load)]

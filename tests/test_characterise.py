@@ -260,6 +260,22 @@ def test_specify_takes_its_indices_from_the_template(slews):
     assert verilog.table_value(library, library.groups[1], "rise_constraint") == expected
 
 
+@pytest.mark.parametrize("slews, expected", [((0.0186, 0.3, 2.5074), 0.15), ((0.3, 0.0186, 2.5074), 0.5)])
+def test_specify_reads_a_pulse_width_table_at_the_first_slew(slews, expected):
+    library = liberty.parse('t () { lu_table_template (width_3) { variable_1 : constrained_pin_transition; '
+                            'index_1 ("%s, %s, %s"); } '
+                            'cell (c) { rise_constraint (width_3) { values ("0.15, 0.5, 4.2"); } } }' % slews)
+    assert verilog.table_value(library, library.groups[1], "rise_constraint") == expected
+
+
+def test_specify_pulse_width_table_short_of_its_indices():
+    library = liberty.parse('t () { lu_table_template (width_3) { variable_1 : constrained_pin_transition; '
+                            'index_1 ("0.0186, 0.3, 2.5074"); } '
+                            'cell (c) { rise_constraint (width_3) { values ("0.15, 0.5"); } } }')
+    with pytest.raises(liberty.LibertyError, match="2 rows for 3 indices"):
+        verilog.table_value(library, library.groups[1], "rise_constraint")
+
+
 def test_specify_table_without_indices():
     library = liberty.parse('t () { cell (c) { rise_constraint (c3) { values ("1, 2"); } } }')
     with pytest.raises(liberty.LibertyError, match="no template c3"):
