@@ -220,7 +220,6 @@ def test_control_pulse_variants_cover_clock_and_data():
     table = constraints.Table("min_pulse_width", "RESET_B", "fall", "control")
     found = constraints.variants(CELL, table)
     assert {variant.side for variant in found} == {(("CLK", clock), ("D", data)) for clock in (0, 1) for data in (0, 1)}
-    assert {variant.slew for variant in found} == set(constraints.WIDTH_SLEWS)
     assert {variant.stored for variant in found} == {0}
 
 
@@ -234,7 +233,7 @@ def test_control_pulse_variants_cover_clock_and_data():
 def test_bracket_over_variants(results, expected):
     table = constraints.Table("min_pulse_width", "CLK", "rise", "high")
     point = constraints.Point(table, 0.0186, 0.0186)
-    plans = [(constraints.Plan(point, constraints.Variant(stored, 0.0186), offset), ok) for stored, offset, ok in results]
+    plans = [(constraints.Plan(point, constraints.Variant(stored), offset), ok) for stored, offset, ok in results]
     assert constraints.bracket(CELL, point, 50, plans) == expected
 
 
@@ -330,9 +329,15 @@ def test_pair_missing_the_bracket_by_one_ps(threshold, value, words):
                                   f"at typ_1p20V_25C: {value / 1000:.3f} ns {words}"]
 
 
+def committed_everywhere(value):
+    """value ps at every point of every table, or a pulse width's floor where that is more."""
+    return {point: max(value, constraints.smallest(point) or value)
+            for table in constraints.tables(CELL) for point in constraints.points(table)}
+
+
 def test_stale_points_of_every_table_are_named(threshold):
     setup, hold = constraints.tables(CELL)[0], constraints.tables(CELL)[2]
-    committed = {point: 37 for table in constraints.tables(CELL) for point in constraints.points(table)}
+    committed = committed_everywhere(37)
     loose, failing = constraints.points(setup)[0], constraints.points(hold)[4]
     committed[loose], committed[failing] = 40, 34
     with pytest.raises(constraints.StaleError) as caught:
@@ -658,3 +663,138 @@ def test_pulse_width_search_takes_the_worst_variant(threshold, monkeypatch):
     monkeypatch.setattr(constraints, "simulate", simulate)
     outcome = constraints.search(CELL, TYPICAL, "net", "folder", table, {}, {})
     assert outcome.values[point] == max(limits.values())
+    assert [outcome.values[other] for other in constraints.points(table)[1:]] == [501, 4180]
+
+
+
+# PULSE-WIDTH TABLES
+
+def pulse_table(name="min_pulse_width_CLK_rise"):
+    return next(table for table in constraints.tables(CELL) if table.name == name)
+
+
+@pytest.mark.parametrize("name", ["min_pulse_width_CLK_rise", "min_pulse_width_CLK_fall",
+                                  "min_pulse_width_RESET_B_fall"])
+def test_pulse_width_points_and_their_floors(name):
+    found = constraints.points(pulse_table(name))
+    assert [(point.slew, point.related) for point in found] == [(slew, slew) for slew in corners.CONSTRAINT_SLEWS]
+    assert [constraints.smallest(point) for point in found] == [32, 501, 4180]
+
+
+@pytest.mark.parametrize("under, stale", [(0, False), (1, True)])
+def test_pulse_width_at_its_floor_and_one_ps_under(threshold, under, stale):
+    table = pulse_table()
+    values = {point: constraints.smallest(point) for point in constraints.points(table)}
+    threshold.update({point: 0 for point in values})
+    last = constraints.points(table)[-1]
+    values[last] -= under
+    if stale:
+        with pytest.raises(constraints.StaleError) as caught:
+            constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
+        assert caught.value.lines == ["at_dffr_1 min_pulse_width_CLK_rise at CLK slew 2.5074 ns at typ_1p20V_25C: "
+                                      "4.179 ns is under the least pulse of its edges, 4.180 ns"]
+    else:
+        outcome = constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
+        assert outcome.copies == 6 and outcome.runs == 3     # no tighter copy under a floor
+
+
+@pytest.mark.parametrize("limit, words", [(502, "passes 1 ps tighter"), (504, "fails")])
+def test_stale_line_names_a_pulse_width_point_at_its_slew(threshold, limit, words):
+    table = pulse_table("min_pulse_width_RESET_B_fall")
+    values = {point: constraints.smallest(point) for point in constraints.points(table)}
+    threshold.update({point: 0 for point in values})
+    middle = constraints.points(table)[1]
+    values[middle], threshold[middle] = 503, limit
+    with pytest.raises(constraints.StaleError) as caught:
+        constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
+    assert caught.value.lines == [f"at_dffr_1 min_pulse_width_RESET_B_fall at RESET_B slew 0.3 ns at typ_1p20V_25C: "
+                                  f"0.503 ns {words}"]
+
+
+def test_pulse_width_search_never_goes_under_a_floor(threshold, monkeypatch):
+    checked = []
+
+    def check_point(cell, corner, netlist, folder, point, value, delays, outcome, name):
+        checked.append(value)
+        return "loose"
+
+    monkeypatch.setattr(constraints, "check_point", check_point)
+    point = constraints.points(pulse_table())[1]
+    threshold[point] = 510
+    with pytest.raises(constraints.ConstraintError, match="after 24 rounds"):
+        constraints.search_point(CELL, TYPICAL, "net", "folder", point, None, {}, constraints.Outcome())
+    assert checked[0] == 510 and min(checked) == checked[-1] == 501
+
+
+def pulse_figures():
+    found = figures()
+    for table in constraints.tables(CELL):
+        if table.pulse:
+            for point, value in zip(constraints.points(table), (173, 501, 4180)):
+                found.constraints[point] = value
+    return found
+
+
+def test_liberty_pulse_width_table_text():
+    text = liberty.write(TYPICAL, [(CELL, pulse_figures())], "make characterise")
+    assert ("  lu_table_template (width_3) {\n"
+            "    variable_1 : constrained_pin_transition;\n"
+            '    index_1 ("0.0186, 0.3, 2.5074");\n'
+            "  }\n") in text
+    assert ("        timing_type : min_pulse_width;\n"
+            "        rise_constraint (width_3) {\n"
+            "          values ( \\\n"
+            '            "0.173, 0.501, 4.18" \\\n'
+            "          );\n"
+            "        }\n") in text
+    assert "(scalar)" not in text
+
+
+def test_liberty_pulse_width_table_read_back():
+    found = pulse_figures()
+    library = liberty.parse(liberty.write(TYPICAL, [(CELL, found)], "make characterise"))
+    values = liberty.constraint_values(library, CELL, "at_dffr_1")
+    assert values == found.constraints
+    assert [values[point] for point in constraints.points(pulse_table())] == [173, 501, 4180]
+
+
+@pytest.mark.parametrize("garbled, words", [
+    ('"0.173, x, 4.18"', "could not convert"),
+    ('"0.173, 0.501"', "min_pulse_width_CLK_rise: rows of 2 values, not 1 of 3"),
+    ('"0.173", "0.501", "4.18"', "min_pulse_width_CLK_rise: rows of 1, 1, 1 values, not 1 of 3"),
+])
+def test_garbled_pulse_width_table(garbled, words):
+    text = liberty.write(TYPICAL, [(CELL, pulse_figures())], "make characterise")
+    with pytest.raises(liberty.LibertyError, match=words):
+        liberty.constraint_values(liberty.parse(text.replace('"0.173, 0.501, 4.18"', garbled, 1)), CELL, "at_dffr_1")
+
+
+def test_pulse_width_table_of_another_template():
+    text = liberty.write(TYPICAL, [(CELL, pulse_figures())], "make characterise")
+    text = text.replace("rise_constraint (width_3)", "rise_constraint (constraint_3x3)")
+    with pytest.raises(liberty.LibertyError, match="min_pulse_width_CLK_rise: a table of template constraint_3x3"):
+        liberty.constraint_values(liberty.parse(text), CELL, "at_dffr_1")
+
+
+def without_clock_widths(text):
+    start = text.index("        timing_type : min_pulse_width;")
+    start = text.rindex("      timing () {", 0, start)
+    return text[:start] + text[text.index("      internal_power", start):]
+
+
+@pytest.mark.parametrize("form", ["missing", "scalar"])
+def test_missing_pulse_width_table_is_named_by_the_check(tmp_path, threshold, form):
+    text = liberty.write(TYPICAL, [(CELL, pulse_figures())], "make characterise")
+    if form == "missing":
+        text = without_clock_widths(text)
+    else:
+        text = text.replace('rise_constraint (width_3) {\n          values ( \\\n            "0.173, 0.501, 4.18" \\\n'
+                            '          );', 'rise_constraint (scalar) {\n          values ("0.173");')
+    (tmp_path / f"atchain_{TYPICAL.name}.lib").write_text(text)
+    committed = liberty.committed_values(tmp_path, TYPICAL, CELL)
+    gone = [point for point in constraints.points(pulse_table()) if point not in committed]
+    assert len(gone) == 3
+    with pytest.raises(constraints.StaleError) as caught:
+        constraints.characterise(CELL, TYPICAL, "net", "folder", committed, {}, full=False)
+    named = [line for line in caught.value.lines if "min_pulse_width_CLK_rise" in line]
+    assert named == [f"{point.label(CELL)} at typ_1p20V_25C: no committed value" for point in gone]

@@ -166,10 +166,18 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr(bench, "execute", execute)
 
 
-@pytest.mark.parametrize("table", [table.name for table in constraints.tables(CELL) if table.scalar])
-def test_copy_cost_refuses_a_one_point_table(no_simulation, capsys, table):
-    assert cost.main(["at_dffr_1", "--table", table, "--committed", str(ROOT / "lib")]) == 1
-    assert f"{table} has one point" in capsys.readouterr().out
+@pytest.mark.parametrize("table", [table.name for table in constraints.tables(CELL) if table.pulse])
+def test_copy_cost_takes_a_pulse_width_table(no_simulation, table):
+    with pytest.raises(Simulated, match=f"{table}_pair"):
+        cost.main(["at_dffr_1", "--table", table, "--committed", str(ROOT / "lib")])
+
+
+def test_copy_cost_of_a_table_the_liberty_lacks(no_simulation, tmp_path, capsys):
+    text = (ROOT / "lib" / f"atchain_{TYPICAL}.lib").read_text()
+    start = text.index("rise_constraint (width_3)")
+    (tmp_path / f"atchain_{TYPICAL}.lib").write_text(text[:start] + text[text.index("}", start) + 1:])
+    assert cost.main(["at_dffr_1", "--table", "min_pulse_width_CLK_rise", "--committed", str(tmp_path)]) == 1
+    assert "holds no min_pulse_width_CLK_rise of at_dffr_1" in capsys.readouterr().out
 
 
 def test_copy_cost_takes_a_nine_point_table(no_simulation):

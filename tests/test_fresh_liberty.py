@@ -17,9 +17,9 @@ CHOSEN = {
     "hold_rising_D_fall": (2.5074, 2.5074),
     "recovery_rising_RESET_B_rise": (0.3, 0.0186),
     "removal_rising_RESET_B_rise": (0.0186, 0.0186),
-    "min_pulse_width_CLK_rise": None,
-    "min_pulse_width_CLK_fall": None,
-    "min_pulse_width_RESET_B_fall": None,
+    "min_pulse_width_CLK_rise": (0.0186, 0.0186),
+    "min_pulse_width_CLK_fall": (0.0186, 0.0186),
+    "min_pulse_width_RESET_B_fall": (0.0186, 0.0186),
 }
 
 
@@ -27,8 +27,7 @@ def chosen_points():
     found = []
     for table in constraints.tables(CELL):
         slews = CHOSEN[table.name]
-        found += [point for point in constraints.points(table)
-                  if point.table.scalar or (point.slew, point.related) == slews]
+        found += [point for point in constraints.points(table) if (point.slew, point.related) == slews]
     return found
 
 

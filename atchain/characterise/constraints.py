@@ -1,4 +1,4 @@
-"""Setup, hold, recovery, removal and pulse width: copies that pass or fail at an offset, in one deck per table."""
+"""Setup, hold, recovery, removal and pulse width: copies that pass or fail at an offset, in decks of each point."""
 
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +14,7 @@ RAIL = 0.1           # share of the swing Q may be from its rail at the end of t
 SETTLE_WINDOW = 1.5  # ns that Q must hold after the last ramp ends
 LEAD = 0.3           # ns between the preparation and the first stimulus edge
 SAFE = 0.5           # ns of setup and hold that are never in question
-HIGH = 0.6           # ns the clock stays high before a low pulse
+HIGH = 0.6           # ns the clock stays at its rail before a low pulse
 SWEEP = 1            # copies per point and level of a full search
 CHECK_ROUNDS = 24    # check decks per point in a full search
 COPY_LIMIT = 400     # copies per point in a full search
@@ -22,7 +22,6 @@ WIDEN = 3            # times a search range may be widened
 NOISE = 0.0005       # ns; a crossing moves a little with the other copies of its deck, so the committed
                      # copy may cross this late and the tighter one must cross this much later, or less
                      # where the pair crosses closer together than this
-WIDTH_SLEWS = corners.SLEWS[:2]    # a scalar pulse width holds at each of these slews
 MAX_STEP = 10        # ps, the step of the 1 fF delay decks that give the windows
 
 
@@ -49,7 +48,7 @@ class Table:
         return f"{self.timing_type}_{self.pin}_{self.sense}"
 
     @property
-    def scalar(self):
+    def pulse(self):
         return self.timing_type == "min_pulse_width"
 
 
@@ -60,8 +59,8 @@ class Point:
     related: float       # clock, ns
 
     def label(self, cell):
-        if self.table.scalar:
-            return f"{cell.name} {self.table.name}"
+        if self.table.pulse:
+            return f"{cell.name} {self.table.name} at {self.table.pin} slew {self.slew} ns"
         return f"{cell.name} {self.table.name} at {self.table.pin} slew {self.slew} ns, clock slew {self.related} ns"
 
 
@@ -84,20 +83,19 @@ def tables(cell):
 
 
 def points(table):
-    if table.scalar:
-        return [Point(table, state.FAST, state.FAST)]
+    if table.pulse:
+        return [Point(table, slew, slew) for slew in corners.CONSTRAINT_SLEWS]
     return [Point(table, slew, related) for slew in corners.CONSTRAINT_SLEWS for related in corners.CONSTRAINT_SLEWS]
 
 
 class Variant(NamedTuple):
     stored: int          # value the copy must end up holding
-    slew: float = None   # edge slew of a pulse width copy, ns
     side: tuple = ()     # (pin, level) of the other inputs during a control pulse
 
 
 def variants(cell, table):
     """The copies of one offset: a removal copy keeps the forced value, and a pulse width is taken at both
-    stored values, at each of WIDTH_SLEWS, and for a control pulse at every level of clock and data."""
+    stored values, and for a control pulse at every level of clock and data."""
     _, _, forced = state.control(cell)
     if table.kind == "setup":
         return [Variant(1 if table.sense == "rise" else 0)]
@@ -108,17 +106,16 @@ def variants(cell, table):
     if table.kind == "removal":
         return [Variant(forced)]
     if table.kind == "control":
-        return [Variant(forced, slew, ((cell.clock, clock), (state.DATA, data)))
-                for slew in WIDTH_SLEWS for clock in (0, 1) for data in (0, 1)]
-    return [Variant(stored, slew) for slew in WIDTH_SLEWS for stored in (0, 1)]
+        return [Variant(forced, ((cell.clock, clock), (state.DATA, data))) for clock in (0, 1) for data in (0, 1)]
+    return [Variant(stored) for stored in (0, 1)]
 
 
-def smallest(point, variant=None):
-    """The least offset in ps a copy can be drawn at, or None where any offset can."""
-    if not point.table.scalar:
+def smallest(point):
+    """The least offset in ps a copy can be drawn at, or None where any offset can. A pulse cannot be
+    narrower than its own full ramp at the point's slew."""
+    if not point.table.pulse:
         return None
-    slews = [variant.slew] if variant else WIDTH_SLEWS
-    return math.ceil(corners.ramp(max(slews)) * 1000) + 1
+    return math.ceil(corners.ramp(point.slew) * 1000) + 1
 
 
 # COPIES
@@ -137,8 +134,6 @@ class Plan:
     @property
     def slews(self):
         """(constrained, related) slews in ns."""
-        if self.variant.slew is not None:
-            return self.variant.slew, self.variant.slew
         return self.point.slew, self.point.related
 
 
@@ -155,7 +150,7 @@ def extent(cell, plan):
     if kind == "high":
         return SAFE + fast + clock / 2, offset + clock / 2
     if kind == "low":
-        return clock + HIGH + offset, clock / 2
+        return 1.5 * clock + HIGH + offset, clock / 2
     return SAFE + 2 * fast + constrained / 2, offset + constrained / 2
 
 
@@ -191,8 +186,10 @@ def build(cell, plan, capture):
         data.to(early, state.FAST, stored)
         clock.to(capture, related, 1).to(capture + offset, related, 0)
     elif kind == "low":
+        # Data moves only once the rising ramp has ended. At a 2.5 ns clock slew hold on D rising is 262 ps at
+        # typ_1p20V_25C, so a move 0.25 ns after the 50% point would load the value before the low pulse.
         first = early + corners.ramp(related) / 2
-        data.to(first + SAFE / 2, state.FAST, stored)
+        data.to(first + corners.ramp(related) / 2 + SAFE / 2, state.FAST, stored)
         clock.to(first, related, 1).to(capture - offset, related, 0).to(capture, related, 1)
     else:
         # clock first, so that a clock edge loads the held value before data moves
@@ -297,8 +294,8 @@ class Outcome:
 
 
 def point_folder(table, point):
-    if table.scalar:
-        return table.name
+    if table.pulse:
+        return f"{table.name}/{point.slew:g}ns"
     return f"{table.name}/{point.slew:g}ns_{point.related:g}ns"
 
 
@@ -337,7 +334,7 @@ def check_plans(cell, values):
     for point, value in values.items():
         for variant in variants(cell, point.table):
             plans.append(Plan(point, variant, value))
-            if smallest(point, variant) is None or value - 1 >= smallest(point, variant):
+            if smallest(point) is None or value - 1 >= smallest(point):
                 plans.append(Plan(point, variant, value - 1))
     return plans
 
@@ -350,7 +347,10 @@ def bracket(cell, point, value, results):
 
 
 def check_point(cell, corner, netlist, folder, point, value, delays, outcome, name="check"):
-    """None if the point's pair brackets at value, else 'loose' or 'fails'."""
+    """None if the point's pair brackets at value, else 'loose', 'fails' or 'short'. A pulse narrower than
+    its own ramp cannot be drawn, so such a value is 'short' without a deck."""
+    if smallest(point) is not None and value < smallest(point):
+        return "short"
     plans = check_plans(cell, {point: value})
     deck_name = f"{point_folder(point.table, point)}/{name}"
     results = list(zip(plans, simulate(cell, corner, netlist, folder, deck_name, plans, delays, True)))
@@ -370,6 +370,8 @@ def in_parallel(work, items):
 
 def stale_line(cell, corner, point, value, verdict):
     result = "fails" if verdict == "fails" else "passes 1 ps tighter"
+    if verdict == "short":
+        result = f"is under the least pulse of its edges, {smallest(point) / 1000:.3f} ns"
     return f"{point.label(cell)} at {corner.name}: {value / 1000:.3f} ns {result}"
 
 
@@ -387,9 +389,9 @@ def confirm(cell, corner, netlist, folder, table, values, delays):
     return outcome
 
 
-def initial_range(point, variant=None):
-    if point.table.scalar:
-        return smallest(point, variant), 1500
+def initial_range(point):
+    if point.table.pulse:
+        return smallest(point), smallest(point) + 1500
     span = round((corners.ramp(point.slew) + corners.ramp(point.related)) / 2 * 1000) + 500
     return -span, span + 500
 
@@ -418,7 +420,7 @@ def sweep(cell, corner, netlist, folder, point, delays, outcome):
     """Least passing offset in ps of each variant of the point, by levels of SWEEP copies between a failing
     and a passing bound. A bound that turns out wrong moves the range, at most WIDEN times."""
     wanted = [(point, variant) for variant in variants(cell, point.table)]
-    ranges = {key: initial_range(*key) for key in wanted}
+    ranges = {key: initial_range(key[0]) for key in wanted}
     untried = {key: True for key in wanted}      # whether the bounds themselves still need copies
     moves = {key: 0 for key in wanted}
     known = {}
@@ -444,7 +446,7 @@ def sweep(cell, corner, netlist, folder, point, delays, outcome):
                 tried = [(low, False)] + tried + [(high, True)]
             untried[key] = False
             failing, passing = narrow(tried)
-            if failing is None and key[0].table.scalar and low == smallest(*key):
+            if failing is None and low == smallest(key[0]):
                 known[key] = low
             elif failing is None or passing is None:
                 moves[key] += 1

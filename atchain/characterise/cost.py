@@ -159,14 +159,18 @@ def copy_main(argv):
               f"{', '.join(entry.name for entry in known)}")
         return 1
 
-    # The pair alone would be the whole check deck, and the difference would divide by zero copies.
-    if len(constraints.points(table)) < 2:
-        print(f"cost: {table.name} has one point, so its check deck is its own pair and gives no cost per copy")
+    try:
+        committed = liberty.committed_values(arguments.committed, corner, cell)
+    except liberty.LibertyError as error:
+        print(f"cost: {error}")
         return 1
-
-    committed = liberty.committed_values(arguments.committed, corner, cell)
     if not committed:
         print(f"cost: no committed Liberty for {cell.name} at {corner.name} in {arguments.committed}")
+        return 1
+    missing = [point for point in constraints.points(table) if point not in committed]
+    if missing:
+        print(f"cost: {arguments.committed} holds no {table.name} of {cell.name} at {corner.name} in the form "
+              "that the characteriser writes")
         return 1
 
     # Run folders go under CELL/CORNER, as the characteriser's do, and outside build/characterise, so that

@@ -40,11 +40,6 @@ def table(name, template, rows, indent):
     return lines
 
 
-def scalar(name, value, indent):
-    pad = " " * indent
-    return [f"{pad}{name} (scalar) {{", f'{pad}  values ("{number(value)}");', f"{pad}}}"]
-
-
 def header(corner, command):
     indices = ", ".join(number(value) for value in corners.SLEWS)
     loads = ", ".join(number(value) for value in corners.LOADS)
@@ -99,7 +94,15 @@ def header(corner, command):
         f'    index_1 ("{constraint}");',
         f'    index_2 ("{constraint}");',
         "  }",
+        "  lu_table_template (width_3) {",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{constraint}");',
+        "  }",
     ]
+
+
+def template(table_entry):
+    return "width_3" if table_entry.pulse else "constraint_3x3"
 
 
 def constraint_grid(values, table_entry):
@@ -137,11 +140,11 @@ def cell_group(cell, figures):
             related = pin if timing_type == "min_pulse_width" else cell.clock
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
             for entry in entries:
-                if entry.scalar:
-                    lines += scalar(f"{entry.sense}_constraint", figures.constraints[points(entry)[0]] / 1000, 8)
+                if entry.pulse:
+                    grid = [[figures.constraints[point] / 1000 for point in points(entry)]]
                 else:
-                    lines += table(f"{entry.sense}_constraint", "constraint_3x3",
-                                   constraint_grid(figures.constraints, entry), 8)
+                    grid = constraint_grid(figures.constraints, entry)
+                lines += table(f"{entry.sense}_constraint", template(entry), grid, 8)
             lines.append("      }")
         energy = figures.pins[pin]["energy"]
         lines += ["      internal_power () {"]
@@ -188,6 +191,8 @@ def tokens(text):
     while position < len(text):
         match = TOKEN.match(text, position)
         if not match or match.end() == position:
+            if text[position:].lstrip().startswith('"'):
+                raise LibertyError("Liberty ends early, within a quoted string")
             if text[position:].strip():
                 raise LibertyError(f"cannot read Liberty near '{text[position:position + 30]}'")
             break
@@ -281,7 +286,8 @@ def cell(library, name):
 
 
 def committed_values(folder, corner, cell_entry):
-    """{Point: ps} of the cell in the folder's Liberty of the corner; none where there is no file or cell."""
+    """{Point: ps} of the cell in the folder's Liberty of the corner; none where there is no file or cell.
+    A table that is missing leaves its points out, so that the check names them and a search finds them."""
     path = Path(folder) / f"atchain_{corner.name}.lib"
     if not path.is_file():
         return {}
@@ -292,21 +298,32 @@ def committed_values(folder, corner, cell_entry):
 
 
 def constraint_values(library, cell_entry, name):
-    """{Point: ps} of every constraint table that the cell's Liberty holds."""
+    """{Point: ps} of every constraint table that the cell's Liberty holds.
+
+    A pulse width written as a scalar, the form this characteriser wrote before its table, counts as missing
+    rather than garbled, so that make characterise can search it from a Liberty of that form."""
     group = cell(library, name)
     found = {}
+    size = len(corners.CONSTRAINT_SLEWS)
     for entry in tables(cell_entry):
         pins = group.find("pin", entry.pin)
         for timing in pins[0].groups if pins else []:
             if timing.kind != "timing" or timing.attributes.get("timing_type") != entry.timing_type:
                 continue
             for constraint in timing.find(f"{entry.sense}_constraint"):
+                name_given = constraint.arguments[0] if constraint.arguments else "scalar"
+                if entry.pulse and name_given == "scalar":
+                    continue
+                if name_given != template(entry):
+                    raise LibertyError(f"{name} {entry.name}: a table of template {name_given}, "
+                                       f"not {template(entry)}")
                 grid = values(constraint)
+                shape = [len(row_values) for row_values in grid]
+                if shape != [size] * (1 if entry.pulse else size):
+                    raise LibertyError(f"{name} {entry.name}: rows of {', '.join(map(str, shape))} values, "
+                                       f"not {1 if entry.pulse else size} of {size}")
                 flat = [value for row_values in grid for value in row_values]
-                entry_points = points(entry)
-                if len(flat) != len(entry_points):
-                    raise LibertyError(f"{name} {entry.name}: {len(flat)} values for {len(entry_points)} points")
-                for point, value in zip(entry_points, flat):
+                for point, value in zip(points(entry), flat):
                     found[point] = round(value * 1000)
     return found
 
