@@ -750,6 +750,13 @@ def test_liberty_pulse_width_table_text():
     assert "(scalar)" not in text
 
 
+def test_specify_takes_the_pulse_width_at_the_first_slew():
+    library = liberty.parse(liberty.write(TYPICAL, [(CELL, pulse_figures())], "make characterise"))
+    text = verilog.model(CELL, verilog.timing(library, CELL))
+    for edge in ("posedge CLK", "negedge CLK", "negedge RESET_B"):
+        assert f"$width({edge}, 0.173);" in text
+
+
 def test_liberty_pulse_width_table_read_back():
     found = pulse_figures()
     library = liberty.parse(liberty.write(TYPICAL, [(CELL, found)], "make characterise"))

@@ -403,6 +403,17 @@ def test_our_pulse_width_table_read_at_the_first_slew(tmp_path):
     assert library.pulse_width(tiny, group, "fall_constraint", "CLK").value == pytest.approx(250)
 
 
+@pytest.mark.parametrize("path", LIBERTY, ids=NAMES)
+def test_our_committed_pulse_widths_read_at_the_first_slew(path):
+    corner = corners.corner(path.stem.removeprefix("atchain_"))
+    committed = liberty.committed_values(path.parent, corner, DFFR)
+    first = {f"{point.table.pin} {'high' if point.table.sense == 'rise' else 'low'} pulse": value
+             for point, value in committed.items() if point.table.pulse and point.slew == corners.CONSTRAINT_SLEWS[0]}
+    found = dict(library.pulse_widths(library.load_library(path, DFFR.name), DFFR))
+    assert len(first) == 3
+    assert found == {label: library.Width(pytest.approx(value), "18.6 ps") for label, value in first.items()}
+
+
 # WINS AND LOSSES
 
 @pytest.mark.parametrize("ours, theirs, outcome", [(100.1, 100.0, "loses"), (100.0, 100.1, "wins"),
