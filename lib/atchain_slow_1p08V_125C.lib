@@ -47,6 +47,10 @@ library (atchain_slow_1p08V_125C) {
     index_1 ("0.0186, 0.3, 2.5074");
     index_2 ("0.0186, 0.3, 2.5074");
   }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3, 2.5074");
+  }
   cell (at_dffr_1) {
     area : 43.5456;
     cell_leakage_power : 1402.69;
@@ -113,11 +117,15 @@ library (atchain_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (scalar) {
-          values ("0.245");
+        rise_constraint (width_3) {
+          values ( \
+            "0.195, 0.501, 4.18" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.442");
+        fall_constraint (width_3) {
+          values ( \
+            "0.436, 0.501, 4.18" \
+          );
         }
       }
       internal_power () {
@@ -220,8 +228,10 @@ library (atchain_slow_1p08V_125C) {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (scalar) {
-          values ("0.367");
+        fall_constraint (width_3) {
+          values ( \
+            "0.317, 0.534, 4.18" \
+          );
         }
       }
       internal_power () {

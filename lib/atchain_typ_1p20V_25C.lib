@@ -47,6 +47,10 @@ library (atchain_typ_1p20V_25C) {
     index_1 ("0.0186, 0.3, 2.5074");
     index_2 ("0.0186, 0.3, 2.5074");
   }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3, 2.5074");
+  }
   cell (at_dffr_1) {
     area : 43.5456;
     cell_leakage_power : 249.673;
@@ -113,11 +117,15 @@ library (atchain_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (scalar) {
-          values ("0.173");
+        rise_constraint (width_3) {
+          values ( \
+            "0.12, 0.501, 4.18" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.27");
+        fall_constraint (width_3) {
+          values ( \
+            "0.266, 0.501, 4.18" \
+          );
         }
       }
       internal_power () {
@@ -220,8 +228,10 @@ library (atchain_typ_1p20V_25C) {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (scalar) {
-          values ("0.249");
+        fall_constraint (width_3) {
+          values ( \
+            "0.195, 0.501, 4.18" \
+          );
         }
       }
       internal_power () {

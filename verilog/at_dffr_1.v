@@ -18,9 +18,9 @@ module at_dffr_1 (CLK, D, RESET_B, Q);
     $setuphold(posedge CLK, posedge D, 0.114, 0.024);
     $setuphold(posedge CLK, negedge D, 0.042, 0.002);
     $recrem(posedge RESET_B, posedge CLK, 0.066, 0.034);
-    $width(posedge CLK, 0.173);
-    $width(negedge CLK, 0.27);
-    $width(negedge RESET_B, 0.249);
+    $width(posedge CLK, 0.12);
+    $width(negedge CLK, 0.266);
+    $width(negedge RESET_B, 0.195);
   endspecify
 
 endmodule

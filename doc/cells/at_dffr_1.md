@@ -44,14 +44,14 @@ From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite site
 | CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 | wins | `make compare` |
 | Least clock period of a two-flop loop, extracted | typ_1p20V_25C | 458.0 ps | 336.0 ps | 1.363 | loses | `make period` |
 | Least clock period of a two-flop loop, extracted | slow_1p08V_125C | 750.0 ps | 550.0 ps | 1.364 | loses | `make period` |
-| Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 540.0 ps, set by min_pulse_width CLK low | 298.0 ps, set by setup of the first flip-flop's D | 1.812 | loses | `make sta` |
-| Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 884.0 ps, set by min_pulse_width CLK low | 478.0 ps, set by setup of the first flip-flop's D | 1.849 | loses | `make sta` |
-| Minimum CLK high pulse | typ_1p20V_25C | 173.0 ps | 92.6 ps | 1.868 | loses | Liberty of both cells |
-| Minimum CLK high pulse | slow_1p08V_125C | 245.0 ps | 143.9 ps | 1.703 | loses | Liberty of both cells |
-| Minimum CLK low pulse | typ_1p20V_25C | 270.0 ps | 131.1 ps | 2.060 | loses | Liberty of both cells |
-| Minimum CLK low pulse | slow_1p08V_125C | 442.0 ps | 214.4 ps | 2.062 | loses | Liberty of both cells |
-| Minimum RESET_B low pulse | typ_1p20V_25C | 249.0 ps | 111.8 ps | 2.226 | loses | Liberty of both cells |
-| Minimum RESET_B low pulse | slow_1p08V_125C | 367.0 ps | 166.3 ps | 2.207 | loses | Liberty of both cells |
+| Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 532.0 ps, set by min_pulse_width CLK low | 298.0 ps, set by setup of the first flip-flop's D | 1.785 | loses | `make sta` |
+| Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 872.0 ps, set by min_pulse_width CLK low | 478.0 ps, set by setup of the first flip-flop's D | 1.824 | loses | `make sta` |
+| Minimum CLK high pulse | typ_1p20V_25C | 120.0 ps | 92.6 ps | 1.296 | loses | Liberty of both cells |
+| Minimum CLK high pulse | slow_1p08V_125C | 195.0 ps | 143.9 ps | 1.355 | loses | Liberty of both cells |
+| Minimum CLK low pulse | typ_1p20V_25C | 266.0 ps | 131.1 ps | 2.029 | loses | Liberty of both cells |
+| Minimum CLK low pulse | slow_1p08V_125C | 436.0 ps | 214.4 ps | 2.034 | loses | Liberty of both cells |
+| Minimum RESET_B low pulse | typ_1p20V_25C | 195.0 ps | 111.8 ps | 1.743 | loses | Liberty of both cells |
+| Minimum RESET_B low pulse | slow_1p08V_125C | 317.0 ps | 166.3 ps | 1.906 | loses | Liberty of both cells |
 | Setup, D rising | typ_1p20V_25C | 114.0 ps | 112.5 ps | 1.014 | loses | Liberty of both cells |
 | Setup, D rising | slow_1p08V_125C | 191.0 ps | 190.7 ps | 1.001 | loses | Liberty of both cells |
 | Setup, D falling | typ_1p20V_25C | 42.0 ps | 112.5 ps | 0.373 | wins | Liberty of both cells |
@@ -94,10 +94,10 @@ The area is the SIZE of both macros, ours from `make views` (lef/at_dffr_1.lef) 
 The figures that lose to sg13g2_dfrbpq_1:
 
 - Least clock period of a two-flop loop, extracted, 1.363 at typ_1p20V_25C and 1.364 at slow_1p08V_125C
-- Least clock period of a two-flop loop, OpenSTA, 1.812 at typ_1p20V_25C and 1.849 at slow_1p08V_125C
-- Minimum CLK high pulse, 1.868 at typ_1p20V_25C and 1.703 at slow_1p08V_125C
-- Minimum CLK low pulse, 2.060 at typ_1p20V_25C and 2.062 at slow_1p08V_125C
-- Minimum RESET_B low pulse, 2.226 at typ_1p20V_25C and 2.207 at slow_1p08V_125C
+- Least clock period of a two-flop loop, OpenSTA, 1.785 at typ_1p20V_25C and 1.824 at slow_1p08V_125C
+- Minimum CLK high pulse, 1.296 at typ_1p20V_25C and 1.355 at slow_1p08V_125C
+- Minimum CLK low pulse, 2.029 at typ_1p20V_25C and 2.034 at slow_1p08V_125C
+- Minimum RESET_B low pulse, 1.743 at typ_1p20V_25C and 1.906 at slow_1p08V_125C
 - Setup, D rising, 1.014 at typ_1p20V_25C and 1.001 at slow_1p08V_125C
 - RESET_B to Q, Q falling, 1.663 at typ_1p20V_25C and 1.692 at slow_1p08V_125C
 - CLK capacitance, 1.396 at typ_1p20V_25C and 1.409 at slow_1p08V_125C
@@ -110,11 +110,11 @@ The figures that lose to sg13g2_dfrbpq_1:
 | CLK to Q, Q rising | 18.6 ps, 1.00 fF | 104.3 ps | 173.2 ps |
 | CLK to Q, Q falling | 18.6 ps, 1.00 fF | 104.1 ps | 165.2 ps |
 | RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 356.1 ps | 580.9 ps |
-| Minimum CLK high pulse | scalar | 173.0 ps | 245.0 ps |
-| Minimum CLK low pulse | scalar | 270.0 ps | 442.0 ps |
-| Minimum RESET_B low pulse | scalar | 249.0 ps | 367.0 ps |
+| Minimum CLK high pulse | 18.6 ps | 120.0 ps | 195.0 ps |
+| Minimum CLK low pulse | 18.6 ps | 266.0 ps | 436.0 ps |
+| Minimum RESET_B low pulse | 18.6 ps | 195.0 ps | 317.0 ps |
 
-From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width is a scalar, the greatest limit over the stored values, input levels and edge slews that the characterisation note lists.
+From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width table is read at the pin transition in its row, with no interpolation.
 
 ## Clock energy
 
