@@ -34,7 +34,7 @@ The delay decks are split by input slew and by load, so that a deck lasts only a
 | `control_extra` | only where such a side state is the slower one at 300 fF | that side state's whole row |
 | `pins` | one per slew, one copy per input (7 decks, 21 copies) | pin capacitance and the energy of an input edge that leaves Q alone |
 | `leakage_states`, `leakage` | 12 copies each, one per state | leakage of every input state with each stored value that RESET_B allows |
-| one per constraint point | 54 decks of two copies and the three pulse widths (8, 8 and 16 copies) | setup, hold, recovery and removal (3 by 3) and the three pulse widths |
+| one per constraint point | 54 decks of two copies, and 9 pulse-width decks of 4, 4 and 8 copies (2, 2 and 4 at a point whose value is its floor) | setup, hold, recovery and removal (3 by 3) and the three pulse widths (3 points each) |
 
 RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and at_dffr_1's slowest side state changes along the table: CLK low is slower at fast RESET_B edges and CLK high at slow ones. Each row of the table (one RESET_B slew) is therefore taken from its own slowest side state at 1 fF. A side state that comes within 15% of it there is simulated again at 300 fF, the other end of the row, and where it turns out the slower one, its whole row is simulated and each point takes the slower of the two. A RESET_B copy waits for Q to settle from the later of the ramp's end and the row's delay at 1 fF. The side decks, which run before any delay is known, allow 1 ns, because at slow_1p08V_125C RESET_B to Q at 18.6 ps and 1 fF is 0.58 ns (`lib/atchain_slow_1p08V_125C.lib`), longer than an unloaded output takes to settle.
 
@@ -56,11 +56,21 @@ Note that a path timed at its setup limit can see a CLK to Q up to a quarter of 
 | hold_rising, rise and fall | D after CLK | D loads the value, CLK rises, then D moves away |
 | recovery_rising | RESET_B release before CLK | D high and RESET_B asserted from the start |
 | removal_rising | RESET_B release after CLK | as for recovery; Q must stay low |
-| min_pulse_width on CLK, rise | high pulse | both stored values, at 18.6 ps and 96.6 ps edges |
-| min_pulse_width on CLK, fall | low pulse | both stored values, at both slews |
-| min_pulse_width on RESET_B, fall | low pulse | every level of CLK and D, at both slews |
+| min_pulse_width on CLK, rise | high pulse | both stored values |
+| min_pulse_width on CLK, fall | low pulse | both stored values |
+| min_pulse_width on RESET_B, fall | low pulse | every level of CLK and D |
 
-A pulse width is a scalar, so it is the greatest of its copies' limits. RESET_B's pulse is taken at every level of CLK and D, because with CLK high it must clear the master as well, and every pulse at the table's two least slews, because a scalar must hold for an edge between them too.
+A pulse width is a table over the constrained pin's own transition at the three constraint slews, in the form of the kit's Liberty: its template `width_3` has `variable_1 : constrained_pin_transition` alone. Both edges of a pulse have the point's slew, and each point is the greatest of its copies' limits. OpenSTA reads the table at the clock pin's slew, so a fast clock is held to the fast point only. RESET_B's pulse is taken at every level of CLK and D, because with CLK high it must clear the master as well.
+
+A pulse cannot be drawn narrower than its own full ramp, so no point is less than that ramp plus 1 ps:
+
+| Slew | Least pulse width |
+|---|---|
+| 18.6 ps | 32 ps |
+| 0.3 ns | 501 ps |
+| 2.507 ns | 4,180 ps |
+
+At at_dffr_1's 0.3 ns and 2.507 ns points every value is this floor except RESET_B's at 0.3 ns and slow_1p08V_125C (534 ps). Before a low CLK pulse the clock stays at its rail for 0.6 ns, and D moves 0.25 ns into that time, after the rising ramp has ended. At a 2.507 ns clock slew hold on D rising is 262 ps at typ_1p20V_25C, so a D edge timed from the 50% point would be loaded by the rising edge and the copy would pass whatever its low pulse.
 
 **Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less what the supply gave the load while Q rose: C VDD times Q's rise within the window. The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. The load's part is taken from Q's own rise rather than as C VDD^2, because a heavy load is still short of its rail when the window ends. At slow_1p08V_125C Q into 300 fF after an 18.6 ps clock edge stood at 1.0735 V at the end of its window (`make liberty` at commit f5f5ba7, deck `clk_q/0.0186ns_0.18pF`), and the missing 0.6% of C VDD^2 is about 2 fJ, some 15% of the internal energy. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
 
@@ -74,7 +84,9 @@ Every constraint point has decks of its own, so that its verdict depends on its 
 
 Copies in one deck share its time step, so a copy's crossing moves a little with the other copies, and a limit that falls within that noise would leave the committed value loose in one run and failing in the next. The check therefore gives the committed copy an allowance past its window and the tighter copy the same allowance short of it. The allowance is 0.5 ps of crossing time, or the pair's own step where that is less: the amount by which the tighter copy crosses later than the committed one in the same deck. Where the tighter copy crosses first, or either copy does not end at its value, the allowance is 0 or 0.5 ps respectively. At a 2.5 ns D or RESET_B slew the crossing moves only 0.05 to 0.09 ps per ps of offset, and a fixed 0.5 ps there let a value up to about 9 ps from its limit bracket (hold on D falling at 2.507 ns and 2.507 ns at typ_1p20V_25C, swept 1 ps at a time from 850 to 875 ps on commit 2d42031, where every value from 856 to 875 ps bracketed). With the allowance cut to the pair's step, a value brackets only within about one step of its limit, so two values that bracket are at most 2 ps apart, and at the steep points no more than 1 ps.
 
-`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects each variant of the point on a 1 ps grid, one copy per variant and level. A range whose ends do not fail and pass is moved, at most three times. A pulse-width variant whose passing bound lies at or below another variant's failing bound, or another's found value, cannot set the scalar and ends there. A value is written only after the point's check deck has confirmed it, and where it does not, the check is repeated with the value moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 400 copies or 24 check rounds of a point.
+`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects each variant of the point on a 1 ps grid, one copy per variant and level. A range whose ends do not fail and pass is moved, at most three times. A pulse-width variant whose passing bound lies at or below another variant's failing bound, or another's found value, cannot set the point's value and ends there. A pulse-width search starts at the point's floor, and where the floor passes it is the value. A value is written only after the point's check deck has confirmed it, and where it does not, the check is repeated with the value moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 400 copies or 24 check rounds of a point.
+
+At a pulse-width point whose value is its floor the check deck holds only the committed copies, because a pulse 1 ps shorter cannot be drawn, and the pair counts as bracketing when they pass. A committed value under the floor is stale without a deck. A pulse width that is still a scalar, the form this characteriser wrote before, is read as missing, so `make liberty` names its three points as having no committed value and `make characterise` searches them.
 
 ## Cross-checks
 
@@ -108,6 +120,17 @@ The plan's budget is 10 minutes on 2 cores for ten cells at three corners, about
 | three pulse widths | 3 | 32 | 6.8 | 7.1 |
 | all | 115 | 315 | 83.9 | 89.2 |
 
+The pulse-width tables replaced the three scalar pulse widths after that run. Each scalar had one deck a corner, with its copies at 18.6 ps and 96.6 ps edges, and each table has a deck for each of its three points. We ran the characteriser of `make liberty` (`python -m atchain.characterise at_dffr_1` with `--out` and `--work` in folders of their own, under `taskset -c 4,5`) twice at commit d792b76, whose characteriser and `lib/` are those of commit 2216309, and twice at commit 59007e6, which holds the tables, and read each run with `python -m atchain.characterise.cost summary`. The CPU-seconds of both runs are given:
+
+| Commit | Decks | Processes a corner | Copies, typ_1p20V_25C and slow_1p08V_125C | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|---|---|
+| d792b76 | three scalar pulse widths | 3 | 32 and 32 | 7.1, 7.1 | 7.1, 7.6 |
+| 59007e6 | three pulse-width tables | 9 | 32 and 36 | 10.4, 10.0 | 10.5, 12.9 |
+| d792b76 | all | 115 | 315 and 315 | 80.4, 78.9 | 79.4, 82.1 |
+| 59007e6 | all | 121 | 315 and 319 | 82.2, 86.5 | 82.3, 88.5 |
+
+The copies hardly change, because a point at its floor has no tighter copy. RESET_B's point at 0.3 ns and slow_1p08V_125C is above its floor, so it adds the 4 copies there. The 2.507 ns points cost 1.0 to 2.2 CPU-seconds each, about 4.5 of a corner's 10, because their decks last 11.5 to 15.8 ns around ramps of 4.2 ns. The whole check grew by 5 and 14 CPU-seconds in the two pairs of runs. About 3 to 5 CPU-seconds a corner of that is the pulse widths, and the rest is the spread between runs, which the other decks show as well.
+
 The cost run (`python -m atchain.characterise.cost at_dffr_1`, under `taskset -c 0,1` at commit f5f5ba7) compares the 18 copies of setup_rising_D_rise at typ_1p20V_25C in one deck with its longest pair alone, both 7.1 ns long: 7.79 s against 1.06 s, so 0.42 s a copy. Its figure for a process came out at 0.22 s, and at -0.12 s for hold_rising_D_fall, which is within its noise.
 
 The miss against 50 stands in `signoff/pending` as `plan:budget:characterise`. Much of what is left comes before the first time step. ngspice expands the kit's transistor subcircuit, with its model parameters, for every transistor of every copy, and reads the corner's model library for every deck. The `.option acct` times of six decks of `make liberty` at commit 6ed792a, run again one at a time on one core, give about 0.07 s a copy and 0.1 s a deck for these, so about 34 of the 86 CPU-seconds of a corner are spent before any time step. Grouping copies into fewer decks saves library reads but makes every copy of a deck wait for its longest ramp and load.
@@ -118,7 +141,7 @@ The full search of every point from nothing (the command of `make characterise` 
 
 The plan caps CI at 60 minutes on 2 cores for release 0.3: ten cells at three corners, the chip core as the routed block, and the test chip. The projection below scales the stages measured for at_dffr_1 in the CI run on commit f5f5ba7 (the design review table) by what each cell adds. It is an estimate, and no part of it has run at that size.
 
-- Characterisation is taken per cell and corner as the arc decks of at_dffr_1 (about 50 CPU-seconds, 25 more for a second asynchronous control), 5 CPU-seconds for each 3 by 3 constraint table, and 7 CPU-seconds for the pulse widths (10 with two controls). A plain flip-flop has 6 tables, at_dffrs_1 8, at_edffr_1 10, the two scan flip-flops 14 and at_sedffr_1 18. That is about 1,090 CPU-seconds a corner for the library and 3,260 at three corners, and the kit comparison bench adds about 27 CPU-seconds a cell.
+- Characterisation is taken per cell and corner as the arc decks of at_dffr_1 (about 50 CPU-seconds, 25 more for a second asynchronous control), 5 CPU-seconds for each 3 by 3 constraint table, and 10 CPU-seconds for the pulse-width tables (15 with two controls). A plain flip-flop has 6 tables, at_dffrs_1 8, at_edffr_1 10, the two scan flip-flops 14 and at_sedffr_1 18. That is about 1,130 CPU-seconds a corner for the library and 3,380 at three corners, and the kit comparison bench adds about 27 CPU-seconds a cell.
 - The pin-access report is taken at 12 s a signal pin, at_dffr_1's 49 s over its four pins, for about 49 pins.
 - signoff atchain is taken from its check times in the same run: logic and arcs about 16 and 19 s a cell and corner, spec 30 s and abutment 23 s a cell, drc 31 s and a few seconds a cell, and the ``pin_off_track`` fault 108 s, with two ``dffrs_reset_cut`` entries at about 60 s each. The checks ran about two at a time.
 - The routed block, the pads and seal ring, and signoff testchip are not built, and their lines are the plan's budgets.
