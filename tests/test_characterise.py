@@ -695,7 +695,7 @@ def test_pulse_width_at_its_floor_and_one_ps_under(threshold, under, stale):
                                       "4.179 ns is under the least pulse of its edges, 4.180 ns"]
     else:
         outcome = constraints.confirm(CELL, TYPICAL, "net", "folder", table, values, {})
-        assert outcome.copies == 6 and outcome.runs == 3     # no tighter copy under a floor
+        assert outcome.copies == 6 and outcome.runs == 3     # no tighter copy at a floor
 
 
 @pytest.mark.parametrize("limit, words", [(502, "passes 1 ps tighter"), (504, "fails")])

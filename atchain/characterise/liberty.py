@@ -311,11 +311,11 @@ def constraint_values(library, cell_entry, name):
             if timing.kind != "timing" or timing.attributes.get("timing_type") != entry.timing_type:
                 continue
             for constraint in timing.find(f"{entry.sense}_constraint"):
-                name_given = constraint.arguments[0] if constraint.arguments else "scalar"
-                if entry.pulse and name_given == "scalar":
+                template_name = constraint.arguments[0] if constraint.arguments else "scalar"
+                if entry.pulse and template_name == "scalar":
                     continue
-                if name_given != template(entry):
-                    raise LibertyError(f"{name} {entry.name}: a table of template {name_given}, "
+                if template_name != template(entry):
+                    raise LibertyError(f"{name} {entry.name}: a table of template {template_name}, "
                                        f"not {template(entry)}")
                 grid = values(constraint)
                 shape = [len(row_values) for row_values in grid]
