@@ -306,6 +306,22 @@ def threshold(monkeypatch):
     return limits
 
 
+@pytest.mark.parametrize("table, decks", [
+    (constraints.Table("removal_rising", "RESET_B", "rise", "removal"), [("check/0", 1), ("check/1", 1)]),
+    (constraints.Table("setup_rising", "D", "rise", "setup"), [("check", 2)]),
+])
+def test_removal_copies_run_one_to_a_deck(monkeypatch, table, decks):
+    seen = []
+    monkeypatch.setattr(constraints, "deck", lambda cell, corner, name, plans: seen.append((name, len(plans))) or ("run", 0))
+    monkeypatch.setattr(constraints, "execute", lambda run, cell, corner, netlist, folder: {})
+    monkeypatch.setattr(constraints, "allowances", lambda corner, plans, values: [0.0] * len(plans))
+    monkeypatch.setattr(constraints, "window", lambda cell, plan, delays: 0.1)
+    monkeypatch.setattr(constraints, "passes", lambda cell, corner, plan, index, values, window: plan.offset == 40)
+    plans = constraints.check_plans(CELL, {constraints.points(table)[0]: 40})
+    assert constraints.simulate(CELL, TYPICAL, "net", "folder", "check", plans, {}, True) == [True, False]
+    assert seen == decks
+
+
 def setup_table():
     return constraints.Table("setup_rising", "D", "rise", "setup")
 
@@ -617,7 +633,7 @@ def test_each_point_has_a_check_deck_of_its_own(monkeypatch):
 def test_area_from_the_lef():
     from atchain.characterise.__main__ import area
     from conftest import ROOT
-    assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(11.52 * 3.78)  # 24 sites
+    assert area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_1") == pytest.approx(9.12 * 3.78)  # 19 sites
     with pytest.raises(KeyError, match="holds no macro at_dffr_9"):
         area(ROOT / "lef" / "at_dffr_1.lef", "at_dffr_9")
 

@@ -322,6 +322,11 @@ def allowances(corner, plans, values):
 
 def simulate(cell, corner, netlist, folder, name, plans, delays, paired=False):
     """Whether each copy passes. Paired plans are check pairs, whose windows take their allowances."""
+    if len(plans) > 1 and all(plan.point.table.kind == "removal" for plan in plans):
+        # A removal copy fails where the master resolves to the other value, an edge that a copy beside it in
+        # one deck moves by about a picosecond, so each copy runs in a deck of its own.
+        return [simulate(cell, corner, netlist, folder, f"{name}/{index}", [plan], delays)[0]
+                for index, plan in enumerate(plans)]
     run, _ = deck(cell, corner, name, plans)
     values = execute(run, cell, corner, netlist, folder)
     slacks = allowances(corner, plans, values) if paired else [0.0] * len(plans)
