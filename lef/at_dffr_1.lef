@@ -7,7 +7,7 @@ MACRO at_dffr_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN at_dffr_1 0 0 ;
-  SIZE 11.52 BY 3.78 ;
+  SIZE 9.12 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -15,7 +15,7 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.55 2.15 4.92 2.31 ;
+        RECT 2.645 2.16 8.515 2.32 ;
     END
   END CLK
   PIN D
@@ -23,12 +23,13 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.805 2.15 10.84 2.31 ;
-        RECT 10.68 2.15 10.84 2.68 ;
-        RECT 8.42 2.495 8.71 2.705 ;
-        RECT 8.42 2.52 10.84 2.68 ;
-        RECT 9.505 2.52 9.665 3.37 ;
-        RECT 9.455 3.02 9.715 3.37 ;
+        RECT 6.98 0.535 7.24 0.885 ;
+        RECT 7.03 0.535 7.19 1.24 ;
+        RECT 7.03 1.08 9.02 1.24 ;
+        RECT 8.86 1.08 9.02 2.69 ;
+        RECT 8.56 2.53 9.02 2.69 ;
+        RECT 8.56 2.53 8.72 3.31 ;
+        RECT 8.51 2.96 8.77 3.31 ;
     END
   END D
   PIN RESET_B
@@ -36,7 +37,7 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.14 1.78 7.42 1.94 ;
+        RECT 4.175 1.79 5.965 1.95 ;
     END
   END RESET_B
   PIN Q
@@ -44,13 +45,14 @@ MACRO at_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.275 0.55 0.535 1.15 ;
-        RECT 0.145 1.04 0.535 1.15 ;
-        RECT 0.145 1.04 0.485 1.2 ;
-        RECT 0.145 1.04 0.305 2.31 ;
-        RECT 0.275 2.15 0.485 3.21 ;
-        RECT 0.275 2.27 0.535 3.21 ;
-        RECT 0.275 2.52 1.1 2.68 ;
+        RECT 0.35 0.55 0.61 1.15 ;
+        RECT 0.22 1.08 0.61 1.15 ;
+        RECT 0.22 1.08 0.56 1.24 ;
+        RECT 0.22 1.08 0.38 2.32 ;
+        RECT 0.22 2.16 0.56 2.32 ;
+        RECT 0.22 2.27 0.61 2.32 ;
+        RECT 0.35 2.27 0.61 3.21 ;
+        RECT 0.35 2.53 1.175 2.69 ;
     END
   END Q
   PIN VDD
@@ -59,7 +61,7 @@ MACRO at_dffr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 11.52 4 ;
+        RECT 0 3.56 9.12 4 ;
     END
   END VDD
   PIN VSS
@@ -68,91 +70,69 @@ MACRO at_dffr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 11.52 0.22 ;
+        RECT 0 -0.22 9.12 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.785 0.22 1.045 1.15 ;
-      RECT 2.825 0.22 3.085 0.76 ;
-      RECT 4.355 0.22 4.615 0.82 ;
-      RECT 5.375 0.22 5.635 0.82 ;
-      RECT 6.395 0.22 6.655 0.82 ;
-      RECT 6.905 0.22 7.165 0.82 ;
-      RECT 9.965 0.22 10.225 0.76 ;
-      RECT 10.475 0.22 10.735 0.76 ;
-      RECT 1.805 0.41 2.065 0.76 ;
-      RECT 1.83 0.41 2.04 0.775 ;
-      RECT 8.435 0.41 8.695 0.76 ;
-      RECT 8.46 0.41 8.67 0.775 ;
-      RECT 8.945 0.41 9.205 0.76 ;
-      RECT 8.97 0.41 9.18 0.775 ;
-      RECT 10.985 0.41 11.245 0.76 ;
-      RECT 11.035 0.41 11.195 1.595 ;
-      RECT 1.295 0.47 1.555 0.82 ;
-      RECT 1.32 0.47 1.53 0.835 ;
-      RECT 4.865 0.47 5.125 0.82 ;
-      RECT 4.89 0.47 5.1 0.835 ;
-      RECT 5.885 0.47 6.145 0.82 ;
-      RECT 5.91 0.47 6.12 0.835 ;
-      RECT 3.335 0.55 3.595 1.2 ;
-      RECT 7.925 0.55 8.185 1.15 ;
-      RECT 7.95 0.55 8.185 1.165 ;
-      RECT 7.975 0.55 8.185 1.2 ;
-      RECT 7.975 0.55 8.135 1.57 ;
-      RECT 2.06 1.04 6.91 1.2 ;
-      RECT 7.975 1.04 9.97 1.2 ;
-      RECT 4.85 1.385 5.14 1.595 ;
-      RECT 5.36 1.385 5.65 1.595 ;
-      RECT 10.97 1.385 11.26 1.595 ;
-      RECT 1.04 1.41 5.65 1.57 ;
-      RECT 7.975 1.41 8.44 1.57 ;
-      RECT 9.2 1.41 11.26 1.57 ;
-      RECT 1.79 1.755 2.08 1.965 ;
-      RECT 8.93 1.755 9.22 1.965 ;
-      RECT 0.53 1.78 4.87 1.94 ;
-      RECT 7.67 1.78 9.22 1.94 ;
-      RECT 9.4 1.78 10.99 1.94 ;
-      RECT 9.4 1.78 9.56 2.31 ;
-      RECT 5.87 2.125 6.16 2.335 ;
-      RECT 5.12 2.15 6.16 2.31 ;
-      RECT 6.65 2.15 9.56 2.31 ;
-      RECT 1.28 2.495 1.57 2.705 ;
-      RECT 7.91 2.495 8.2 2.705 ;
-      RECT 1.28 2.52 8.2 2.68 ;
-      RECT 2.315 2.52 2.575 3.23 ;
-      RECT 7.465 2.52 7.625 3.31 ;
-      RECT 3.36 2.945 3.57 3.31 ;
-      RECT 5.4 2.945 5.61 3.31 ;
-      RECT 5.91 2.945 6.12 3.31 ;
-      RECT 11.01 2.945 11.22 3.31 ;
-      RECT 2.825 2.96 3.085 3.56 ;
-      RECT 3.335 2.96 3.595 3.31 ;
-      RECT 4.355 2.96 4.615 3.56 ;
-      RECT 5.375 2.96 5.635 3.31 ;
-      RECT 5.885 2.96 6.145 3.31 ;
-      RECT 6.395 2.96 6.655 3.56 ;
-      RECT 6.905 2.96 7.165 3.56 ;
-      RECT 7.415 2.96 7.675 3.31 ;
-      RECT 10.475 2.96 10.735 3.56 ;
-      RECT 10.985 2.96 11.245 3.31 ;
-      RECT 1.83 3.005 2.04 3.37 ;
-      RECT 8.97 3.005 9.18 3.37 ;
-      RECT 0.785 3.02 1.045 3.56 ;
-      RECT 1.805 3.02 2.065 3.37 ;
-      RECT 7.925 3.02 8.185 3.56 ;
-      RECT 8.945 3.02 9.205 3.37 ;
+      RECT 0.86 0.22 1.12 0.76 ;
+      RECT 4.43 0.22 4.69 0.76 ;
+      RECT 5.45 0.22 5.71 1.15 ;
+      RECT 8.51 0.22 8.77 0.76 ;
+      RECT 1.37 0.41 1.63 0.76 ;
+      RECT 1.42 0.41 1.58 1.24 ;
+      RECT 2.9 0.41 3.16 0.76 ;
+      RECT 2.925 0.41 3.135 0.775 ;
+      RECT 7.49 0.41 7.75 0.76 ;
+      RECT 7.515 0.41 7.725 0.775 ;
+      RECT 2.39 0.535 2.65 0.885 ;
+      RECT 2.415 0.535 2.625 0.9 ;
+      RECT 4.94 0.55 5.2 1.15 ;
+      RECT 4.965 0.55 5.175 1.165 ;
+      RECT 6.47 0.55 6.73 1.15 ;
+      RECT 6.495 0.55 6.705 1.165 ;
+      RECT 1.42 1.08 3.925 1.24 ;
+      RECT 4.925 1.395 5.215 1.605 ;
+      RECT 3.155 1.42 7.495 1.58 ;
+      RECT 2.885 1.765 3.175 1.975 ;
+      RECT 7.475 1.765 7.765 1.975 ;
+      RECT 7.985 1.765 8.275 1.975 ;
+      RECT 0.605 1.79 3.175 1.95 ;
+      RECT 6.215 1.79 8.275 1.95 ;
+      RECT 1.42 2.16 2.395 2.32 ;
+      RECT 1.42 2.16 1.58 3.37 ;
+      RECT 2.375 2.505 2.665 2.715 ;
+      RECT 5.945 2.505 6.235 2.715 ;
+      RECT 6.01 2.505 6.17 3.245 ;
+      RECT 6.965 2.505 7.255 2.715 ;
+      RECT 2.375 2.53 6.235 2.69 ;
+      RECT 3.41 2.53 3.67 3.23 ;
+      RECT 6.965 2.53 8.005 2.69 ;
+      RECT 6.47 2.63 6.73 3.56 ;
+      RECT 4.965 2.88 5.175 3.245 ;
+      RECT 3.92 2.895 4.18 3.245 ;
+      RECT 3.945 2.895 4.155 3.295 ;
+      RECT 4.43 2.895 4.69 3.56 ;
+      RECT 4.94 2.895 5.2 3.245 ;
+      RECT 5.45 2.895 5.71 3.56 ;
+      RECT 5.96 2.895 6.22 3.245 ;
+      RECT 2.925 3.005 3.135 3.37 ;
+      RECT 8.025 3.005 8.235 3.37 ;
+      RECT 0.86 3.02 1.12 3.56 ;
+      RECT 1.37 3.02 1.63 3.37 ;
+      RECT 1.88 3.02 2.14 3.56 ;
+      RECT 2.9 3.02 3.16 3.37 ;
+      RECT 6.98 3.02 7.24 3.56 ;
+      RECT 8 3.02 8.26 3.37 ;
     LAYER Metal2 ;
-      RECT 1.835 0.485 2.035 3.295 ;
-      RECT 8.465 0.485 8.665 2.745 ;
-      RECT 8.975 0.485 9.175 3.295 ;
-      RECT 1.325 0.545 1.525 2.745 ;
-      RECT 4.895 0.545 5.095 1.635 ;
-      RECT 5.915 0.545 6.115 3.235 ;
-      RECT 3.365 0.875 3.565 3.235 ;
-      RECT 7.955 0.875 8.155 2.745 ;
-      RECT 5.405 1.345 5.605 3.235 ;
-      RECT 11.015 1.345 11.215 3.235 ;
+      RECT 2.93 0.485 3.13 3.295 ;
+      RECT 7.52 0.485 7.72 2.015 ;
+      RECT 2.42 0.61 2.62 2.755 ;
+      RECT 4.97 0.875 5.17 3.17 ;
+      RECT 6.5 0.875 6.7 2.71 ;
+      RECT 8.03 1.725 8.23 3.295 ;
+      RECT 5.945 2.51 7.255 2.71 ;
+      RECT 2.93 3.05 4.195 3.25 ;
   END
 END at_dffr_1
 

@@ -52,54 +52,54 @@ library (atchain_slow_1p08V_125C) {
     index_1 ("0.0186, 0.3, 2.5074");
   }
   cell (at_dffr_1) {
-    area : 43.5456;
-    cell_leakage_power : 1402.69;
+    area : 34.4736;
+    cell_leakage_power : 1216.52;
     leakage_power () {
-      value : 1102.57;
+      value : 912.709;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1448.15;
+      value : 1026.59;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1481.48;
+      value : 1347.32;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1014.63;
+      value : 843.744;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 2153.36;
+      value : 1680.09;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1608.07;
+      value : 1370.24;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1078.92;
+      value : 1055.2;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1424.5;
+      value : 1150.01;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1610.32;
+      value : 1672.08;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 1048.71;
+      value : 1011.66;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1394.29;
+      value : 1106.47;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1467.24;
+      value : 1422.17;
       when : "CLK&D&RESET_B&Q";
     }
     ff (IQ, IQN) {
@@ -110,33 +110,33 @@ library (atchain_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00449422;
-      rise_capacitance : 0.00447516;
-      fall_capacitance : 0.00449422;
+      capacitance : 0.00652878;
+      rise_capacitance : 0.00649552;
+      fall_capacitance : 0.00652878;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.195, 0.501, 4.18" \
+            "0.127, 0.501, 4.18" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.436, 0.501, 4.18" \
+            "0.174, 0.501, 4.18" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.00296062, 0.00285127, 0.00278496, 0.00278063, 0.00285695, 0.00320235, 0.00411715" \
+            "-0.00079338, -0.000957801, -0.000910469, -0.00088836, -0.000706236, -0.000201376, 0.00100502" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0110865, 0.010941, 0.0109271, 0.0109379, 0.0110401, 0.0113723, 0.0122081" \
+            "0.00756848, 0.00742002, 0.00743989, 0.00752052, 0.00770277, 0.00817267, 0.00928517" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (atchain_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00692225;
-      rise_capacitance : 0.00692225;
-      fall_capacitance : 0.00690418;
+      capacitance : 0.00718708;
+      rise_capacitance : 0.00718708;
+      fall_capacitance : 0.0071823;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.191, 0.085, 0.156", \
-            "0.307, 0.203, 0.271", \
-            "1.078, 0.958, 1.115" \
+            "0.137, 0.213, 0.619", \
+            "0.264, 0.341, 0.749", \
+            "0.957, 1.06, 2.028" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.075, 0.028, 0.024", \
-            "0.199, 0.137, 0.135", \
-            "0.793, 0.73, 0.847" \
+            "0.055, 0.026, 0.037", \
+            "0.186, 0.14, 0.177", \
+            "0.721, 0.627, 0.761" \
           );
         }
       }
@@ -171,46 +171,46 @@ library (atchain_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.036, 0.147, 0.425", \
-            "0.011, 0.098, 0.357", \
-            "0.231, 0.257, 0.348" \
+            "-0.037, -0.089, -0.03", \
+            "-0.073, -0.154, -0.257", \
+            "0.068, -0.081, -0.784" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.004, 0.061, 0.133", \
-            "0.082, 0.106, 0.186", \
-            "0.862, 0.698, 0.888" \
+            "-0.004, 0.031, 0.045", \
+            "0.016, -0.054, -0.097", \
+            "0.693, 0.368, 0.161" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000135638, -0.000221956, -0.000202956, -5.60754e-05, 0.000343743, 0.00124777, 0.00320811" \
+            "-1.21912e-05, -0.000195566, -0.000212198, -0.000113905, 0.000220088, 0.000989632, 0.00266138" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00913034, 0.00899897, 0.00894674, 0.00901419, 0.0093315, 0.0100929, 0.0118495" \
+            "0.00808343, 0.0078719, 0.00783352, 0.00787528, 0.00807505, 0.00862662, 0.00998226" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00304258;
-      rise_capacitance : 0.00304258;
-      fall_capacitance : 0.00302633;
+      capacitance : 0.0035616;
+      rise_capacitance : 0.0035616;
+      fall_capacitance : 0.00349374;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.11, 0, 0.024", \
-            "0.231, 0.124, 0.142", \
-            "1.05, 0.887, 1.01" \
+            "0.08, 0.074, 0.282", \
+            "0.183, 0.164, 0.355", \
+            "0.901, 0.672, 0.989" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (atchain_slow_1p08V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.06, 0.181, 0.476", \
-            "-0.059, 0.075, 0.374", \
-            "-0.507, -0.365, -0.005" \
+            "-0.015, 0.064, 0.219", \
+            "-0.1, -0.025, 0.14", \
+            "-0.327, -0.239, -0.022" \
           );
         }
       }
@@ -230,19 +230,19 @@ library (atchain_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (width_3) {
           values ( \
-            "0.317, 0.534, 4.18" \
+            "0.147, 0.501, 4.18" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000119653, -0.000202347, -0.000177885, -0.000161755, -4.97085e-05, 0.000253489, 0.000968238" \
+            "-0.00185961, -0.00186171, -0.001861, -0.00186086, -0.00186095, -0.00186124, -0.00186171" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00404686, 0.00397058, 0.00397628, 0.00402124, 0.00412621, 0.00440895, 0.00507924" \
+            "0.00186867, 0.00186342, 0.00186532, 0.00186599, 0.00186606, 0.00186623, 0.00186516" \
           );
         }
       }
@@ -257,46 +257,46 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.173212, 0.322635, 0.401528, 0.521886, 0.712708, 1.0241, 1.54194", \
-            "0.202494, 0.351747, 0.430705, 0.551055, 0.741958, 1.05336, 1.57119", \
-            "0.234426, 0.383077, 0.462045, 0.583342, 0.774288, 1.08576, 1.6036", \
-            "0.298908, 0.446349, 0.525224, 0.646553, 0.837548, 1.14905, 1.66691", \
-            "0.397877, 0.556272, 0.635826, 0.757336, 0.948013, 1.25944, 1.7773", \
-            "0.525926, 0.712267, 0.795523, 0.919541, 1.11216, 1.42344, 1.94097", \
-            "0.678126, 0.917923, 1.01306, 1.14168, 1.33401, 1.6465, 2.16667" \
+            "0.121017, 0.249617, 0.321875, 0.434252, 0.620943, 0.931618, 1.44923", \
+            "0.15307, 0.28184, 0.3542, 0.466941, 0.653703, 0.964405, 1.48204", \
+            "0.186746, 0.315167, 0.387543, 0.500549, 0.687359, 0.998071, 1.51572", \
+            "0.243686, 0.375024, 0.447353, 0.560668, 0.747514, 1.05829, 1.57598", \
+            "0.320539, 0.464046, 0.537881, 0.651844, 0.838498, 1.14917, 1.66681", \
+            "0.412093, 0.582984, 0.658691, 0.77348, 0.961393, 1.27272, 1.78999", \
+            "0.504555, 0.725235, 0.810235, 0.92701, 1.11349, 1.42412, 1.94296" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0580741, 0.200814, 0.294721, 0.446523, 0.702806, 1.13809, 1.87556", \
-            "0.0580994, 0.200745, 0.294779, 0.446631, 0.702877, 1.13816, 1.87557", \
-            "0.0572396, 0.200619, 0.294674, 0.446759, 0.703025, 1.13821, 1.8756", \
-            "0.0586265, 0.200446, 0.294453, 0.446465, 0.702793, 1.13813, 1.87558", \
-            "0.0737848, 0.207365, 0.298411, 0.447824, 0.70279, 1.1379, 1.87556", \
-            "0.098437, 0.229892, 0.315186, 0.46007, 0.709829, 1.14117, 1.87592", \
-            "0.133309, 0.285762, 0.358396, 0.485778, 0.722873, 1.14971, 1.88291" \
+            "0.0428878, 0.18021, 0.271543, 0.425361, 0.68759, 1.13085, 1.87184", \
+            "0.042906, 0.180422, 0.271727, 0.425405, 0.687629, 1.13085, 1.87185", \
+            "0.0432725, 0.180382, 0.271682, 0.425328, 0.687544, 1.13083, 1.87182", \
+            "0.05056, 0.181441, 0.271974, 0.425431, 0.687587, 1.13085, 1.87185", \
+            "0.0655631, 0.189995, 0.277644, 0.428516, 0.688346, 1.13088, 1.87186", \
+            "0.0891031, 0.20918, 0.290051, 0.436623, 0.693883, 1.13427, 1.873", \
+            "0.122467, 0.257838, 0.324938, 0.454805, 0.700471, 1.13857, 1.87751" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.165238, 0.295002, 0.359542, 0.45724, 0.616194, 0.880784, 1.31418", \
-            "0.203931, 0.333749, 0.398239, 0.49463, 0.653737, 0.918246, 1.35276", \
-            "0.240178, 0.370267, 0.434788, 0.532597, 0.691787, 0.956222, 1.39164", \
-            "0.300806, 0.431013, 0.49564, 0.594214, 0.753453, 1.01781, 1.45455", \
-            "0.388192, 0.516387, 0.580035, 0.678233, 0.837485, 1.1018, 1.54013", \
-            "0.497626, 0.628518, 0.692471, 0.789685, 0.94712, 1.20955, 1.64913", \
-            "0.618172, 0.754218, 0.818521, 0.915976, 1.07429, 1.33699, 1.77442" \
+            "0.151611, 0.281168, 0.345189, 0.442301, 0.601354, 0.865841, 1.29975", \
+            "0.190028, 0.319842, 0.383897, 0.480054, 0.639209, 0.903599, 1.33848", \
+            "0.224046, 0.353891, 0.417976, 0.516417, 0.675643, 0.939996, 1.37566", \
+            "0.275462, 0.404014, 0.468124, 0.566742, 0.726045, 0.990341, 1.4272", \
+            "0.344963, 0.471918, 0.534747, 0.63241, 0.791639, 1.05591, 1.49427", \
+            "0.428681, 0.556857, 0.620263, 0.717687, 0.87533, 1.13708, 1.57652", \
+            "0.518943, 0.649537, 0.713197, 0.810981, 0.969486, 1.23228, 1.66978" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0461269, 0.163425, 0.231561, 0.348599, 0.554357, 0.906315, 1.49657", \
-            "0.0462096, 0.163534, 0.231608, 0.348646, 0.554311, 0.90627, 1.4966", \
-            "0.046588, 0.163726, 0.231841, 0.34874, 0.554342, 0.90632, 1.4966", \
-            "0.0458851, 0.164004, 0.232114, 0.348972, 0.554443, 0.90631, 1.49657", \
-            "0.0468591, 0.161361, 0.229748, 0.347372, 0.554101, 0.906295, 1.4966", \
-            "0.050345, 0.163129, 0.229897, 0.345213, 0.549572, 0.902654, 1.49491", \
-            "0.0580923, 0.166139, 0.232001, 0.347294, 0.551285, 0.901127, 1.49039" \
+            "0.0477851, 0.162475, 0.231079, 0.349043, 0.555195, 0.907105, 1.49732", \
+            "0.0476763, 0.162707, 0.231235, 0.349151, 0.555268, 0.907092, 1.49729", \
+            "0.0475835, 0.162748, 0.231286, 0.349138, 0.555153, 0.907085, 1.49733", \
+            "0.0456474, 0.162521, 0.231207, 0.34917, 0.555173, 0.907076, 1.49732", \
+            "0.0467287, 0.159318, 0.227897, 0.346709, 0.55411, 0.906939, 1.4973", \
+            "0.0480753, 0.16094, 0.228736, 0.345336, 0.549882, 0.902728, 1.49484", \
+            "0.0527494, 0.162528, 0.230146, 0.347299, 0.552216, 0.902062, 1.4907" \
           );
         }
       }
@@ -306,24 +306,24 @@ library (atchain_slow_1p08V_125C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.580936, 0.751625, 0.826408, 0.934267, 1.10065, 1.36842, 1.80791", \
-            "0.617391, 0.788075, 0.862865, 0.971982, 1.13838, 1.40614, 1.84585", \
-            "0.652678, 0.823347, 0.898139, 1.00682, 1.1732, 1.44095, 1.88084", \
-            "0.713938, 0.884584, 0.95938, 1.06897, 1.23536, 1.50311, 1.94329", \
-            "0.803309, 0.97392, 1.04871, 1.1579, 1.32429, 1.59202, 2.03258", \
-            "0.927911, 1.09846, 1.17324, 1.28214, 1.44856, 1.71626, 2.15719", \
-            "1.23311, 1.41748, 1.48195, 1.57848, 1.73661, 2.00045, 2.44008" \
+            "0.128876, 0.243962, 0.303103, 0.396864, 0.555268, 0.819371, 1.25679", \
+            "0.166142, 0.281028, 0.340191, 0.43434, 0.59278, 0.856911, 1.29463", \
+            "0.202527, 0.317182, 0.376363, 0.471367, 0.629849, 0.893974, 1.33196", \
+            "0.271234, 0.386711, 0.445883, 0.541054, 0.699585, 0.963749, 1.40214", \
+            "0.37396, 0.502562, 0.561816, 0.657064, 0.815429, 1.07956, 1.51841", \
+            "0.510065, 0.664417, 0.724873, 0.820097, 0.978179, 1.24205, 1.68112", \
+            "0.676371, 0.869302, 0.93187, 1.02711, 1.18454, 1.44817, 1.88742" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0885196, 0.204182, 0.272611, 0.387692, 0.5862, 0.929445, 1.51429", \
-            "0.0886337, 0.204155, 0.272619, 0.387662, 0.586223, 0.929466, 1.5143", \
-            "0.0886691, 0.204149, 0.272618, 0.387721, 0.586212, 0.929465, 1.5143", \
-            "0.0886891, 0.20417, 0.272645, 0.387679, 0.586167, 0.929445, 1.51428", \
-            "0.0886891, 0.204171, 0.272644, 0.387749, 0.586239, 0.92947, 1.5143", \
-            "0.0886734, 0.204129, 0.272582, 0.387736, 0.586264, 0.929482, 1.51429", \
-            "0.116383, 0.194158, 0.24344, 0.351405, 0.553621, 0.905006, 1.49527" \
+            "0.0404686, 0.145374, 0.214952, 0.337077, 0.547518, 0.901625, 1.49225", \
+            "0.0400705, 0.145306, 0.214912, 0.337038, 0.547442, 0.901637, 1.49229", \
+            "0.0403315, 0.145186, 0.214826, 0.336876, 0.547521, 0.901652, 1.49228", \
+            "0.0443744, 0.145442, 0.214836, 0.336849, 0.547514, 0.901652, 1.49229", \
+            "0.0593305, 0.15187, 0.21754, 0.337748, 0.547638, 0.901642, 1.49227", \
+            "0.0848027, 0.168483, 0.226553, 0.34197, 0.54911, 0.902191, 1.49242", \
+            "0.123989, 0.196386, 0.241936, 0.349207, 0.552286, 0.903824, 1.49367" \
           );
         }
       }
@@ -331,24 +331,24 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0137612, 0.0140039, 0.0140485, 0.0140552, 0.014065, 0.0140887, 0.0140823", \
-            "0.0135729, 0.0138076, 0.0138586, 0.0138411, 0.0138562, 0.0138791, 0.0138711", \
-            "0.0134109, 0.0136208, 0.0136763, 0.0137092, 0.0137328, 0.0137592, 0.0137523", \
-            "0.0132416, 0.0133859, 0.0134413, 0.0135593, 0.0135955, 0.013632, 0.0136304", \
-            "0.0132692, 0.0133055, 0.0133514, 0.013409, 0.0134536, 0.0134966, 0.0135048", \
-            "0.0138479, 0.0137187, 0.0137429, 0.0137888, 0.0138319, 0.0138798, 0.0138967", \
-            "0.0155355, 0.0151099, 0.0150924, 0.0151041, 0.015126, 0.0151581, 0.0151783" \
+            "0.00715716, 0.00744809, 0.00748358, 0.00735571, 0.00736684, 0.00738161, 0.0073785", \
+            "0.0071222, 0.00739185, 0.00743835, 0.00751201, 0.00753174, 0.00755023, 0.00754855", \
+            "0.00711641, 0.00735033, 0.0074037, 0.00757003, 0.00759813, 0.00762185, 0.00762248", \
+            "0.00710907, 0.00727258, 0.00732762, 0.00731697, 0.00735559, 0.0073869, 0.00739493", \
+            "0.00736571, 0.00743665, 0.00748691, 0.00755398, 0.00760176, 0.00764382, 0.00766171", \
+            "0.00815049, 0.00807497, 0.00810685, 0.00815932, 0.00820303, 0.00825054, 0.0082794", \
+            "0.01011, 0.00976318, 0.00975964, 0.00978242, 0.00981457, 0.00985291, 0.00988651" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0139241, 0.014079, 0.0141201, 0.0142349, 0.0142844, 0.0143207, 0.0144432", \
-            "0.0141548, 0.0143043, 0.0143324, 0.0142174, 0.0142823, 0.014298, 0.014553", \
-            "0.0142728, 0.0144217, 0.0144442, 0.0143305, 0.0143987, 0.0144322, 0.014789", \
-            "0.0144882, 0.0146367, 0.0146585, 0.0146617, 0.0147262, 0.0147502, 0.0152384", \
-            "0.0148151, 0.0149385, 0.0149607, 0.01497, 0.0150179, 0.0150499, 0.0156221", \
-            "0.0154308, 0.0155274, 0.0155508, 0.015564, 0.0155941, 0.0156377, 0.0161092", \
-            "0.0167665, 0.016806, 0.016827, 0.0168147, 0.0168394, 0.0168858, 0.0170872" \
+            "0.00747176, 0.00768511, 0.00772679, 0.00766687, 0.00770014, 0.00771103, 0.00780608", \
+            "0.00751534, 0.00773166, 0.00777138, 0.00762038, 0.00766265, 0.00768665, 0.00789909", \
+            "0.00769912, 0.00790974, 0.00795004, 0.00799212, 0.00804, 0.00803508, 0.00833817", \
+            "0.00787113, 0.00807862, 0.00812169, 0.00813913, 0.00819002, 0.00818688, 0.00860245", \
+            "0.00826217, 0.00845247, 0.00849613, 0.00853681, 0.00857842, 0.00858626, 0.00906628", \
+            "0.00906859, 0.00923246, 0.0092762, 0.00932202, 0.00935225, 0.00937509, 0.00975628", \
+            "0.010796, 0.0109181, 0.0109617, 0.0109907, 0.0110189, 0.0110479, 0.011199" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (atchain_slow_1p08V_125C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.0149308, 0.014848, 0.0148959, 0.0149467, 0.0149858, 0.0150369, 0.015245", \
-            "0.0148328, 0.0147767, 0.0148245, 0.0148823, 0.0149214, 0.0149628, 0.0152066", \
-            "0.0147771, 0.0147252, 0.0147731, 0.0148077, 0.0148471, 0.0148825, 0.0151565", \
-            "0.014727, 0.0146796, 0.0147279, 0.0147437, 0.0147848, 0.0148283, 0.0151506", \
-            "0.0147559, 0.0147097, 0.0147575, 0.0148211, 0.0148617, 0.0149133, 0.0152973", \
-            "0.0149565, 0.0149142, 0.014962, 0.0150193, 0.0150603, 0.0151055, 0.0155503", \
-            "0.0243419, 0.0238964, 0.0238566, 0.023861, 0.023877, 0.0239104, 0.0244093" \
+            "0.0101546, 0.0103829, 0.0104199, 0.0104511, 0.010468, 0.0105136, 0.0105522", \
+            "0.0101147, 0.0103607, 0.0104019, 0.0103968, 0.0104174, 0.0104532, 0.010543", \
+            "0.0100706, 0.0102936, 0.0103412, 0.0103957, 0.0104224, 0.010462, 0.0105956", \
+            "0.0100033, 0.0101891, 0.0102426, 0.0103018, 0.0103399, 0.0103823, 0.010585", \
+            "0.0100707, 0.0101475, 0.0101972, 0.0102852, 0.0103313, 0.0103883, 0.0106824", \
+            "0.0103896, 0.0102943, 0.0103247, 0.0103839, 0.0104309, 0.0104786, 0.0108675", \
+            "0.0112667, 0.0108611, 0.010849, 0.0108677, 0.0108971, 0.0109407, 0.0113897" \
           );
         }
       }

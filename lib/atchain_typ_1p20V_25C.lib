@@ -52,54 +52,54 @@ library (atchain_typ_1p20V_25C) {
     index_1 ("0.0186, 0.3, 2.5074");
   }
   cell (at_dffr_1) {
-    area : 43.5456;
-    cell_leakage_power : 249.673;
+    area : 34.4736;
+    cell_leakage_power : 214.084;
     leakage_power () {
-      value : 231.094;
+      value : 195.925;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 253.006;
+      value : 198.362;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 271.978;
+      value : 239.886;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 209.612;
+      value : 170.261;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 325.126;
+      value : 261.594;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 248.938;
+      value : 200.507;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 224.455;
+      value : 204.457;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 246.367;
+      value : 203.672;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 268.394;
+      value : 261.241;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 224.234;
+      value : 204.407;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 246.146;
+      value : 203.622;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 246.721;
+      value : 225.071;
       when : "CLK&D&RESET_B&Q";
     }
     ff (IQ, IQN) {
@@ -110,33 +110,33 @@ library (atchain_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00459395;
-      rise_capacitance : 0.00456321;
-      fall_capacitance : 0.00459395;
+      capacitance : 0.00666333;
+      rise_capacitance : 0.00657749;
+      fall_capacitance : 0.00666333;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.12, 0.501, 4.18" \
+            "0.08, 0.501, 4.18" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.266, 0.501, 4.18" \
+            "0.109, 0.501, 4.18" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "0.00359951, 0.00339367, 0.00343721, 0.0035229, 0.00391319, 0.00499266, 0.00755343" \
+            "-0.00116055, -0.00109838, -0.00111713, -0.000919686, -0.000332911, 0.00109345, 0.00430137" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0136464, 0.0135293, 0.013573, 0.01371, 0.0141661, 0.0152322, 0.0176776" \
+            "0.00927842, 0.00923575, 0.00937973, 0.00962774, 0.0102207, 0.0116071, 0.0147213" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (atchain_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00701411;
-      rise_capacitance : 0.00701411;
-      fall_capacitance : 0.00697949;
+      capacitance : 0.00729525;
+      rise_capacitance : 0.00729525;
+      fall_capacitance : 0.00718706;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.114, 0.049, 0.207", \
-            "0.231, 0.166, 0.332", \
-            "0.866, 0.758, 1.083" \
+            "0.084, 0.158, 0.482", \
+            "0.208, 0.294, 0.632", \
+            "0.749, 0.889, 1.889" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.042, 0.01, 0.049", \
-            "0.159, 0.117, 0.167", \
-            "0.564, 0.525, 0.727" \
+            "0.034, 0.015, 0.061", \
+            "0.15, 0.123, 0.201", \
+            "0.523, 0.441, 0.616" \
           );
         }
       }
@@ -171,46 +171,46 @@ library (atchain_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.024, 0.109, 0.262", \
-            "0.004, 0.066, 0.242", \
-            "0.183, 0.186, 0.25" \
+            "-0.027, -0.067, 0.146", \
+            "-0.045, -0.147, -0.266", \
+            "0.074, -0.127, -0.755" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.002, 0.045, 0.05", \
-            "0.076, 0.094, 0.105", \
-            "0.776, 0.638, 0.865" \
+            "-0.004, 0.018, -0.013", \
+            "0.021, -0.05, -0.145", \
+            "0.585, 0.384, 0.527" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000299086, -0.000376131, -0.000218563, 0.00021953, 0.00123762, 0.00348926, 0.00822045" \
+            "-0.000175292, -0.000396966, -0.000311497, 8.54737e-05, 0.000965011, 0.00293047, 0.00697041" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.0113108, 0.0110386, 0.0111047, 0.0115625, 0.0124561, 0.0145509, 0.0190702" \
+            "0.0100055, 0.00962765, 0.00972336, 0.00999903, 0.0106633, 0.0123229, 0.0160891" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00313302;
-      rise_capacitance : 0.00313222;
-      fall_capacitance : 0.00313302;
+      capacitance : 0.00370837;
+      rise_capacitance : 0.00370837;
+      fall_capacitance : 0.00362885;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.066, -0.005, 0.122", \
-            "0.178, 0.106, 0.243", \
-            "0.943, 0.751, 1.063" \
+            "0.048, 0.051, 0.299", \
+            "0.139, 0.126, 0.37", \
+            "0.776, 0.634, 1.141" \
           );
         }
       }
@@ -219,9 +219,9 @@ library (atchain_typ_1p20V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.034, 0.132, 0.28", \
-            "-0.065, 0.044, 0.196", \
-            "-0.367, -0.244, -0.053" \
+            "-0.011, 0.04, 0.123", \
+            "-0.075, -0.019, 0.063", \
+            "-0.214, -0.138, -0.02" \
           );
         }
       }
@@ -230,19 +230,19 @@ library (atchain_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (width_3) {
           values ( \
-            "0.195, 0.501, 4.18" \
+            "0.094, 0.501, 4.18" \
           );
         }
       }
       internal_power () {
         rise_power (energy_7) {
           values ( \
-            "-0.000320315, -0.000284487, -0.000278436, -0.000151687, 0.000219896, 0.00111197, 0.00310322" \
+            "-0.00236624, -0.00237356, -0.00237402, -0.00237389, -0.00237381, -0.00237384, -0.00237382" \
           );
         }
         fall_power (energy_7) {
           values ( \
-            "0.00499854, 0.00495959, 0.0050722, 0.00520433, 0.00558028, 0.00645978, 0.00841805" \
+            "0.00236784, 0.00237315, 0.00237618, 0.00237777, 0.00237839, 0.00237918, 0.0023785" \
           );
         }
       }
@@ -257,46 +257,46 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.104323, 0.198834, 0.248702, 0.324685, 0.446188, 0.644844, 0.975275", \
-            "0.134709, 0.228642, 0.278543, 0.355169, 0.476789, 0.675485, 1.00591", \
-            "0.165824, 0.25895, 0.308799, 0.385524, 0.50717, 0.705898, 1.03632", \
-            "0.215077, 0.312632, 0.362661, 0.439709, 0.561219, 0.759946, 1.0904", \
-            "0.279141, 0.389106, 0.440877, 0.519473, 0.641517, 0.840095, 1.17044", \
-            "0.355, 0.48979, 0.545972, 0.625861, 0.748298, 0.948095, 1.27926", \
-            "0.433606, 0.605992, 0.675946, 0.762848, 0.886117, 1.08438, 1.415" \
+            "0.0744221, 0.156304, 0.20221, 0.274203, 0.393285, 0.591504, 0.921776", \
+            "0.107418, 0.188813, 0.234779, 0.306428, 0.42556, 0.623811, 0.954103", \
+            "0.135024, 0.217848, 0.263835, 0.335789, 0.454954, 0.653258, 0.9836", \
+            "0.17332, 0.261971, 0.308592, 0.381239, 0.500351, 0.698615, 1.02893", \
+            "0.219692, 0.320444, 0.367893, 0.441373, 0.561376, 0.759527, 1.08972", \
+            "0.267061, 0.39134, 0.442088, 0.515824, 0.634992, 0.833624, 1.16478", \
+            "0.298799, 0.456949, 0.518019, 0.595275, 0.713917, 0.911135, 1.24113" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0369771, 0.127902, 0.188169, 0.286689, 0.452981, 0.735253, 1.21266", \
-            "0.0359593, 0.127683, 0.188213, 0.286827, 0.453068, 0.735368, 1.21268", \
-            "0.0362179, 0.127561, 0.188, 0.2869, 0.453184, 0.735409, 1.21268", \
-            "0.0436161, 0.130286, 0.189422, 0.287434, 0.453099, 0.735262, 1.21263", \
-            "0.0556188, 0.140579, 0.197496, 0.293059, 0.456134, 0.736204, 1.21269", \
-            "0.0726403, 0.165248, 0.215231, 0.30388, 0.462595, 0.740853, 1.21603", \
-            "0.0972406, 0.215502, 0.25977, 0.333487, 0.475378, 0.744742, 1.21957" \
+            "0.0277718, 0.115517, 0.174646, 0.274567, 0.444296, 0.731124, 1.21054", \
+            "0.0279855, 0.115612, 0.174706, 0.274653, 0.444398, 0.731151, 1.21052", \
+            "0.0305785, 0.116082, 0.174782, 0.274596, 0.444367, 0.731104, 1.21048", \
+            "0.0383927, 0.12022, 0.177407, 0.275941, 0.444603, 0.731153, 1.21053", \
+            "0.0500205, 0.128634, 0.183122, 0.280285, 0.447398, 0.732546, 1.21057", \
+            "0.0663239, 0.149849, 0.197239, 0.287381, 0.450543, 0.734967, 1.21324", \
+            "0.0903918, 0.192216, 0.231488, 0.307638, 0.457984, 0.736465, 1.21494" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.104082, 0.184977, 0.224412, 0.282688, 0.378108, 0.536123, 0.799084", \
-            "0.140731, 0.221916, 0.261396, 0.319895, 0.41527, 0.573287, 0.836301", \
-            "0.171526, 0.252727, 0.292255, 0.352373, 0.447773, 0.605788, 0.868807", \
-            "0.215522, 0.295191, 0.334509, 0.394633, 0.49001, 0.648026, 0.911089", \
-            "0.271137, 0.352173, 0.391201, 0.450414, 0.544399, 0.701999, 0.965073", \
-            "0.332872, 0.416149, 0.455451, 0.514737, 0.609425, 0.766243, 1.02735", \
-            "0.38373, 0.472021, 0.511606, 0.570877, 0.66582, 0.823185, 1.08526" \
+            "0.0957787, 0.176652, 0.215756, 0.273243, 0.36866, 0.526636, 0.789581", \
+            "0.131484, 0.21244, 0.251574, 0.310585, 0.406065, 0.564069, 0.827033", \
+            "0.157231, 0.237887, 0.277035, 0.337192, 0.432642, 0.590653, 0.853631", \
+            "0.192956, 0.271679, 0.310145, 0.370117, 0.465571, 0.623596, 0.886622", \
+            "0.235398, 0.315028, 0.353659, 0.412986, 0.507157, 0.664186, 0.927232", \
+            "0.281703, 0.362297, 0.401103, 0.460662, 0.555459, 0.712368, 0.973522", \
+            "0.319782, 0.403275, 0.442239, 0.501812, 0.596916, 0.754385, 1.0165" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0298789, 0.10121, 0.142026, 0.212434, 0.335313, 0.546899, 0.902576", \
-            "0.0294888, 0.101419, 0.142166, 0.212485, 0.335462, 0.54681, 0.902526", \
-            "0.0299989, 0.101487, 0.142321, 0.212719, 0.335419, 0.546909, 0.902569", \
-            "0.0296115, 0.10023, 0.141388, 0.212254, 0.33546, 0.546841, 0.90253", \
-            "0.0318735, 0.100475, 0.140522, 0.209842, 0.332794, 0.545151, 0.902251", \
-            "0.0347639, 0.10213, 0.141887, 0.21155, 0.33313, 0.542935, 0.899035", \
-            "0.0412814, 0.105238, 0.143718, 0.212799, 0.334475, 0.54486, 0.899326" \
+            "0.0302992, 0.100605, 0.141628, 0.212714, 0.336027, 0.547387, 0.903009", \
+            "0.0301795, 0.100653, 0.141658, 0.212621, 0.335863, 0.547452, 0.903067", \
+            "0.0294507, 0.100591, 0.141628, 0.212707, 0.33584, 0.547439, 0.903062", \
+            "0.0302239, 0.0984334, 0.139985, 0.211631, 0.335783, 0.547398, 0.90305", \
+            "0.0305436, 0.0993139, 0.139855, 0.209992, 0.332872, 0.545141, 0.902231", \
+            "0.0325887, 0.100024, 0.14059, 0.211374, 0.333617, 0.54371, 0.899225", \
+            "0.0365621, 0.101909, 0.14174, 0.212234, 0.334739, 0.545362, 0.899844" \
           );
         }
       }
@@ -306,24 +306,24 @@ library (atchain_typ_1p20V_25C) {
         timing_sense : positive_unate;
         cell_fall (delay_7x7) {
           values ( \
-            "0.356137, 0.461005, 0.506923, 0.574148, 0.674734, 0.835364, 1.09929", \
-            "0.391077, 0.495935, 0.541854, 0.607984, 0.708563, 0.869206, 1.13314", \
-            "0.421042, 0.525796, 0.571738, 0.639484, 0.740067, 0.900691, 1.16462", \
-            "0.464101, 0.568922, 0.614842, 0.681947, 0.782528, 0.94315, 1.20709", \
-            "0.525268, 0.630007, 0.675928, 0.742835, 0.843415, 1.00404, 1.26799", \
-            "0.654283, 0.760601, 0.799595, 0.857935, 0.952693, 1.11048, 1.37334", \
-            "0.890842, 1.01363, 1.05286, 1.11074, 1.2051, 1.3626, 1.62536" \
+            "0.0830551, 0.154195, 0.189867, 0.245837, 0.340526, 0.498362, 0.761241", \
+            "0.118851, 0.189709, 0.225397, 0.282147, 0.376812, 0.534654, 0.797564", \
+            "0.151893, 0.223029, 0.258719, 0.315623, 0.410356, 0.568232, 0.831143", \
+            "0.203509, 0.280368, 0.316032, 0.373092, 0.467733, 0.6256, 0.888531", \
+            "0.272523, 0.361767, 0.398132, 0.455419, 0.549972, 0.707684, 0.97048", \
+            "0.358042, 0.465365, 0.502821, 0.560131, 0.654372, 0.812042, 1.07477", \
+            "0.456617, 0.584268, 0.623028, 0.680473, 0.774394, 0.931726, 1.19419" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0539053, 0.125916, 0.167599, 0.237804, 0.356413, 0.562285, 0.913816", \
-            "0.0539091, 0.125912, 0.167599, 0.237449, 0.356572, 0.562189, 0.91375", \
-            "0.0539669, 0.125914, 0.167692, 0.237753, 0.356533, 0.56229, 0.913812", \
-            "0.0539603, 0.125917, 0.1676, 0.237451, 0.356572, 0.562189, 0.91375", \
-            "0.0537544, 0.125931, 0.167586, 0.2374, 0.356574, 0.562215, 0.913767", \
-            "0.0668843, 0.114327, 0.146227, 0.213405, 0.334672, 0.545931, 0.901654", \
-            "0.0926205, 0.125742, 0.151369, 0.21564, 0.335518, 0.546117, 0.901899" \
+            "0.0265682, 0.0889431, 0.13047, 0.204305, 0.330363, 0.543747, 0.899775", \
+            "0.0260749, 0.0887903, 0.130369, 0.204, 0.330401, 0.543656, 0.899739", \
+            "0.0279271, 0.0889955, 0.13041, 0.204256, 0.33034, 0.543746, 0.899776", \
+            "0.0350255, 0.09158, 0.131386, 0.204048, 0.330452, 0.543686, 0.899767", \
+            "0.0476035, 0.0996356, 0.135845, 0.20664, 0.331207, 0.543852, 0.89975", \
+            "0.0666339, 0.112341, 0.143125, 0.210697, 0.332915, 0.54466, 0.900375", \
+            "0.0948317, 0.128932, 0.152926, 0.216153, 0.335435, 0.546146, 0.901519" \
           );
         }
       }
@@ -331,24 +331,24 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0169829, 0.0172793, 0.0173383, 0.0172492, 0.0172732, 0.0172971, 0.017304", \
-            "0.0165993, 0.0168759, 0.0169483, 0.0169333, 0.0169733, 0.0170067, 0.0170161", \
-            "0.0164533, 0.0166359, 0.0167072, 0.0168947, 0.0169472, 0.0169886, 0.017003", \
-            "0.0164949, 0.0164859, 0.0165448, 0.016517, 0.0165762, 0.0166286, 0.0166523", \
-            "0.0171563, 0.0169545, 0.0169721, 0.0170189, 0.0170831, 0.0171444, 0.0171768", \
-            "0.0191902, 0.0186013, 0.0185745, 0.0186235, 0.0186479, 0.0186898, 0.0187241", \
-            "0.0239258, 0.0226686, 0.0225424, 0.0224882, 0.0224537, 0.0224585, 0.0224697" \
+            "0.00862949, 0.00900653, 0.00905655, 0.0091864, 0.00921463, 0.00923516, 0.00924622", \
+            "0.00880937, 0.00913046, 0.00919896, 0.00947617, 0.00951623, 0.00954353, 0.00955747", \
+            "0.00865569, 0.00891047, 0.00898101, 0.00886354, 0.00891195, 0.00894831, 0.00896789", \
+            "0.00904765, 0.0091251, 0.0091972, 0.00924605, 0.00930913, 0.00935865, 0.00938879", \
+            "0.00998442, 0.0098667, 0.00990977, 0.0099813, 0.0100457, 0.0101049, 0.0101453", \
+            "0.0123481, 0.0118772, 0.0118738, 0.0119058, 0.0119494, 0.0119899, 0.012036", \
+            "0.0176156, 0.0165059, 0.0164165, 0.0163832, 0.016372, 0.0163899, 0.0164213" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0165216, 0.0167552, 0.0168149, 0.0167455, 0.0167778, 0.016824, 0.016845", \
-            "0.0167826, 0.0170041, 0.017056, 0.0166434, 0.0166703, 0.0167653, 0.0167955", \
-            "0.0171065, 0.0173367, 0.0173892, 0.0174344, 0.0174597, 0.0174827, 0.0175192", \
-            "0.0175116, 0.0177402, 0.0177956, 0.017854, 0.0178793, 0.0179258, 0.0179676", \
-            "0.0182933, 0.0184517, 0.0185041, 0.0185942, 0.0186178, 0.0186578, 0.0186968", \
-            "0.0199104, 0.020001, 0.020052, 0.0201511, 0.0201762, 0.0202138, 0.0202436", \
-            "0.0234151, 0.0233978, 0.0234422, 0.0235304, 0.0235573, 0.0235956, 0.0236186" \
+            "0.00924082, 0.00949749, 0.00955754, 0.00938965, 0.00941772, 0.00944211, 0.00945691", \
+            "0.00959896, 0.00983664, 0.00989547, 0.00975056, 0.00978134, 0.00979701, 0.00981865", \
+            "0.00972911, 0.00996156, 0.0100217, 0.0100789, 0.0101138, 0.0102354, 0.0102627", \
+            "0.0102016, 0.0104064, 0.0104677, 0.0105662, 0.0106046, 0.0106368, 0.0106686", \
+            "0.0111033, 0.0113068, 0.0113687, 0.0113925, 0.0114319, 0.0114653, 0.0114975", \
+            "0.0131603, 0.0132928, 0.0133528, 0.0134779, 0.0135191, 0.0135554, 0.013585", \
+            "0.0174875, 0.0175275, 0.0175834, 0.0176952, 0.0177378, 0.0177762, 0.0178044" \
           );
         }
       }
@@ -356,13 +356,13 @@ library (atchain_typ_1p20V_25C) {
         related_pin : "RESET_B";
         fall_power (energy_7x7) {
           values ( \
-            "0.018643, 0.0184341, 0.0184878, 0.0185138, 0.018552, 0.0186023, 0.0186205", \
-            "0.0185296, 0.0183584, 0.0184119, 0.0185058, 0.0185435, 0.0185671, 0.0185862", \
-            "0.018492, 0.0183267, 0.0183813, 0.018284, 0.0183248, 0.0183846, 0.018405", \
-            "0.018578, 0.0184092, 0.0184625, 0.0185524, 0.0185911, 0.0187523, 0.0187732", \
-            "0.0188447, 0.0186799, 0.0187333, 0.0188266, 0.0188659, 0.0189273, 0.0189496", \
-            "0.0306864, 0.0300552, 0.0300053, 0.030023, 0.0300373, 0.0301209, 0.0301694", \
-            "0.034873, 0.0337203, 0.0335702, 0.0334873, 0.0334324, 0.0334324, 0.0334555" \
+            "0.0126342, 0.0129055, 0.0129535, 0.0129795, 0.0129986, 0.0130416, 0.0130499", \
+            "0.012605, 0.0128618, 0.0129205, 0.0129417, 0.0129699, 0.0130072, 0.0130212", \
+            "0.0125196, 0.0127624, 0.012829, 0.0128597, 0.0128975, 0.0129326, 0.0129529", \
+            "0.0126537, 0.012761, 0.012827, 0.0130205, 0.0130751, 0.013059, 0.0130899", \
+            "0.013069, 0.0129324, 0.0129751, 0.013032, 0.0130828, 0.0132105, 0.0132489", \
+            "0.0142159, 0.0136816, 0.013674, 0.0137376, 0.0137716, 0.0138127, 0.0138564", \
+            "0.0166378, 0.0154662, 0.0153669, 0.0153416, 0.0153245, 0.0153239, 0.0153537" \
           );
         }
       }

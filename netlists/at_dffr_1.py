@@ -36,7 +36,7 @@ class at_dffr_1:
     mp_tg1 = pmos(420 * n)(d=mx, g=CLK, s=D, b=VDD)
     mn_tg1 = nmos(550 * n)(d=mx, g=clkn, s=D, b=VSS)
     mp_m_data = pmos(740 * n)(d=m, g=mx, s=VDD, b=VDD)
-    mp_m_reset = pmos(300 * n)(d=m, g=RESET_B, s=VDD, b=VDD)
+    mp_m_reset = pmos(550 * n)(d=m, g=RESET_B, s=VDD, b=VDD)
     mn_m_data = nmos(740 * n)(d=m, g=mx, s=mrn, b=VSS)
     mn_m_reset = nmos(740 * n)(d=mrn, g=RESET_B, s=VSS, b=VSS)
     mp_mfb = pmos(300 * n)(d=mx, g=m, s=mfp, b=VDD)
@@ -49,7 +49,7 @@ class at_dffr_1:
     # whichever latch is open.
     mp_tg2 = pmos(740 * n)(d=sx, g=clkn, s=m, b=VDD)
     mn_tg2 = nmos(550 * n)(d=sx, g=CLK, s=m, b=VSS)
-    mp_sx_reset = pmos(300 * n)(d=sx, g=RESET_B, s=VDD, b=VDD)
+    mp_sx_reset = pmos(550 * n)(d=sx, g=RESET_B, s=VDD, b=VDD)
     mp_s = pmos(300 * n)(d=s, g=sx, s=VDD, b=VDD)
     mn_s = nmos(300 * n)(d=s, g=sx, s=VSS, b=VSS)
     mp_sfb = pmos(300 * n)(d=sfp, g=s, s=VDD, b=VDD)

@@ -6,52 +6,32 @@
 xmp_clkn
 + clkn CLK VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='550n' l='130n' ng='1' m='1' 
 
 xmn_clkn
 + clkn CLK VSS VSS 
 + sg13_lv_nmos
 + w='740n' l='130n' ng='1' m='1' 
 
-xmp_clkp
-+ clkp clkn VDD VDD 
-+ sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
-
-xmn_clkp
-+ clkp clkn VSS VSS 
-+ sg13_lv_nmos
-+ w='300n' l='130n' ng='1' m='1' 
-
-xmp_r
-+ r RESET_B VDD VDD 
-+ sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
-
-xmn_r
-+ r RESET_B VSS VSS 
-+ sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
-
 xmp_tg1
-+ mx clkp D VDD 
++ mx CLK D VDD 
 + sg13_lv_pmos
-+ w='300n' l='130n' ng='1' m='1' 
++ w='420n' l='130n' ng='1' m='1' 
 
 xmn_tg1
 + mx clkn D VSS 
 + sg13_lv_nmos
-+ w='300n' l='130n' ng='1' m='1' 
++ w='550n' l='130n' ng='1' m='1' 
 
 xmp_m_data
 + m mx VDD VDD 
 + sg13_lv_pmos
-+ w='1000n' l='130n' ng='1' m='1' 
++ w='740n' l='130n' ng='1' m='1' 
 
 xmp_m_reset
 + m RESET_B VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='550n' l='130n' ng='1' m='1' 
 
 xmn_m_data
 + m mx mrn VSS 
@@ -61,25 +41,25 @@ xmn_m_data
 xmn_m_reset
 + mrn RESET_B VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='740n' l='130n' ng='1' m='1' 
 
 xmp_mfb
-+ mfp m VDD VDD 
++ mx m mfp VDD 
 + sg13_lv_pmos
 + w='300n' l='130n' ng='1' m='1' 
 
 xmp_mfb_clk
-+ mx clkn mfp VDD 
++ mfp clkn VDD VDD 
 + sg13_lv_pmos
 + w='300n' l='130n' ng='1' m='1' 
 
 xmn_mfb
-+ mfn m VSS VSS 
++ mx m mfn VSS 
 + sg13_lv_nmos
 + w='300n' l='130n' ng='1' m='1' 
 
 xmn_mfb_clk
-+ mx clkp mfn VSS 
++ mfn CLK VSS VSS 
 + sg13_lv_nmos
 + w='300n' l='130n' ng='1' m='1' 
 
@@ -91,27 +71,22 @@ xmp_tg2
 xmn_tg2
 + sx CLK m VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='550n' l='130n' ng='1' m='1' 
 
-xmp_s_data
-+ sn sx VDD VDD 
+xmp_sx_reset
++ sx RESET_B VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='550n' l='130n' ng='1' m='1' 
 
-xmp_s_reset
-+ s r sn VDD 
+xmp_s
++ s sx VDD VDD 
 + sg13_lv_pmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
-xmn_s_data
+xmn_s
 + s sx VSS VSS 
 + sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
-
-xmn_s_reset
-+ s r VSS VSS 
-+ sg13_lv_nmos
-+ w='420n' l='130n' ng='1' m='1' 
++ w='300n' l='130n' ng='1' m='1' 
 
 xmp_sfb
 + sfp s VDD VDD 
@@ -123,13 +98,18 @@ xmp_sfb_clk
 + sg13_lv_pmos
 + w='300n' l='130n' ng='1' m='1' 
 
-xmn_sfb
-+ sfn s VSS VSS 
+xmn_sfb_clk
++ sx clkn sfn VSS 
 + sg13_lv_nmos
 + w='300n' l='130n' ng='1' m='1' 
 
-xmn_sfb_clk
-+ sx clkn sfn VSS 
+xmn_sfb
++ sfn s srn VSS 
++ sg13_lv_nmos
++ w='300n' l='130n' ng='1' m='1' 
+
+xmn_sfb_reset
++ srn RESET_B VSS VSS 
 + sg13_lv_nmos
 + w='300n' l='130n' ng='1' m='1' 
 

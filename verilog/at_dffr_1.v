@@ -13,14 +13,14 @@ module at_dffr_1 (CLK, D, RESET_B, Q);
   assign Q = iq;
 
   specify
-    (posedge CLK => (Q : D)) = (0.1043, 0.1041);
-    (negedge RESET_B => (Q : 1'b0)) = (0.3561, 0.3561);
-    $setuphold(posedge CLK, posedge D, 0.114, 0.024);
-    $setuphold(posedge CLK, negedge D, 0.042, 0.002);
-    $recrem(posedge RESET_B, posedge CLK, 0.066, 0.034);
-    $width(posedge CLK, 0.12);
-    $width(negedge CLK, 0.266);
-    $width(negedge RESET_B, 0.195);
+    (posedge CLK => (Q : D)) = (0.07442, 0.09578);
+    (negedge RESET_B => (Q : 1'b0)) = (0.08306, 0.08306);
+    $setuphold(posedge CLK, posedge D, 0.084, -0.027);
+    $setuphold(posedge CLK, negedge D, 0.034, -0.004);
+    $recrem(posedge RESET_B, posedge CLK, 0.048, -0.011);
+    $width(posedge CLK, 0.08);
+    $width(negedge CLK, 0.109);
+    $width(negedge RESET_B, 0.094);
   endspecify
 
 endmodule

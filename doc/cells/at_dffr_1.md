@@ -19,9 +19,9 @@ From the cell table and `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/at
 
 | Pin | Direction | Capacitance, typ_1p20V_25C | Capacitance, slow_1p08V_125C |
 |---|---|---|---|
-| CLK | input | 4.59 fF | 4.49 fF |
-| D | input | 7.01 fF | 6.92 fF |
-| RESET_B | input | 3.13 fF | 3.04 fF |
+| CLK | input | 6.66 fF | 6.53 fF |
+| D | input | 7.30 fF | 7.19 fF |
+| RESET_B | input | 3.71 fF | 3.56 fF |
 | Q | output | - | - |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). The capacitance is the greater of the rise and fall capacitance, each the charge drawn through an input edge of 18.6 ps divided by VDD.
@@ -30,7 +30,7 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_12
 
 | Width | Sites | Height | Area |
 |---|---|---|---|
-| 11.52 um | 24 | 3.78 um | 43.55 um² |
+| 9.12 um | 19 | 3.78 um | 34.47 um² |
 
 From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite sites. The Liberty's area agrees.
 
@@ -38,50 +38,50 @@ From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite site
 
 | Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio | Result | From |
 |---|---|---|---|---|---|---|
-| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 | wins | `make compare` |
-| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 | wins | `make compare` |
-| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 | wins | `make compare` |
-| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 | wins | `make compare` |
-| Least clock period of a two-flop loop, extracted | typ_1p20V_25C | 458.0 ps | 336.0 ps | 1.363 | loses | `make period` |
-| Least clock period of a two-flop loop, extracted | slow_1p08V_125C | 750.0 ps | 550.0 ps | 1.364 | loses | `make period` |
-| Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 532.0 ps, set by min_pulse_width CLK low | 298.0 ps, set by setup of the first flip-flop's D | 1.785 | loses | `make sta` |
-| Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 872.0 ps, set by min_pulse_width CLK low | 478.0 ps, set by setup of the first flip-flop's D | 1.824 | loses | `make sta` |
-| Minimum CLK high pulse | typ_1p20V_25C | 120.0 ps | 92.6 ps | 1.296 | loses | Liberty of both cells |
-| Minimum CLK high pulse | slow_1p08V_125C | 195.0 ps | 143.9 ps | 1.355 | loses | Liberty of both cells |
-| Minimum CLK low pulse | typ_1p20V_25C | 266.0 ps | 131.1 ps | 2.029 | loses | Liberty of both cells |
-| Minimum CLK low pulse | slow_1p08V_125C | 436.0 ps | 214.4 ps | 2.034 | loses | Liberty of both cells |
-| Minimum RESET_B low pulse | typ_1p20V_25C | 195.0 ps | 111.8 ps | 1.743 | loses | Liberty of both cells |
-| Minimum RESET_B low pulse | slow_1p08V_125C | 317.0 ps | 166.3 ps | 1.906 | loses | Liberty of both cells |
-| Setup, D rising | typ_1p20V_25C | 114.0 ps | 112.5 ps | 1.014 | loses | Liberty of both cells |
-| Setup, D rising | slow_1p08V_125C | 191.0 ps | 190.7 ps | 1.001 | loses | Liberty of both cells |
-| Setup, D falling | typ_1p20V_25C | 42.0 ps | 112.5 ps | 0.373 | wins | Liberty of both cells |
-| Setup, D falling | slow_1p08V_125C | 75.0 ps | 178.5 ps | 0.420 | wins | Liberty of both cells |
-| Hold, D rising | typ_1p20V_25C | 24.0 ps | -58.7 ps | - | - | Liberty of both cells |
-| Hold, D rising | slow_1p08V_125C | 36.0 ps | -97.8 ps | - | - | Liberty of both cells |
-| Hold, D falling | typ_1p20V_25C | 2.0 ps | -34.2 ps | - | - | Liberty of both cells |
-| Hold, D falling | slow_1p08V_125C | 4.0 ps | -48.9 ps | - | - | Liberty of both cells |
-| Recovery, RESET_B rising | typ_1p20V_25C | 66.0 ps | 119.8 ps | 0.551 | wins | Liberty of both cells |
-| Recovery, RESET_B rising | slow_1p08V_125C | 110.0 ps | 203.0 ps | 0.542 | wins | Liberty of both cells |
-| Removal, RESET_B rising | typ_1p20V_25C | 34.0 ps | -100.3 ps | - | - | Liberty of both cells |
-| Removal, RESET_B rising | slow_1p08V_125C | 60.0 ps | -166.3 ps | - | - | Liberty of both cells |
-| RESET_B to Q, Q falling | typ_1p20V_25C | 376.3 ps | 226.4 ps | 1.663 | loses | `make compare` |
-| RESET_B to Q, Q falling | slow_1p08V_125C | 614.1 ps | 362.9 ps | 1.692 | loses | `make compare` |
-| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 | loses | `make compare` |
-| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 | loses | `make compare` |
-| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 | loses | `make compare` |
-| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 | loses | `make compare` |
-| RESET_B capacitance | typ_1p20V_25C | 3.13 fF | 5.73 fF | 0.547 | wins | `make compare` |
-| RESET_B capacitance | slow_1p08V_125C | 3.03 fF | 5.58 fF | 0.543 | wins | `make compare` |
-| Energy per clock cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 | wins | `make compare` |
-| Energy per clock cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 | wins | `make compare` |
-| Energy per clock cycle with the CLK pin's C V^2 | typ_1p20V_25C | 23.54 fJ | 26.65 fJ | 0.883 | wins | `make compare` |
-| Energy per clock cycle with the CLK pin's C V^2 | slow_1p08V_125C | 19.03 fJ | 21.44 fJ | 0.887 | wins | `make compare` |
-| Energy per cycle of the two-flop loop | typ_1p20V_25C | 60.26 fJ | 77.29 fJ | 0.780 | wins | `make period` |
-| Energy per cycle of the two-flop loop | slow_1p08V_125C | 48.28 fJ | 62.30 fJ | 0.775 | wins | `make period` |
-| Leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 | wins | `make compare` |
-| Leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 | wins | `make compare` |
-| Area | both | 43.55 um² | 48.99 um² | 0.889 | wins | `make views`, the kit's LEF |
-| Width in sites | both | 24 sites | 27 sites | 0.889 | wins | `make views`, the kit's LEF |
+| CLK to Q, Q rising | typ_1p20V_25C | 98.0 ps | 150.3 ps | 0.652 | wins | `make compare` |
+| CLK to Q, Q rising | slow_1p08V_125C | 158.0 ps | 237.0 ps | 0.667 | wins | `make compare` |
+| CLK to Q, Q falling | typ_1p20V_25C | 120.3 ps | 160.4 ps | 0.750 | wins | `make compare` |
+| CLK to Q, Q falling | slow_1p08V_125C | 190.6 ps | 256.1 ps | 0.744 | wins | `make compare` |
+| Least clock period of a two-flop loop, extracted | typ_1p20V_25C | 262.0 ps | 336.0 ps | 0.780 | wins | `make period` |
+| Least clock period of a two-flop loop, extracted | slow_1p08V_125C | 418.0 ps | 550.0 ps | 0.760 | wins | `make period` |
+| Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 243.0 ps, set by setup of the first flip-flop's D | 298.0 ps, set by setup of the first flip-flop's D | 0.815 | wins | `make sta` |
+| Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 392.0 ps, set by setup of the first flip-flop's D | 478.0 ps, set by setup of the first flip-flop's D | 0.820 | wins | `make sta` |
+| Minimum CLK high pulse | typ_1p20V_25C | 80.0 ps | 92.6 ps | 0.864 | wins | Liberty of both cells |
+| Minimum CLK high pulse | slow_1p08V_125C | 127.0 ps | 143.9 ps | 0.883 | wins | Liberty of both cells |
+| Minimum CLK low pulse | typ_1p20V_25C | 109.0 ps | 131.1 ps | 0.832 | wins | Liberty of both cells |
+| Minimum CLK low pulse | slow_1p08V_125C | 174.0 ps | 214.4 ps | 0.812 | wins | Liberty of both cells |
+| Minimum RESET_B low pulse | typ_1p20V_25C | 94.0 ps | 111.8 ps | 0.840 | wins | Liberty of both cells |
+| Minimum RESET_B low pulse | slow_1p08V_125C | 147.0 ps | 166.3 ps | 0.884 | wins | Liberty of both cells |
+| Setup, D rising | typ_1p20V_25C | 84.0 ps | 112.5 ps | 0.747 | wins | Liberty of both cells |
+| Setup, D rising | slow_1p08V_125C | 137.0 ps | 190.7 ps | 0.718 | wins | Liberty of both cells |
+| Setup, D falling | typ_1p20V_25C | 34.0 ps | 112.5 ps | 0.302 | wins | Liberty of both cells |
+| Setup, D falling | slow_1p08V_125C | 55.0 ps | 178.5 ps | 0.308 | wins | Liberty of both cells |
+| Hold, D rising | typ_1p20V_25C | -27.0 ps | -58.7 ps | - | - | Liberty of both cells |
+| Hold, D rising | slow_1p08V_125C | -37.0 ps | -97.8 ps | - | - | Liberty of both cells |
+| Hold, D falling | typ_1p20V_25C | -4.0 ps | -34.2 ps | - | - | Liberty of both cells |
+| Hold, D falling | slow_1p08V_125C | -4.0 ps | -48.9 ps | - | - | Liberty of both cells |
+| Recovery, RESET_B rising | typ_1p20V_25C | 48.0 ps | 119.8 ps | 0.401 | wins | Liberty of both cells |
+| Recovery, RESET_B rising | slow_1p08V_125C | 80.0 ps | 203.0 ps | 0.394 | wins | Liberty of both cells |
+| Removal, RESET_B rising | typ_1p20V_25C | -11.0 ps | -100.3 ps | - | - | Liberty of both cells |
+| Removal, RESET_B rising | slow_1p08V_125C | -15.0 ps | -166.3 ps | - | - | Liberty of both cells |
+| RESET_B to Q, Q falling | typ_1p20V_25C | 99.0 ps | 226.4 ps | 0.437 | wins | `make compare` |
+| RESET_B to Q, Q falling | slow_1p08V_125C | 154.1 ps | 362.9 ps | 0.425 | wins | `make compare` |
+| CLK capacitance | typ_1p20V_25C | 6.66 fF | 3.29 fF | 2.024 | loses | `make compare` |
+| CLK capacitance | slow_1p08V_125C | 6.53 fF | 3.19 fF | 2.047 | loses | `make compare` |
+| D capacitance | typ_1p20V_25C | 7.24 fF | 2.02 fF | 3.588 | loses | `make compare` |
+| D capacitance | slow_1p08V_125C | 7.13 fF | 1.96 fF | 3.636 | loses | `make compare` |
+| RESET_B capacitance | typ_1p20V_25C | 3.64 fF | 5.73 fF | 0.634 | wins | `make compare` |
+| RESET_B capacitance | slow_1p08V_125C | 3.51 fF | 5.58 fF | 0.628 | wins | `make compare` |
+| Energy per clock cycle, Q steady | typ_1p20V_25C | 8.20 fJ | 21.91 fJ | 0.374 | wins | `make compare` |
+| Energy per clock cycle, Q steady | slow_1p08V_125C | 6.84 fJ | 17.72 fJ | 0.386 | wins | `make compare` |
+| Energy per clock cycle with the CLK pin's C V^2 | typ_1p20V_25C | 17.79 fJ | 26.65 fJ | 0.668 | wins | `make compare` |
+| Energy per clock cycle with the CLK pin's C V^2 | slow_1p08V_125C | 14.46 fJ | 21.44 fJ | 0.674 | wins | `make compare` |
+| Energy per cycle of the two-flop loop | typ_1p20V_25C | 38.50 fJ | 77.29 fJ | 0.498 | wins | `make period` |
+| Energy per cycle of the two-flop loop | slow_1p08V_125C | 31.58 fJ | 62.30 fJ | 0.507 | wins | `make period` |
+| Leakage | typ_1p20V_25C | 0.207 nW | 0.412 nW | 0.502 | wins | `make compare` |
+| Leakage | slow_1p08V_125C | 1.242 nW | 2.316 nW | 0.536 | wins | `make compare` |
+| Area | both | 34.47 um² | 48.99 um² | 0.704 | wins | `make views`, the kit's LEF |
+| Width in sites | both | 19 sites | 27 sites | 0.704 | wins | `make views`, the kit's LEF |
 
 Rows from `make compare` come from one ngspice bench on the extracted netlists of both cells, with a clock slew of 18.6 ps (20% to 80%), a load of 6 fF and a clock period of 4 ns. CLK to Q is taken with D toggling every other cycle. The clock energy is the supply energy per clock cycle with Q steady, the mean of Q held low and Q held high. The row after it adds the CLK capacitance of the same bench times VDD squared, which the clock's driver spends and the supply figure leaves out.
 
@@ -93,26 +93,19 @@ The area is the SIZE of both macros, ours from `make views` (lef/at_dffr_1.lef) 
 
 The figures that lose to sg13g2_dfrbpq_1:
 
-- Least clock period of a two-flop loop, extracted, 1.363 at typ_1p20V_25C and 1.364 at slow_1p08V_125C
-- Least clock period of a two-flop loop, OpenSTA, 1.785 at typ_1p20V_25C and 1.824 at slow_1p08V_125C
-- Minimum CLK high pulse, 1.296 at typ_1p20V_25C and 1.355 at slow_1p08V_125C
-- Minimum CLK low pulse, 2.029 at typ_1p20V_25C and 2.034 at slow_1p08V_125C
-- Minimum RESET_B low pulse, 1.743 at typ_1p20V_25C and 1.906 at slow_1p08V_125C
-- Setup, D rising, 1.014 at typ_1p20V_25C and 1.001 at slow_1p08V_125C
-- RESET_B to Q, Q falling, 1.663 at typ_1p20V_25C and 1.692 at slow_1p08V_125C
-- CLK capacitance, 1.396 at typ_1p20V_25C and 1.409 at slow_1p08V_125C
-- D capacitance, 3.445 at typ_1p20V_25C and 3.498 at slow_1p08V_125C
+- CLK capacitance, 2.024 at typ_1p20V_25C and 2.047 at slow_1p08V_125C
+- D capacitance, 3.588 at typ_1p20V_25C and 3.636 at slow_1p08V_125C
 
 ## Timing
 
 | Arc or check | Table point | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| CLK to Q, Q rising | 18.6 ps, 1.00 fF | 104.3 ps | 173.2 ps |
-| CLK to Q, Q falling | 18.6 ps, 1.00 fF | 104.1 ps | 165.2 ps |
-| RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 356.1 ps | 580.9 ps |
-| Minimum CLK high pulse | 18.6 ps | 120.0 ps | 195.0 ps |
-| Minimum CLK low pulse | 18.6 ps | 266.0 ps | 436.0 ps |
-| Minimum RESET_B low pulse | 18.6 ps | 195.0 ps | 317.0 ps |
+| CLK to Q, Q rising | 18.6 ps, 1.00 fF | 74.4 ps | 121.0 ps |
+| CLK to Q, Q falling | 18.6 ps, 1.00 fF | 95.8 ps | 151.6 ps |
+| RESET_B to Q, Q falling | 18.6 ps, 1.00 fF | 83.1 ps | 128.9 ps |
+| Minimum CLK high pulse | 18.6 ps | 80.0 ps | 127.0 ps |
+| Minimum CLK low pulse | 18.6 ps | 109.0 ps | 174.0 ps |
+| Minimum RESET_B low pulse | 18.6 ps | 94.0 ps | 147.0 ps |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib). Delays are read at the table point of 18.6 ps input slew and 1.00 fF, the load nearest the comparison's 6 fF, with no interpolation. A pulse width table is read at the pin transition in its row, with no interpolation.
 
@@ -120,8 +113,8 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_12
 
 | Corner | CLK rising | CLK falling | A clock cycle | CLK pin, C V^2 |
 |---|---|---|---|---|
-| typ_1p20V_25C | 3.60 fJ | 13.65 fJ | 17.25 fJ | 6.62 fJ |
-| slow_1p08V_125C | 2.96 fJ | 11.09 fJ | 14.05 fJ | 5.24 fJ |
+| typ_1p20V_25C | -1.16 fJ | 9.28 fJ | 8.12 fJ | 9.60 fJ |
+| slow_1p08V_125C | -0.79 fJ | 7.57 fJ | 6.78 fJ | 7.62 fJ |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), the `internal_power` of CLK at 18.6 ps, taken with D equal to Q, so that Q stays put. The last column is the energy that the clock's driver spends on the pin's capacitance in a cycle, which the supply figures leave out.
 
@@ -131,12 +124,12 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_12
 
 | Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
 |---|---|---|---|---|---|---|---|
-| setup | D rising | 114.0 ps | 207.0 ps | 866.0 ps | 1083.0 ps | 49.0 ps | 1083.0 ps |
-| setup | D falling | 42.0 ps | 49.0 ps | 564.0 ps | 727.0 ps | 10.0 ps | 727.0 ps |
-| hold | D rising | 24.0 ps | 262.0 ps | 183.0 ps | 250.0 ps | 4.0 ps | 262.0 ps |
-| hold | D falling | 2.0 ps | 50.0 ps | 776.0 ps | 865.0 ps | 2.0 ps | 865.0 ps |
-| recovery | RESET_B rising | 66.0 ps | 122.0 ps | 943.0 ps | 1063.0 ps | -5.0 ps | 1063.0 ps |
-| removal | RESET_B rising | 34.0 ps | 280.0 ps | -367.0 ps | -53.0 ps | -367.0 ps | 280.0 ps |
+| setup | D rising | 84.0 ps | 482.0 ps | 749.0 ps | 1889.0 ps | 84.0 ps | 1889.0 ps |
+| setup | D falling | 34.0 ps | 61.0 ps | 523.0 ps | 616.0 ps | 15.0 ps | 616.0 ps |
+| hold | D rising | -27.0 ps | 146.0 ps | 74.0 ps | -755.0 ps | -755.0 ps | 146.0 ps |
+| hold | D falling | -4.0 ps | -13.0 ps | 585.0 ps | 527.0 ps | -145.0 ps | 585.0 ps |
+| recovery | RESET_B rising | 48.0 ps | 299.0 ps | 776.0 ps | 1141.0 ps | 48.0 ps | 1141.0 ps |
+| removal | RESET_B rising | -11.0 ps | 123.0 ps | -214.0 ps | -20.0 ps | -214.0 ps | 123.0 ps |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib).
 
@@ -144,12 +137,12 @@ From `make liberty` (lib/atchain_typ_1p20V_25C.lib).
 
 | Check | Pin | 18.6 ps, 18.6 ps | 18.6 ps, 2.507 ns | 2.507 ns, 18.6 ps | 2.507 ns, 2.507 ns | Least | Greatest |
 |---|---|---|---|---|---|---|---|
-| setup | D rising | 191.0 ps | 156.0 ps | 1078.0 ps | 1115.0 ps | 85.0 ps | 1115.0 ps |
-| setup | D falling | 75.0 ps | 24.0 ps | 793.0 ps | 847.0 ps | 24.0 ps | 847.0 ps |
-| hold | D rising | 36.0 ps | 425.0 ps | 231.0 ps | 348.0 ps | 11.0 ps | 425.0 ps |
-| hold | D falling | 4.0 ps | 133.0 ps | 862.0 ps | 888.0 ps | 4.0 ps | 888.0 ps |
-| recovery | RESET_B rising | 110.0 ps | 24.0 ps | 1050.0 ps | 1010.0 ps | 0.0 ps | 1050.0 ps |
-| removal | RESET_B rising | 60.0 ps | 476.0 ps | -507.0 ps | -5.0 ps | -507.0 ps | 476.0 ps |
+| setup | D rising | 137.0 ps | 619.0 ps | 957.0 ps | 2028.0 ps | 137.0 ps | 2028.0 ps |
+| setup | D falling | 55.0 ps | 37.0 ps | 721.0 ps | 761.0 ps | 26.0 ps | 761.0 ps |
+| hold | D rising | -37.0 ps | -30.0 ps | 68.0 ps | -784.0 ps | -784.0 ps | 68.0 ps |
+| hold | D falling | -4.0 ps | 45.0 ps | 693.0 ps | 161.0 ps | -97.0 ps | 693.0 ps |
+| recovery | RESET_B rising | 80.0 ps | 282.0 ps | 901.0 ps | 989.0 ps | 74.0 ps | 989.0 ps |
+| removal | RESET_B rising | -15.0 ps | 219.0 ps | -327.0 ps | -22.0 ps | -327.0 ps | 219.0 ps |
 
 From `make liberty` (lib/atchain_slow_1p08V_125C.lib).
 
@@ -159,8 +152,8 @@ Each table is 3 by 3 over the slew of the constrained pin and the slew of CLK (1
 
 | Corner | Mean over the states | Greatest state | Its state |
 |---|---|---|---|
-| typ_1p20V_25C | 0.250 nW | 0.325 nW | `!CLK&D&RESET_B&!Q` |
-| slow_1p08V_125C | 1.403 nW | 2.153 nW | `!CLK&D&RESET_B&!Q` |
+| typ_1p20V_25C | 0.214 nW | 0.262 nW | `!CLK&D&RESET_B&!Q` |
+| slow_1p08V_125C | 1.217 nW | 1.680 nW | `!CLK&D&RESET_B&!Q` |
 
 From `make liberty` (lib/atchain_typ_1p20V_25C.lib and lib/atchain_slow_1p08V_125C.lib), the `leakage_power` of each of the 12 states of the inputs and the stored value, each solved as an operating point.
 
