@@ -336,14 +336,14 @@ def test_clk_to_q_against_liberty(one_femtofarad, sense):
     assert one_femtofarad[f"clk_q_{sense}"] == pytest.approx(committed, abs=2)
 
 
-CLOCK_NETS = {"CLK": 1, "clkn": -1, "clkp": 1}     # direction of each edge against CLK's
-SUPPLIED = ("clkn", "clkp")                        # clock nets that the cell's own inverters charge from VDD
+CLOCK_NETS = {"CLK": 1, "clkn": -1}     # direction of each edge against CLK's
+SUPPLIED = ("clkn",)                    # clock nets that the cell's own inverter charges from VDD
 
 
 def wiring_capacitance(lines):
     """F switched from VDD once a cycle. At each rising edge of a net that the supply charges, a capacitor to
     a quiet net takes one swing, to a net that falls two swings, and to a net that rises none. The coupling
-    between clkn and clkp therefore counts twice for each of them."""
+    between clkn and CLK therefore counts twice."""
     total = 0.0
     for words in lines:
         if words[0][0].lower() != "c":
@@ -374,7 +374,7 @@ def test_energy_against_hand_calculation(one_femtofarad, tmp_path):
             junctions += [f"xj{index} {ends[0]} {rail} {ends[1]} {rail} {model} {' '.join(words[6:])}",
                           f"vj{index} junction_{index} ramp 0"]
             measures.append(f".meas tran junction_{index}_charge integ i(vj{index}) from=0.9n to=3n")
-    assert len(measures) == 4, "the two clock inverters should drive clkn and clkp"
+    assert len(measures) == 2, "the clock inverter should drive clkn"
 
     models = corners.kit_ngspice() / "models" / "cornerMOSlv.lib"
     deck = (CASES / "compare" / "devices.sp").read_text().format(

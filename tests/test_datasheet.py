@@ -122,16 +122,16 @@ def test_missing_clock_energy(tmp_path):
         build(liberty_paths=[tmp_path / LIBERTY[0].name, LIBERTY[1]])
 
 
-@pytest.mark.parametrize("area, agrees", [("43.5556", True), ("43.5356", True), ("43.55565", False),
-                                           ("43.53555", False)])
+@pytest.mark.parametrize("area, agrees", [("34.4836", True), ("34.4636", True), ("34.48365", False),
+                                           ("34.46355", False)])
 def test_liberty_area_just_past_the_tolerance(tmp_path, area, agrees):
-    text = LIBERTY[0].read_text().replace("area : 43.5456;", f"area : {area};")
+    text = LIBERTY[0].read_text().replace("area : 34.4736;", f"area : {area};")
     (tmp_path / LIBERTY[0].name).write_text(text)
     paths = [tmp_path / LIBERTY[0].name, LIBERTY[1]]
     if agrees:
-        assert "| 11.52 um | 24 | 3.78 um | 43.55 um² |" in build(liberty_paths=paths)
+        assert "| 9.12 um | 19 | 3.78 um | 34.47 um² |" in build(liberty_paths=paths)
     else:
-        with pytest.raises(DatasheetError, match=f"area {area} differs from the LEF's 43.5456"):
+        with pytest.raises(DatasheetError, match=f"area {area} differs from the LEF's 34.4736"):
             build(liberty_paths=paths)
 
 

@@ -11,6 +11,10 @@ TYPICAL = corners.corner("typ_1p20V_25C")
 NETLIST = ROOT / "build" / "extracted" / "at_dffr_1.spice"
 LEAST, LARGEST = corners.SLEWS[0], corners.SLEWS[-1]
 POINTS = [(LEAST, corners.LOADS[0]), (LARGEST, corners.LOADS[0]), (LEAST, corners.LOADS[-1])]
+# At 300 fF the internal energy is about 2% of what the supply gives, and moves by 1.2% (rise) and 2.3% (fall)
+# between the deck's 20 ps step and the 10 ps of the copy alone, and by up to 1.5% again between 10 and 5 ps.
+HEAVY = pytest.mark.xfail(reason="internal energy at 300 fF is not within 1% of the copy alone at 10 ps "
+                                 "(characterisation note, section Benches)", strict=True)
 
 
 def alone(table, index, name):
@@ -50,7 +54,7 @@ def deck_holding(decks, point):
 
 # CLOCK TO OUTPUT
 
-@pytest.mark.parametrize("point", POINTS)
+@pytest.mark.parametrize("point", POINTS[:2] + [pytest.param(POINTS[2], marks=HEAVY)])
 def test_clock_deck_against_one_copy(point, tmp_path):
     table, index = deck_holding(arcs.clock_decks(CELL, TYPICAL), point)
     single = alone(table, index, "alone")

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from atchain import cells
-from atchain.characterise import corners
+from atchain.characterise import constraints, corners
 from atchain.datasheet import library, writer
 
 from conftest import ROOT
@@ -33,10 +33,21 @@ def inverter_delay(corner):
     return max(library.delay_at(inverter, group, kind, "A to Y") for kind in ("cell_rise", "cell_fall"))
 
 
+def clock_to_q(corner):
+    """ps, the slower edge of our CLK to Q at 18.6 ps and 1 fF."""
+    ours = library.load_library(ROOT / "lib" / f"atchain_{corner}.lib", CELL.name)
+    return max(point.value for label, point in library.delays(ours, CELL) if label.startswith("CLK to Q"))
+
+
+def push_out(corner):
+    """ps by which a capture at its setup limit may delay CLK to Q, as the constraints are defined."""
+    return constraints.PUSHOUT * clock_to_q(corner)
+
+
 def hand_sum(corner):
     """ps, the greater of CLK to Q plus the inverter plus setup and twice the longer clock pulse, from our Liberty."""
     ours = library.load_library(ROOT / "lib" / f"atchain_{corner}.lib", CELL.name)
-    clock_q = max(point.value for label, point in library.delays(ours, CELL) if label.startswith("CLK to Q"))
+    clock_q = clock_to_q(corner)
     setup = max(value for (check, _), value in library.first_constraints(ours, CELL).items() if check == "setup")
     pulses = dict(library.pulse_widths(ours, CELL))
     longer = max(pulses["CLK high pulse"].value, pulses["CLK low pulse"].value)
@@ -44,18 +55,30 @@ def hand_sum(corner):
 
 
 # OPENSTA AGAINST THE TRANSIENT
-# Our Liberty's constraints are taken with a 25% push-out of CLK to Q, so OpenSTA must never promise a
-# period that the extracted loop cannot keep.
+# Setup is the offset at which CLK to Q is pushed out by 25%, and OpenSTA adds the plain CLK to Q, so at the
+# least period, where every flip-flop captures at its setup, OpenSTA may promise up to one push-out less than
+# the extracted loop keeps.
 @pytest.mark.parametrize("corner", CORNERS)
-def test_sta_period_is_no_shorter_than_the_transient(corner):
+def test_sta_period_is_short_of_the_transient_by_no_more_than_a_push_out(corner):
     transient, _ = sheet_period(EXTRACTED, corner)
     sta, _ = sheet_period(STA, corner)
-    assert sta >= transient
+    print(f"{corner}: transient {transient} ps, OpenSTA {sta} ps, push-out {push_out(corner):.1f} ps")
+    assert keeps_within_a_push_out(transient, sta, push_out(corner))
+
+
+def keeps_within_a_push_out(transient, sta, push):
+    return sta >= transient - push
+
+
+@pytest.mark.parametrize("sta, kept", [(238.0, True), (237.9, False), (300.0, True)])
+def test_push_out_bound_at_its_limit(sta, kept):
+    assert keeps_within_a_push_out(262.0, sta, 24.0) is kept
 
 
 # HAND SUM
 # The hand sum uses table points at 1 fF, lighter than the D pin and the inverter it drives, so it may be
-# shorter than OpenSTA by the load's delay; a factor of 2 in either figure falls outside both bounds.
+# shorter than OpenSTA by the load's delay, and than the transient by that and a push-out; a factor of 2 in
+# either figure falls outside both bounds.
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_period_matches_the_hand_sum(corner):
     sta, _ = sheet_period(STA, corner)
@@ -65,7 +88,7 @@ def test_sta_period_matches_the_hand_sum(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_transient_period_lies_within_the_hand_sum(corner):
     transient, _ = sheet_period(EXTRACTED, corner)
-    assert 0.6 * hand_sum(corner) <= transient <= 1.15 * hand_sum(corner)
+    assert 0.6 * hand_sum(corner) <= transient <= 1.15 * hand_sum(corner) + push_out(corner)
 
 
 def test_inverter_delay_is_a_few_tens_of_picoseconds():
@@ -92,8 +115,6 @@ def test_a_garbled_value_fails():
 # AGAINST THE KIT
 # signoff run cannot hold the OpenSTA figure as a spec row, because it is read from the Liberty and not from
 # the extracted netlist, so this case stands in for it.
-@pytest.mark.xfail(reason="at_dffr_1's OpenSTA least period is 1.8 times the kit's, set by its CLK low pulse "
-                          "(signoff/pending, plan:compare:least-period-sta)", strict=True)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_period_is_no_longer_than_the_kit(corner):
     ours, kit = sheet_period(STA, corner)

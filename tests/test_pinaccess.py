@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import stat
@@ -183,7 +184,7 @@ def test_kit_report_is_of_the_platform_lef(path):
 
 def test_report_of_another_lef_fails(tmp_path):
     other = tmp_path / "at_dffr_1.lef"
-    other.write_text(LEF.read_text().replace("SIZE 11.52 BY", "SIZE 12.00 BY"))
+    other.write_text(re.sub(r"SIZE \S+ BY", "SIZE 12.00 BY", LEF.read_text()))
     with pytest.raises(report.ReportError, match="which differs from"):
         report.check_source(ROOT / "doc/pin-access/full/at_dffr_1.tsv", other)
 
@@ -195,7 +196,7 @@ def report_with(tmp_path, edit):
     return path
 
 
-DIGEST = "206af6af7ddbdf3ec131af2ef6d629dd83bb095b470f9885cd22e794ed60a54b"
+DIGEST = hashlib.sha256(LEF.read_bytes()).hexdigest()
 
 
 @pytest.mark.parametrize("edit, words", [

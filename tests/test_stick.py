@@ -255,7 +255,7 @@ def test_dffr_gds(dffr_gds):
 
     boundary = db.Region(top.shapes(layout.layer(*tp.BOUNDARY))).bbox()
     assert (boundary.left, boundary.bottom) == (0, 0)
-    assert boundary.width() == 24 * 480 == 11520
+    assert boundary.width() == 19 * 480 == 9120
     assert boundary.height() == 3780
 
     pins = db.Region(top.shapes(layout.layer(*tp.METAL1_PIN)))

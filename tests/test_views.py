@@ -83,7 +83,7 @@ def test_dffr_lef(dffr_gds, tmp_path):
     assert text.startswith("# written by python -m atchain.lef")
     macro = re.search(r"^MACRO at_dffr_1\n(.*?)^END at_dffr_1$", text, re.M | re.S)[1]
     assert "  CLASS CORE ;\n" in macro
-    assert "  SIZE 11.52 BY 3.78 ;\n" in macro
+    assert "  SIZE 9.12 BY 3.78 ;\n" in macro
     assert "  SITE CoreSite ;\n" in macro
 
     blocks = pin_blocks(macro)
@@ -118,7 +118,7 @@ def test_dffr_pins_take_their_landings(dffr_gds):
              for l, b, r, t in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", metal1)]
     assert min(min(size) for size in sizes) >= 0.16
     d_pin = pin_blocks(text)["D"]
-    assert "RECT 8.42 2.495 8.71 2.705 ;" in d_pin   # the Via1 landing where D's Metal2 meets its bar
+    assert "RECT 6.98 0.535 7.24 0.885 ;" in d_pin   # the strap of the n slot that D's bar meets
 
 
 # VERILOG
