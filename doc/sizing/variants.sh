@@ -28,22 +28,26 @@ build() {
     make -C "$1" --no-print-directory -o .venv/ready -o .venv-hdl21/ready views >"$log" 2>&1 || return 1
     log=$1/compare.log
     (cd "$1" && .venv/bin/python -m atchain.compare at_dffr_1 --corners typ_1p20V_25C slow_1p08V_125C \
-        --out build/compare --command "$command") >"$log" 2>&1
+        --out build/compare --command "$command") >"$log" 2>&1 || return 1
+    log=$1/period.log
+    (cd "$1" && .venv/bin/python -m atchain.period at_dffr_1 --corners typ_1p20V_25C slow_1p08V_125C \
+        --out build/period --command "$command") >"$log" 2>&1
 }
 
 # ROWS
 row() {
     awk -F '\t' -v name="$1" -v column="$3" '
-        NR > 2 { value[$1 " " $2] = $column " " $6 }
+        FNR > 2 { value[$1 " " $2] = $column " " $6 }
         END {
             split("typ_1p20V_25C clk_q_rise,typ_1p20V_25C clk_q_fall,slow_1p08V_125C clk_q_rise," \
-                  "slow_1p08V_125C clk_q_fall,typ_1p20V_25C energy,typ_1p20V_25C clk_cap", wanted, ",")
-            for (i = 1; i <= 6; i++) {
-                if (!(wanted[i] in value)) { print "variants: no " wanted[i] " in " FILENAME > "/dev/stderr"; exit 1 }
+                  "slow_1p08V_125C clk_q_fall,typ_1p20V_25C least_period,slow_1p08V_125C least_period," \
+                  "typ_1p20V_25C reset_q,typ_1p20V_25C energy,typ_1p20V_25C clk_cap", wanted, ",")
+            for (i = 1; i <= 9; i++) {
+                if (!(wanted[i] in value)) { print "variants: no " wanted[i] > "/dev/stderr"; exit 1 }
                 cells = cells " | " value[wanted[i]]
             }
             print "| " name cells " |"
-        }' "$2/build/compare/at_dffr_1.tsv"
+        }' "$2/build/compare/at_dffr_1.tsv" "$2/build/period/at_dffr_1.tsv"
 }
 
 failed() {
@@ -53,8 +57,9 @@ failed() {
 
 status=0
 echo "$command"
-echo "| Drawing | CLK to Q rise, typ | CLK to Q fall, typ | CLK to Q rise, slow | CLK to Q fall, slow | Energy, typ | CLK capacitance, typ |"
-echo "|---|---|---|---|---|---|---|"
+echo "| Drawing | CLK to Q rise, typ | CLK to Q fall, typ | CLK to Q rise, slow | CLK to Q fall, slow |" \
+     "Least period, typ | Least period, slow | RESET_B to Q, typ | Energy, typ | CLK capacitance, typ |"
+echo "|---|---|---|---|---|---|---|---|---|---|"
 
 folder=$scratch/$commit
 copy "$folder"
