@@ -85,8 +85,8 @@ Each finding of the plan's design review has a row here with the case that fails
    * - P2
      - CLK to Q of at_dffr_1 was 239 and 222 ps against 147 and 157 ps for sg13g2_dfrbpq_1.
      - high
-     - A kit comparison ``[[spec]]`` row per cell, and at_dffr_1 resized within 24 sites. The slave's n gate now opens on CLK itself, and the master's NAND and the slave gate are wider (sizing note).
-     - The kit comparison bench in ``signoff run`` (check spec, rows ``at_dffr_1_clk_q_rise``, ``at_dffr_1_clk_q_fall`` and ``at_dffr_1_energy``, met at both corners), its cross-checks in ``tests/test_compare.py``, and the variants of the sizing note, section Results, each a patch that ``doc/sizing/variants.sh`` draws, extracts and runs on the bench again (all four and both drawings rerun at commit 6d159b9)
+     - A kit comparison ``[[spec]]`` row per cell, and at_dffr_1 redrawn in 19 sites with CLK gating both latches directly and no second clock inverter (sizing note).
+     - The kit comparison bench in ``signoff run`` (check spec, rows ``at_dffr_1_clk_q_rise``, ``at_dffr_1_clk_q_fall`` and ``at_dffr_1_energy``, met at both corners), its cross-checks in ``tests/test_compare.py``, and the variants of the sizing note, section Results, each a patch that ``doc/sizing/variants.sh`` draws, extracts and runs on the bench again (all four rerun at commit eafd2d8)
    * - C1
      - DRT-0073 stops ``pin_access`` at a pin with no point, which blanks the whole report.
      - high
@@ -120,8 +120,8 @@ Each finding of the plan's design review has a row here with the case that fails
    * - Q2
      - A loop of at_dffr_1 needs a longer clock period than one of sg13g2_dfrbpq_1, which CLK to Q and clock energy alone do not show.
      - high
-     - The least period of a loop, in a transient and in OpenSTA, as a comparison ``[[spec]]`` row per cell.
-     - spec row ``at_dffr_1_least_period`` (bench ``period``, pending as ``atchain:spec:at_dffr_1_least_period``); the OpenSTA figure in ``tests/test_least_period.py`` (pending as ``plan:compare:least-period-sta``); every figure beside the kit's in the datasheet
+     - The least period of a loop, in a transient and in OpenSTA, as a comparison ``[[spec]]`` row per cell. at_dffr_1 redrawn so that no inverter stands between CLK and either latch (sizing note), and each pulse width a table over the pin's own transition, as in the kit's Liberty, where a scalar over two slews could not fall under the 162 ps ramp of the slower one (characterisation note).
+     - spec row ``at_dffr_1_least_period`` (bench ``period``), met at both corners in ``signoff run signoff/atchain.toml``; the OpenSTA figure against the kit's and against the extracted loop in ``tests/test_least_period.py`` (the spec row that signoff refuses stands as ``plan:compare:least-period-sta``); every figure beside the kit's in the datasheet
    * - Q3
      - Hold on D falling at D and clock slews of 2.507 ns, moved 4 ps optimistic, still bracketed, and a stale Liberty named only its first stale table.
      - medium

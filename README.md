@@ -34,19 +34,19 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 ## Liberty
 
-`make` and `make check` characterise every cell at typ_1p20V_25C and slow_1p08V_125C with ngspice, and check each committed setup, hold, recovery, removal and pulse width with two copies: the committed value must pass and one 1 ps tighter must fail. A pair that does not bracket stops the build as a stale Liberty. `make characterise` then searches those points in full and writes `lib/`, and `make update` checks the new values and writes `lib/` and `verilog/` again from that check. The definitions, the benches and the run budget are in the characterisation note.
+`make` and `make check` characterise every cell at typ_1p20V_25C and slow_1p08V_125C with ngspice, and check each committed setup, hold, recovery, removal and pulse width with two copies: the committed value must pass and one 1 ps tighter must fail (a pulse width at its floor, the ramp of its own slew, has the first copy only). A pair that does not bracket stops the build as a stale Liberty. `make characterise` then searches those points in full and writes `lib/`, and `make update` checks the new values and writes `lib/` and `verilog/` again from that check. The definitions, the benches and the run budget are in the characterisation note.
 
 ## Cells
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 24 (43.55 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners. Against sg13g2_dfrbpq_1 it wins CLK to Q, clock energy, loop energy, leakage and area, and loses the least clock period of a loop (1.36 times after extraction, 1.8 times in OpenSTA), the minimum pulse widths, RESET_B to Q and CLK and D capacitance (datasheet `doc/cells/at_dffr_1.md`, `signoff/pending`) |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 19 (34.47 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners. Against sg13g2_dfrbpq_1 it wins the least clock period of a loop (0.78 and 0.76 times after extraction, 0.82 times in OpenSTA), CLK to Q, the minimum pulse widths, setup, recovery, RESET_B to Q, clock and loop energy, leakage and area. It loses CLK capacitance (2.0 times) and D capacitance (3.6 times), and its hold and removal are less negative than the kit Liberty's (datasheet `doc/cells/at_dffr_1.md`, `signoff/pending`) |
 
 The other cells of the plan, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Kit comparison
 
-`make compare` runs every cell and its nearest kit cell, both as `signoff extract` writes them, on one ngspice bench at both corners, and writes the table that the datasheets quote. `signoff run` runs the same bench as its `compare` bench, and its `[[spec]]` rows hold each cell's CLK to Q on both edges and its clock energy to at most the kit cell's. The bench and its cross-checks are in the kit comparison note.
+`make compare` runs every cell and its nearest kit cell, both as `signoff extract` writes them, on one ngspice bench at both corners, and writes the table that the datasheets quote. `signoff run` runs the same bench as its `compare` bench, and its `[[spec]]` rows hold each cell's CLK to Q on both edges and its clock energy to at most the kit cell's. `make period` finds the least clock period of a loop of two copies of each cell and a kit inverter on the extracted netlists, beside the same loop of the kit cell, and `signoff run` holds it to the kit's as the bench `period`. `make sta` finds the same loop's least period in OpenSTA with each cell's own Liberty, which `tests/test_least_period.py` holds to the kit's. The benches and their cross-checks are in the kit comparison note.
 
 ## Pin access
 

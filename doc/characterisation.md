@@ -40,6 +40,8 @@ RESET_B to Q depends on the levels of CLK and D that the RESET_B edge meets, and
 
 `tests/test_decks.py` compares each kind of deck with a deck that holds one of its copies alone, at 18.6 ps and 1 fF, at 2.507 ns and 1 fF and at 18.6 ps and 300 fF, at typ_1p20V_25C. The copy alone runs at 10 ps, or at the deck's own step where that is finer, so the comparison covers the 20 ps step of the heavy loads as well. Delays and slews must agree within 0.5 ps or 1%, and energy and capacitance within 1%. With the step of 180 and 300 fF set to 40 ps in `LOAD_GROUPS`, in a copy of commit 5f604ac, `pytest tests/test_decks.py` failed at 18.6 ps and 300 fF in both decks: the falling edge's energy in `clk_q` came out 1.4% from the copy alone, and RESET_B to Q in `control_q` 1.0% (1,109.7 against 1,098.3 ps). The heavy loads therefore keep 20 ps.
 
+On the third drawing of at_dffr_1 (commit f2df3e8) the clock deck at 18.6 ps and 300 fF misses that bound, and the case stands in `tests/test_decks.py` as an expected failure. Its rising edge's energy is 9.25 fJ in the deck and 9.13 fJ in the copy alone at 10 ps, and its falling edge's 9.46 against 9.68 fJ. The deck gives the same figures as the copy alone at the deck's own 20 ps step, so the difference is the step and not the other copies. At 5 ps the copy alone gives 9.27 and 9.77 fJ, so the internal energy at 300 fF, about 2% of the supply's energy there, has not settled to 1% even between 10 and 5 ps. These figures are from one run of each deck outside the test, on the extracted netlist of commit f2df3e8.
+
 The constraint windows are read from the 1 fF decks, which keep the constraint decks' own 10 ps step. At the flattest constraint points the crossing moves 0.05 ps per ps of offset (the sweep of hold on D falling in the section on the constraint check below), so a window that moves by 1 ps moves the value by up to 20 ps. With a 5 ps step for the 1 fF decks (the first group of `LOAD_GROUPS`, in a copy of commit 5f604ac), the command of `make characterise` at typ_1p20V_25C with `--committed` naming an empty folder put setup on D rising at a D slew of 2.507 ns and a clock slew of 18.6 ps at 854 ps, against 866 ps in `lib/`, so the windows keep the 10 ps step.
 
 ## Definitions
@@ -70,7 +72,7 @@ A pulse cannot be drawn narrower than its own full ramp, so no point is less tha
 | 0.3 ns | 501 ps |
 | 2.507 ns | 4,180 ps |
 
-At at_dffr_1's 0.3 ns and 2.507 ns points every value is this floor except RESET_B's at 0.3 ns and slow_1p08V_125C (534 ps). Before a low CLK pulse the clock stays at its rail for 0.6 ns, and D moves 0.25 ns into that time, after the rising ramp has ended. At a 2.507 ns clock slew hold on D rising is 262 ps at typ_1p20V_25C, so a D edge timed from the 50% point would be loaded by the rising edge and the copy would pass whatever its low pulse.
+In `lib/` of commit f2df3e8 every value of at_dffr_1 at 0.3 ns and 2.507 ns is this floor. Before a low CLK pulse the clock stays at its rail for 0.6 ns, and D moves 0.25 ns into that time, after the rising ramp has ended. At a 2.507 ns clock slew hold on D rising is 262 ps at typ_1p20V_25C, so a D edge timed from the 50% point would be loaded by the rising edge and the copy would pass whatever its low pulse.
 
 **Energy.** Internal energy is the supply's energy over the window of one input edge, less the cell's mean leakage over the window, and less what the supply gave the load while Q rose: C VDD times Q's rise within the window. The window runs from the start of the edge's ramp to the start of the next edge of the copy, or to the copy's end. The load's part is taken from Q's own rise rather than as C VDD^2, because a heavy load is still short of its rail when the window ends. At slow_1p08V_125C Q into 300 fF after an 18.6 ps clock edge stood at 1.0735 V at the end of its window (`make liberty` at commit f5f5ba7, deck `clk_q/0.0186ns_0.18pF`), and the missing 0.6% of C VDD^2 is about 2 fJ, some 15% of the internal energy. An input pin's own energy (`internal_power` of CLK, D and RESET_B) is taken with Q held: CLK with D equal to Q, D with CLK low, and RESET_B with Q already low.
 
@@ -84,7 +86,7 @@ Every constraint point has decks of its own, so that its verdict depends on its 
 
 Copies in one deck share its time step, so a copy's crossing moves a little with the other copies, and a limit that falls within that noise would leave the committed value loose in one run and failing in the next. The check therefore gives the committed copy an allowance past its window and the tighter copy the same allowance short of it. The allowance is 0.5 ps of crossing time, or the pair's own step where that is less: the amount by which the tighter copy crosses later than the committed one in the same deck. Where the tighter copy crosses first, or either copy does not end at its value, the allowance is 0 or 0.5 ps respectively. At a 2.5 ns D or RESET_B slew the crossing moves only 0.05 to 0.09 ps per ps of offset, and a fixed 0.5 ps there let a value up to about 9 ps from its limit bracket (hold on D falling at 2.507 ns and 2.507 ns at typ_1p20V_25C, swept 1 ps at a time from 850 to 875 ps on commit 2d42031, where every value from 856 to 875 ps bracketed). With the allowance cut to the pair's step, a value brackets only within about one step of its limit, so two values that bracket are at most 2 ps apart, and at the steep points no more than 1 ps.
 
-`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects each variant of the point on a 1 ps grid, one copy per variant and level. A range whose ends do not fail and pass is moved, at most three times. A pulse-width variant whose passing bound lies at or below another variant's failing bound, or another's found value, cannot set the point's value and ends there. A pulse-width search starts at the point's floor, and where the floor passes it is the value. A value is written only after the point's check deck has confirmed it, and where it does not, the check is repeated with the value moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 400 copies or 24 check rounds of a point.
+`make characterise` runs the same check first, and searches only the points whose pair does not bracket, or that have no committed value. The search bisects each variant of the point on a 1 ps grid, one copy per variant and level. A range whose ends do not fail and pass is moved, at most three times. A pulse-width variant whose passing bound lies at or below another variant's failing bound, or another's found value, cannot set the point's value and ends there. A pulse-width search starts at the point's floor, and where the floor passes it is the value. A removal copy runs in a deck of its own, in the search and in the check alike. Its limit is the offset at which the master resolves to the other value, and on the third drawing of at_dffr_1 the other copy of a check deck moved that edge by about a picosecond: at typ_1p20V_25C, 18.6 ps and 0.3 ns, each check round found the pair both passing or both failing, and the search gave up after 24 rounds (`make characterise` before commit 159c2e4). A value is written only after the point's check deck has confirmed it, and where it does not, the check is repeated with the value moved by 1 ps, then by a step that doubles until the verdict turns and halves after. The search stops with an error after 400 copies or 24 check rounds of a point.
 
 At a pulse-width point whose value is its floor the check deck holds only the committed copies, because a pulse 1 ps shorter cannot be drawn, and the pair counts as bracketing when they pass. A committed value under the floor is stale without a deck. A pulse width that is still a scalar, the form this characteriser wrote before, is read as missing, so `make liberty` names its three points as having no committed value and `make characterise` searches them.
 

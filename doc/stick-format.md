@@ -78,4 +78,4 @@ In at_dffr_1, `pin Q p0 t5 s0-0.18 t2 n0` runs the output 0.18 um left of its sl
 
 ## Legality
 
-After drawing, the compiler checks the rules that a stick can break and names the lines of the shapes involved: Metal1 and Metal2 width, space and area (M1.a, M1.b, M1.d, Mn.a, Mn.b, Mn.d), M1.e against the rails, GatPoly space, Cont and Via1 space, a gate contact's distance to diffusion (Cnt.e), diffusion space, and whether each device fits its row. The kit's own deck in `signoff` remains the judge of the finished cell.
+After drawing, the compiler checks the rules that a stick can break and names the lines of the shapes involved: Metal1 and Metal2 width, space and area (M1.a, M1.b, M1.d, Mn.a, Mn.b, Mn.d) and any overlap of two nets on either layer, M1.e against the rails, GatPoly space, Cont and Via1 space, a gate contact's distance to diffusion (Cnt.e), diffusion space, and whether each device fits its row. The kit's own deck in `signoff` remains the judge of the finished cell.
