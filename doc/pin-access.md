@@ -33,7 +33,7 @@ The rounds of one pin and placement depend on each other, while different pins a
 
 - Every pin and placement has its own spot in one floorplan of all of them, at its site phase and row, so each of its rounds sees the same tracks in whichever process it is asked.
 - Once it has run, the router of OpenROAD 26Q2 follows every change to the block, and it stops with map::at when an instance of a master that it has not read is made. The script therefore runs `pin_access` once with no pin connected after it reads each copy.
-- OpenROAD spends much of `pin_access` in malloc and free, so the processes run with glibc's per-thread cache raised to 65535 chunks (`GLIBC_TUNABLES=glibc.malloc.tcache_count=65535`). A `perf record` of the command of `make pin-access` at efc71de found 43% of OpenROAD's samples in glibc's malloc and free with the cache at its default, and 34% with it raised. In three pairs of runs of that command at efc71de under `taskset -c 0,1`, one with the cache raised and one with `run.MALLOC` set to the empty string, the run with it took 0.76 of the CPU time of the run without (median of the pairs, 0.75 to 0.90). Every run wrote the committed rows.
+- OpenROAD spends much of `pin_access` in malloc and free, so the processes run with glibc's per-thread cache raised to 65535 chunks (`GLIBC_TUNABLES=glibc.malloc.tcache_count=65535`). These figures are of the 24-site drawing. A `perf record` of the command of `make pin-access` at efc71de found 43% of OpenROAD's samples in glibc's malloc and free with the cache at its default, and 34% with it raised. In three pairs of runs of that command at efc71de under `taskset -c 0,1`, one with the cache raised and one with `run.MALLOC` set to the empty string, the run with it took 0.76 of the CPU time of the run without (median of the pairs, 0.75 to 0.90). Every run wrote the rows committed at efc71de.
 
 ## Judgement
 
@@ -45,11 +45,11 @@ The report fails:
 
 ## Figures
 
-Figures come from the committed reports, which `make pin-access`, `make pin-access-full` and `make pin-access-kit` wrote at efc71de. Points and tracks are the fewest over the placements of the run.
+Figures come from the committed reports. Those of at_dffr_1 were committed with its 19-site drawing at f2df3e8, and those of the kit's cells at efc71de. Points and tracks are the fewest over the placements of the run.
 
-Each report names on its second line the LEF that held its cell and that file's sha256, for example `# cell LEF build/lef/at_dffr_1.lef, sha256 206af6af...`. CI does not rerun the full sweep or the kit's rows, so the pin-access tests fail when `lef/at_dffr_1.lef` differs from the LEF named by the committed CI or full report, and when the platform's cell LEF differs from the one named by the kit's reports. A change to the LEF therefore needs `make pin-access-full` as well as `make update`.
+Each report names on its second line the LEF that held its cell and that file's sha256, for example `# cell LEF build/lef/at_dffr_1.lef, sha256 f160ae7d...`. CI does not rerun the full sweep or the kit's rows, so the pin-access tests fail when `lef/at_dffr_1.lef` differs from the LEF named by the committed CI or full report, and when the platform's cell LEF differs from the one named by the kit's reports. A change to the LEF therefore needs `make pin-access-full` as well as `make update`.
 
-at_dffr_1 is 24 sites wide in its second drawing. Every pin has two points on tracks at every one of the 112 placements.
+at_dffr_1 is 19 sites (9.12 um) wide. Every pin has two points on tracks at every one of the 112 placements.
 
 | Cell | Pin | Fewest points, 28 placements | Fewest tracks, 28 placements | Fewest points, 112 placements | Fewest tracks, 112 placements |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ at_dffr_1 is 24 sites wide in its second drawing. Every pin has two points on tr
 | at_dffr_1 | RESET_B | 2 | 2 | 2 | 2 |
 | at_dffr_1 | Q | 2 | 1 | 2 | 1 |
 
-Q has a second track at 20 of the 28 placements and at 80 of the 112. It is the output strap at the cell's left edge with a stub on t6 that ends short of the Metal2 link of m on slot 2.
+Q has a second track at 20 of the 28 placements and at 80 of the 112.
 
 The kit's flip-flops at the same 28 placements (rows in `doc/pin-access/kit/`) have an access point for every pin, but many of those points are off the Metal2 tracks.
 
@@ -77,18 +77,29 @@ The kit's flip-flops at the same 28 placements (rows in `doc/pin-access/kit/`) h
 
 ## Run time
 
-The times below are of the command of `make pin-access` on at_dffr_1 alone, five runs of each commit in turn under `taskset -c 0,1` after one run that was not counted, each timed as a whole process. Other work ran on the machine's other cores meanwhile.
+With the 19-site drawing, the report takes about 50 s on two cores. At ccbab7e we ran `make pin-access` three times and `make pin-access-full` once, each under `taskset -c 6,7` and timed as a whole process with `/usr/bin/time`. No run was left out. The stamp `build/doc/pin-access/judged` was removed before each run of `make pin-access`, so that make ran the report again, and the LEF was already built. Other work was free to run on the machine's other cores.
+
+| Command | Runs | Pins and placements | pin_access calls | Median | Range | CPU, median |
+|---|---|---|---|---|---|---|
+| `make pin-access` | 3 | 112 | 240 | 48.6 s | 48.5 to 53.7 s | 96.9 s |
+| `make pin-access-full` | 1 | 448 | 960 | 174.9 s | one run | 349.4 s |
+
+Each run used two OpenROAD processes and wrote the committed rows of `doc/pin-access/` or `doc/pin-access/full/` byte for byte. `make pin-access-kit` and `make pin-access-probes` were not run again.
+
+### How the rounds came to run this way
+
+The times below are of the 24-site drawing, from the command of `make pin-access` on at_dffr_1 alone, five runs of each commit in turn under `taskset -c 0,1` after one run that was not counted, each timed as a whole process. Other work ran on the machine's other cores meanwhile.
 
 | Commit | How the rounds ran | Minimum | Median | Maximum | CPU, median |
 |---|---|---|---|---|---|
 | 2d42031 | a round at a time, in floorplans of 16 pins and placements | 71.7 s | 80.5 s | 95.8 s | 128 s |
 | c9b8e63 | whole pins and placements in 2 OpenROAD processes | 47.3 s | 53.2 s | 55.6 s | 106 s |
 
-Taken pair by pair, c9b8e63 needed 0.65 of the time of 2d42031 (median of the five pairs). The rows of every run equal `doc/pin-access/at_dffr_1.tsv` byte for byte. One run each of `make pin-access-full` (189 s) and `make pin-access-kit` (266 s) at c9b8e63 wrote the committed rows of `doc/pin-access/full/` and `doc/pin-access/kit/` byte for byte too. At efc71de, which added the LEF line, one run each of `make pin-access` (43 s), `make pin-access-full` (162 s) and `make pin-access-kit` (217 s) under `taskset -c 0,1` wrote the committed reports byte for byte.
+Taken pair by pair, c9b8e63 needed 0.65 of the time of 2d42031 (median of the five pairs). The rows of every run equal the report then committed, byte for byte. One run each of `make pin-access-full` (189 s) and `make pin-access-kit` (266 s) at c9b8e63 wrote the rows then committed in `doc/pin-access/full/` and `doc/pin-access/kit/` byte for byte too. At efc71de, which added the LEF line, one run each of `make pin-access` (43 s), `make pin-access-full` (162 s) and `make pin-access-kit` (217 s) under `taskset -c 0,1` wrote the reports committed there byte for byte. The kit's reports are still those of efc71de.
 
 In the runs of 2d42031 a round began only when every floorplan of the last one had ended. Its third round was one floorplan of the eight Q placements with a single track, which took 26 s on one core while the other had nothing to do.
 
-Nearly all of the time is in `pin_access` itself. We added readings of the process's CPU time (from `/proc/self/stat`, in 10 ms ticks) around each `pin_access` call of a scratch copy of `access.tcl` at efc71de. That edit is not committed, so the table can only be made again with the same edit. One run of the command of `make pin-access` with it under `taskset -c 0,1` (40 s, 80 CPU-seconds) wrote the committed rows, and its calls took these CPU times:
+Nearly all of the time is in `pin_access` itself. We added readings of the process's CPU time (from `/proc/self/stat`, in 10 ms ticks) around each `pin_access` call of a scratch copy of `access.tcl` at efc71de, with the 24-site drawing. That edit is not committed, so the table can only be made again with the same edit, and it was not repeated for the 19-site drawing. One run of the command of `make pin-access` with it under `taskset -c 0,1` (40 s, 80 CPU-seconds) wrote the rows committed at efc71de, and its calls took these CPU times:
 
 | Pin | Answer | Calls | CPU | Per call |
 |---|---|---|---|---|
@@ -98,13 +109,13 @@ Nearly all of the time is in `pin_access` itself. We added readings of the proce
 | Q | a point | 64 | 6.0 s | 0.09 s |
 | Q | none | 8 | 21.4 s | 2.68 s |
 
-The 240 calls that read each new copy took 1.4 s in all, about 6 ms each. A call that finds nothing tries every kind of point and every via before it gives up. Q needs such a call at each of its eight placements with one track, to show that no other track is left, and those eight calls are over a quarter of the time (21.4 of 77.8 s). Because the wall time on two cores is about half the CPU time of the calls, 30 s per cell needs a cell's calls to take about 60 CPU-seconds, where the whole runs of at_dffr_1 above took 106 CPU-seconds (median).
+The 240 calls that read each new copy took 1.4 s in all, about 6 ms each. A call that finds nothing tries every kind of point and every via before it gives up. Q needs such a call at each of its eight placements with one track, to show that no other track is left, and those eight calls were over a quarter of the time (21.4 of 77.8 s). The 19-site drawing has the same count, because its Q also has one track at eight of the 28 placements, and its report also makes 240 calls. Because the wall time on two cores is about half the CPU time of the calls, 30 s per cell needs a cell's calls to take about 60 CPU-seconds. The runs of the 24-site drawing at c9b8e63 took 106 CPU-seconds (median), and those of the 19-site drawing at ccbab7e took 96.9.
 
 ## Drawing for access
 
-The first at_dffr_1 ran its input pins as long Metal1 wires crossed by Metal2 links. The report at efc71de, run on the LEF of that drawing (`lef/at_dffr_1.lef` of a6b3512) with `python -m atchain.pinaccess at_dffr_1 --lef LEF --full` (958 s under `taskset -c 0,1`), finds no access point at all for CLK or D at 64 of the 112 placements, 32 each, and CLK, D and RESET_B have two points on tracks at none of them.
+The first at_dffr_1, 21 sites wide, ran its input pins as long Metal1 wires crossed by Metal2 links. The report at efc71de, run on the LEF of that drawing (`lef/at_dffr_1.lef` of a6b3512) with `python -m atchain.pinaccess at_dffr_1 --lef LEF --full` (958 s under `taskset -c 0,1`), finds no access point at all for CLK or D at 64 of the 112 placements, 32 each, and CLK, D and RESET_B have two points on tracks at none of them.
 
-The redrawn cell follows rules found with probe cells of one pin. Those probes were not kept, so `make pin-access-probes` draws such probes again (`atchain/pinaccess/probes.py`) and runs them at the 28 placements of the CI report. Each probe is 4.32 um wide. It has a Metal1 bar 0.16 um high on t4 of at_dffr_1, Metal1 wires on t3 and t5 across the cell, and the Metal2 links of its kind, 0.2 um wide and from 0.485 um to 3.295 um as in at_dffr_1. Every value is drawn at six offsets 0.01 um apart, which span the 0.06 um between site phases, and it passes when every offset has two tracks at every placement. The run at efc71de (367 s under `taskset -c 0,1`) gave these rules:
+Every later drawing follows rules found with probe cells of one pin. Those probes were not kept, so `make pin-access-probes` draws such probes again (`atchain/pinaccess/probes.py`) and runs them at the 28 placements of the CI report. Each probe is 4.32 um wide. It has a Metal1 bar 0.16 um high at y = 1.86 um and Metal1 wires across the cell at 1.49 and 2.23 um, which are t4, t3 and t5 of the 24-site drawing and lie 0.01 um below those of the 19-site one. It also has the Metal2 links of its kind, 0.2 um wide and from 0.485 um to 3.295 um as in at_dffr_1. Every value is drawn at six offsets 0.01 um apart, which span the 0.06 um between site phases, and it passes when every offset has two tracks at every placement. The run at efc71de (367 s under `taskset -c 0,1`) gave these rules:
 
 | Probe | Value | Passes from | The value below |
 |---|---|---|---|
@@ -115,11 +126,30 @@ The redrawn cell follows rules found with probe cells of one pin. Those probes w
 
 A link across the bar's track therefore costs the bar about 0.4 um beside the link, and the rest must still be a bar of 0.56 um. `test_drawing_rule_figures` runs each of the four figures and the value below it at an offset where the lower value fails, so a change of OpenROAD that moves a rule fails CI.
 
-The first redrawn at_dffr_1 spread the two RESET_B gates over two empty columns and ran D and CLK over the columns before its clock inverters. The second drawing (see the sizing note) moved the clock inverters, so its pins sit as follows. The distances are from `lef/at_dffr_1.lef` at efc71de.
+### The 19-site drawing
 
-- CLK runs on t5 from its two gate contacts over the two empty columns after the CLK inverter. It continues 1.355 um past the Metal2 link of clkn and ends 0.485 um short of the next link across t5.
-- RESET_B runs on t4 between its two gates, over one empty column, where the Metal2 links across t4 are 1.84 um apart. The poly jumper that lifts clkn from t2 to t5 crosses under it without a Metal2 link.
-- D runs on t6 from its n-side link over the empty column before the clkp inverter, and turns down to t5 at its end, so that it has a second bar below the first.
-- Q adds a stub on t6 to its edge strap.
+The 19-site drawing is the stick as it stands since f2df3e8, which rebuilt its views. Every pin is Metal1, and each finds its two tracks between or beside the Metal2 links that cross it. No pin has Metal2 of its own, where D of the 24-site drawing reached its n strap through a Metal2 link. Column k lies at x = 0.225 + 0.51k um and slot k at 0.48 + 0.51k um, and tracks t2 to t6 are at 1.16, 1.50, 1.87, 2.24 and 2.61 um. The shapes and links below are from `lef/at_dffr_1.lef` and `cells/at_dffr_1.stick` at ccbab7e.
 
-With the CLK bar ended at its second gate contact, its usable part lies between the Metal2 links of sx and clkn, which are 1.33 um apart, under the 1.45 um of the rules. CLK then has one point at many placements. The planted fault pin_off_track is that change. With it, the command of the fault in the sign-off configuration prints twelve miss lines for CLK and the share line and fails, at c9b8e63 in 58 s and at 2d42031 in 98 s, one run each under `taskset -c 0,1`. At efc71de, in a copy of the tree with the patch applied, it prints the same lines in 44 s.
+| Pin | Metal1 | Metal2 links across it | Room for two tracks |
+|---|---|---|---|
+| CLK | a bar on t5 from the gate contact of column 5 through that of column 9 to that of column 16 (x = 2.645 to 8.515 um) | sx at slot 5, clkn at slot 9, m at slot 12, mx at slot 15 | 1.84 um between the links of sx and clkn |
+| RESET_B | a bar on t4 between the gate contacts of columns 8 and 11 (x = 4.175 to 5.965 um) | clkn at slot 9 | one track in each 0.795 um beside clkn's link |
+| D | a bar on t2 from the n strap of slot 13 to a vertical 0.3 um right of slot 16 (x = 7.03 to 9.02 um), the vertical up to t6, and t6 back to the p strap of slot 16 | mx at slot 14, on t2 | 1.30 um of t2 right of mx's link, and the vertical |
+| Q | the vertical 0.18 um left of slot 0 between the straps of slot 0, with a stub on t6 to x = 1.175 um | none | the vertical and the stub |
+
+To see where the tracks land, we ran a scratch script (not committed) that calls the report's search on this LEF at the 28 placements of the CI report and prints every point it finds, once, under `taskset -c 6,7`.
+
+- The links of sx and clkn are 1.84 um apart, over the 1.45 um that a bar under two links needs. Both of CLK's tracks lie in that stretch at 23 of the 28 placements, and at the other five the second lies in the 1.33 um between the links of clkn and m.
+- clkn's link crosses RESET_B midway between its gates. Neither side is long enough for two tracks by the rules, but each holds one. One track lies on each side at 26 of the placements, and both lie left of the link at N/0/0 and FS/0/0.
+- D turns up 0.3 um right of its edge slot, so that the Metal2 of mx at slot 14 leaves it 1.30 um of t2, more than the 0.40 um gap and 0.56 um bar of the rules. The link of mx at slot 15 starts 0.485 um above the t2 bar and crosses no part of D.
+- Q is the edge strap with a stub on t6, as in the 24-site drawing. The nearest Metal2 link, m's at slot 4, lies 1.245 um right of the stub's end. At the eight placements where Q has one track, the only point that OpenROAD finds on the stub lies off the tracks.
+
+### Fault pin_off_track
+
+The planted fault (`tests/faults/pin_off_track.patch` at 6f08987) keeps as the CLK pin only a 0.72 um bar from column 8 to the gate contact of column 9 (x = 4.225 to 4.945 um), whose right end lies 0.025 um short of clkn's link, and leaves the rest of CLK as plain Metal1. That is far below the 0.40 um gap of the rules.
+
+We copied the worktree at ccbab7e, without `build/` and `.git`, to a scratch folder, applied the patch with `patch -p1`, linked in the worktree's two venvs and ran `make build/lef/at_dffr_1.lef` there. The fault's command from `signoff/atchain.toml` then ran once under `taskset -c 6,7`:
+
+    .venv/bin/python -m atchain.pinaccess at_dffr_1 --lef build/lef/at_dffr_1.lef --out build/fault/pin-access --work build/fault/pin-access/run --misses doc/pin-access-misses.tsv
+
+It printed 24 miss lines for CLK, one for each placement where CLK had a single point on a track, then the share line (3 of 4 signal pins) and FAIL, and exited with status 1 after 59 s (59.4 s and 118.6 CPU-seconds by `/usr/bin/time`, 264 `pin_access` calls). CLK kept two tracks at N/0/0, FN/2/0, FS/0/0 and S/2/0, and the other pins kept their figures. `signoff run` was not run on the fault.
