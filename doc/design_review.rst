@@ -141,7 +141,7 @@ Each finding of the plan's design review has a row here with the case that fails
 CI time on two cores
 --------------------
 
-The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit f5f5ba7 beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1, 24 sites) characterised at two corners and compared with sg13g2_dfrbpq_1. The Debian packages were already installed, so their stage took no time. The run passed in 389 s with ``SIGNOFF OPEN``, open on routed only. The last column gives the median and range of three runs of the stage's own command in the same clone, each pinned to the same two cores.
+The plan's budget is 54 minutes for the whole of CI at release 0.3, within a limit of 60. The figures below come from one run of ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 56cbb87 beside the shared folders, so that the lock check ran too, with the library at one cell (at_dffr_1 in its 19-site drawing) characterised at two corners and compared with sg13g2_dfrbpq_1. The Debian packages were already installed, so their stage took no time. The run passed in 404 s with ``SIGNOFF OPEN``, open on routed only, and pytest gave 640 passed and 1 expected failure. The last column gives the median and range of three runs of the stage's own command at commit f5f5ba7, on the 24-site drawing, each pinned to the same two cores, and of ``make pin-access`` at commit ccbab7e on the 19-site one.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      - Three runs
    * - Debian packages and venvs
      - 3 min
-     - 25 s
+     - 28 s
      -
    * - netlists, rule table, layouts, LEF, extraction
      - 2 min
@@ -160,16 +160,16 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      -
    * - characterisation
      - 10 min
-     - 98 s (``make liberty``, with the kit comparison bench and the Verilog and datasheet)
-     - 88 s (87 to 89) for ``python -m atchain.characterise at_dffr_1``, 175 CPU-seconds
+     - 111 s (``make liberty``, with the kit comparison bench, the loop benches and the Verilog and datasheet); the characteriser alone 81 s and 160 CPU-seconds
+     - 88 s (87 to 89) for ``python -m atchain.characterise at_dffr_1``, 175 CPU-seconds, at f5f5ba7
    * - pytest
      - 2 min
-     - 68 s
-     - 70 s (70 to 71) for ``make test``
+     - 62 s
+     - 70 s (70 to 71) for ``make test`` at f5f5ba7
    * - pin-access report, 28 placements per cell
      - 5 min
-     - 48 s
-     - 49 s (45 to 54) for ``make pin-access``
+     - 46 s
+     - 48.6 s (48.5 to 53.7) for ``make pin-access`` at ccbab7e
    * - routed block
      - 10 min
      - not built yet
@@ -180,26 +180,26 @@ The plan's budget is 54 minutes for the whole of CI at release 0.3, within a lim
      -
    * - signoff atchain, with its faults
      - 13 min
-     - 147 s, of which the ``pin_off_track`` fault 108 s
-     - 136 s (134 to 166) for ``make signoff``
+     - 154 s, of which the ``pin_off_track`` fault 105 s
+     - 136 s (134 to 166) for ``make signoff`` at f5f5ba7
    * - signoff testchip
      - 8 min
      - not built yet
      -
    * - total
      - 54 min
-     - 389 s
+     - 404 s
      -
 
-The same command on commit 2d42031, before the decks were split and the pin-access report ran its pins through whole, took 1,057 s, of which ``make liberty`` 193 s, pytest 603 s and the pin-access report 68 s.
+The same command took 389 s at commit f5f5ba7 on the 24-site drawing, and 1,057 s at commit 2d42031, before the decks were split and the pin-access report ran its pins through whole.
 
-pytest now meets its 2 minutes. It runs on every core (``pytest -n``), and the test of C4 takes one point of each kind and edge from nothing instead of the whole library (Q1). The characterisation and pin-access stages still miss their budgets for ten cells, and stand in ``signoff/pending`` as ``plan:budget:characterise`` and ``plan:budget:pin-access``. The pin-access report now takes 49 s for at_dffr_1's four pins, about 10 minutes for the plan's ten cells (about 49 signal pins) against 5. Its time is OpenROAD's ``pin_access`` itself, and a quarter of it is the eight calls that prove that Q has no second track. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
+The characterisation and pin-access stages still miss their budgets for ten cells, and stand in ``signoff/pending`` as ``plan:budget:characterise`` and ``plan:budget:pin-access``. The pin-access report takes about 47 s for at_dffr_1's four pins, about 10 minutes for the plan's ten cells (about 49 signal pins) against 5. Its time is OpenROAD's ``pin_access`` itself. The ``pin_off_track`` fault re-runs the report on at_dffr_1 alone, so its cost does not grow with the library.
 
 The projection of the whole CI at ten cells, three corners, the block and the chip is in the characterisation note, section Projected CI. It comes to about 79 minutes against the cap of 60.
 
 Characterisation on two cores
 -----------------------------
 
-``make liberty`` in the CI run above spent 173 CPU-seconds of ngspice on at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C (84 and 89, from the run folders' logs), in 230 ngspice processes and 630 copies, against the plan's 50 a cell and corner. At commit 6d7864e, on the first drawing with one deck per table, ``taskset -c 0,1 make liberty`` took 200 s and 372 CPU-seconds in all, in 30 processes and 688 copies, as the characterisation note of that commit records. The breakdown per deck, and what sets the floor, is in the characterisation note. Projected to ten cells at three corners it is about 30 minutes on two cores against 10, and the miss stands as ``plan:budget:characterise``.
+``make liberty`` in the CI run above spent 160 CPU-seconds of ngspice on the 19-site at_dffr_1 at typ_1p20V_25C and slow_1p08V_125C (80 and 81, from the run folders' logs), in 260 ngspice processes and 650 copies, against the plan's 50 a cell and corner. On the 24-site drawing, in the CI run at commit f5f5ba7, it spent 173 CPU-seconds in 230 processes and 630 copies. At commit 6d7864e, on the first drawing with one deck per table, ``taskset -c 0,1 make liberty`` took 200 s and 372 CPU-seconds in all, in 30 processes and 688 copies, as the characterisation note of that commit records. The breakdown per deck, and what sets the floor, is in the characterisation note. Projected to ten cells at three corners it is about 30 minutes on two cores against 10, and the miss stands as ``plan:budget:characterise``.
 
 The command of ``make characterise`` with ``--committed`` naming an empty folder, at commit 64fc7d9, both corners side by side under ``taskset -c 4,5``, searched every constraint point from nothing in 408 s, with 1,590 ngspice processes, 2,409 copies and 811 CPU-seconds. At each corner 13 of the 57 values came out other than those in ``lib/``, each by 1 ps but slow_1p08V_125C's hold on D rising at 2.507 ns and 2.507 ns, by 2 ps, all within the band that the check accepts (see the characterisation note, section Constraint check and search). ``lib/`` keeps the values of the search that started from the committed ones. This run is not part of CI.
