@@ -41,9 +41,9 @@ Every ratio is ours over the kit's.
 
 The pin capacitance follows the definition of the characterisation note, so our figures agree with our Liberty. The leakage states are set by a transient and solved as operating points from its node voltages (`.nodeset`), because a node that a state leaves floating drifts for microseconds. The two Q-steady energies are printed as well (`energy_q_low_fj` and `energy_q_high_fj` under `signoff`), and so are both clock levels of RESET_B to Q (`reset_q_clk_low_ps` and `reset_q_clk_high_ps`).
 
-In `reset.sp` two copies load a 1 at the clock edge of 2 ns with D high, and one of them takes CLK low again at 4 ns. RESET_B falls at 6 ns in both, and `reset_q` is the slower of the two, because which clock level is slower depends on the cell, the corner and the slew (the characterisation note). D stays high, equal to Q. The Liberty takes the slowest of four side states, D low as well, so the bench's figure is not the Liberty's `cell_fall`. For at_dffr_1 at typ_1p20V_25C, 18.6 ps and 1 fF, the typical Liberty holds 356.1 ps, the side state with CLK and D low, where the bench at 1 fF gives 341.7 ps (the cross-checks below).
+In `reset.sp` two copies load a 1 at the clock edge of 2 ns with D high, and one of them takes CLK low again at 4 ns. RESET_B falls at 6 ns in both, and `reset_q` is the slower of the two, because which clock level is slower depends on the cell, the corner and the slew (the characterisation note). D stays high, equal to Q. The Liberty takes the slowest of four side states, D low as well, so the bench's figure is not the Liberty's `cell_fall`. For at_dffr_1 at typ_1p20V_25C, 18.6 ps and 1 fF, the typical Liberty of commit f2df3e8 holds 83.1 ps, which is the side state with CLK and D low, where the bench at 1 fF gives 78.1 ps (the cross-checks below).
 
-The third copy of `reset.sp` starts with RESET_B asserted and Q low, and RESET_B is released at 2 ns and asserted again at 4 ns, with CLK and D low. Its edges fall on the other copies' clock edges, and RESET_B to Q came out the same to ngspice's last printed digit when each of the four reset decks of commit 7e50551 was run again without this copy. The control pin, its asserted level and the value it forces come from the cell table, so the deck also serves a cell with an active-high clear, or with a preset, where Q is timed as it rises.
+The third copy of `reset.sp` starts with RESET_B asserted and Q low, and RESET_B is released at 2 ns and asserted again at 4 ns, with CLK and D low. Its edges fall on the other copies' clock edges, and RESET_B to Q came out the same to ngspice's last printed digit when each of the four reset decks of commit 7e50551 was run again without this copy. The same held for the four reset decks that `make compare` wrote at commit ccbab7e. The control pin, its asserted level and the value it forces come from the cell table, so the deck also serves a cell with an active-high clear, or with a preset, where Q is timed as it rises.
 
 Before it takes a figure, the bench requires Q to be within 2% of its rail ahead of each measured edge and at the end, and within 10% of its rail wherever it is held. A failed or garbled measure, an ngspice error or crash, a missing netlist and a figure that is not positive each stop the bench with a message and a non-zero exit.
 
@@ -55,77 +55,100 @@ The table is the datasheet's input. Its first line is `# written by make compare
 
 `signoff run` runs the same code as the bench `compare` (`--signoff`), once per corner, with signoff's header and our netlist. Its `[[spec]]` rows hold each CLK to Q ratio and the energy ratio of at_dffr_1 to at most 1.0 at both corners. RESET_B to Q and the RESET_B capacitance are printed (`reset_q_ps`, `kit_reset_q_ps` and `reset_q_ratio`, and the same for `reset_cap`), but no `[[spec]]` row holds them.
 
-The times below are the median of three runs of each command under `taskset -c 0,1` at commit 6d159b9, with the views already built.
+The times below are the median of three runs of each command under `taskset -c 4,5` at commit ccbab7e, with the views already built. `build/compare` was removed before each run of `make compare`.
 
 | Run | Time on 2 cores | Range |
 |---|---|---|
-| `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1` | 0.9 s | 0.9 to 1.0 s |
-| `make compare`, at_dffr_1 and sg13g2_dfrbpq_1 at both corners (12 processes) | 10.4 s | 9.8 to 10.7 s |
-| `signoff run signoff/atchain.toml --only spec` | 13.0 s | 11.3 to 15.1 s |
+| `signoff extract signoff/atchain.toml sg13g2_dfrbpq_1` | 0.95 s | 0.92 to 1.20 s |
+| `make compare`, at_dffr_1 and sg13g2_dfrbpq_1 at both corners (16 processes) | 11.9 s | 11.7 to 12.0 s |
+| `signoff run signoff/atchain.toml --only spec`, with the bench `period` | 27.3 s | 26.7 to 28.2 s |
 
-Those runs had no reset deck. `make compare` was then timed on one core (`taskset -c 3`), three runs each, with other jobs on the machine. It took 18 to 19 s at commit 824b226 and 21 to 22 s with the reset deck at commit 7e50551. The four reset decks took 3.7 of the run's 21.0 ngspice CPU-seconds. The two-core times were not measured again.
+In the last run of `make compare` the four reset decks took 3.6 of the 20.0 ngspice CPU-seconds, as the `cpu time` lines of the run folders' logs give them.
 
 ## Results
 
-From `make compare` at commit 7e50551, on the second drawing of at_dffr_1 (the sizing note gives the first). The rows other than RESET_B's are the same as in `make compare` at commits 6d159b9 and 824b226, which had no reset deck.
+From `make compare` at commit ccbab7e, on the 19-site drawing of at_dffr_1.
 
 | Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
 |---|---|---|---|---|
-| CLK to Q, Q rising | typ_1p20V_25C | 132.8 ps | 150.3 ps | 0.884 |
-| CLK to Q, Q falling | typ_1p20V_25C | 128.0 ps | 160.4 ps | 0.798 |
-| RESET_B to Q, Q falling | typ_1p20V_25C | 376.3 ps | 226.4 ps | 1.663 |
-| energy per cycle, Q steady | typ_1p20V_25C | 16.93 fJ | 21.91 fJ | 0.773 |
-| CLK capacitance | typ_1p20V_25C | 4.59 fF | 3.29 fF | 1.396 |
-| D capacitance | typ_1p20V_25C | 6.95 fF | 2.02 fF | 3.445 |
-| RESET_B capacitance | typ_1p20V_25C | 3.13 fF | 5.73 fF | 0.547 |
-| leakage | typ_1p20V_25C | 0.249 nW | 0.412 nW | 0.603 |
-| CLK to Q, Q rising | slow_1p08V_125C | 218.7 ps | 237.0 ps | 0.923 |
-| CLK to Q, Q falling | slow_1p08V_125C | 202.5 ps | 256.1 ps | 0.791 |
-| RESET_B to Q, Q falling | slow_1p08V_125C | 614.1 ps | 362.9 ps | 1.692 |
-| energy per cycle, Q steady | slow_1p08V_125C | 13.79 fJ | 17.72 fJ | 0.778 |
-| CLK capacitance | slow_1p08V_125C | 4.49 fF | 3.19 fF | 1.409 |
-| D capacitance | slow_1p08V_125C | 6.86 fF | 1.96 fF | 3.498 |
-| RESET_B capacitance | slow_1p08V_125C | 3.03 fF | 5.58 fF | 0.543 |
-| leakage | slow_1p08V_125C | 1.487 nW | 2.316 nW | 0.642 |
+| CLK to Q, Q rising | typ_1p20V_25C | 98.0 ps | 150.3 ps | 0.652 |
+| CLK to Q, Q falling | typ_1p20V_25C | 120.3 ps | 160.4 ps | 0.750 |
+| RESET_B to Q, Q falling | typ_1p20V_25C | 99.0 ps | 226.4 ps | 0.437 |
+| energy per cycle, Q steady | typ_1p20V_25C | 8.20 fJ | 21.91 fJ | 0.374 |
+| CLK capacitance | typ_1p20V_25C | 6.66 fF | 3.29 fF | 2.024 |
+| D capacitance | typ_1p20V_25C | 7.24 fF | 2.02 fF | 3.588 |
+| RESET_B capacitance | typ_1p20V_25C | 3.64 fF | 5.73 fF | 0.634 |
+| leakage | typ_1p20V_25C | 0.207 nW | 0.412 nW | 0.502 |
+| CLK to Q, Q rising | slow_1p08V_125C | 158.0 ps | 237.0 ps | 0.667 |
+| CLK to Q, Q falling | slow_1p08V_125C | 190.6 ps | 256.1 ps | 0.744 |
+| RESET_B to Q, Q falling | slow_1p08V_125C | 154.1 ps | 362.9 ps | 0.425 |
+| energy per cycle, Q steady | slow_1p08V_125C | 6.84 fJ | 17.72 fJ | 0.386 |
+| CLK capacitance | slow_1p08V_125C | 6.53 fF | 3.19 fF | 2.047 |
+| D capacitance | slow_1p08V_125C | 7.13 fF | 1.96 fF | 3.636 |
+| RESET_B capacitance | slow_1p08V_125C | 3.51 fF | 5.58 fF | 0.628 |
+| leakage | slow_1p08V_125C | 1.242 nW | 2.316 nW | 0.536 |
 
-The clock level sets RESET_B to Q differently in the two cells. In the same run at_dffr_1 was slower with CLK low (376.3 ps against 250.3 ps with CLK high at typ_1p20V_25C, 614.1 against 401.4 ps at slow_1p08V_125C), and sg13g2_dfrbpq_1 with CLK high (226.4 against 203.6 ps, and 362.9 against 330.6 ps).
+The clock level sets RESET_B to Q differently in the two cells. In the same run at_dffr_1 was slower with CLK low (99.0 ps against 94.9 ps with CLK high at typ_1p20V_25C, 154.1 against 148.2 ps at slow_1p08V_125C), and sg13g2_dfrbpq_1 with CLK high (226.4 against 203.6 ps, and 362.9 against 330.6 ps). These are `reset_q_clk_low_ps` and `reset_q_clk_high_ps` under `signoff run`, which gave the same values.
 
-The three `[[spec]]` rows were met at both corners in each of the three `signoff run` runs at commit 6d159b9, and their worst ratios (0.923, 0.798 and 0.778) are those of the table. Design review P2 quotes figures of the first drawing from a bench outside the project. That bench cannot be rerun, so its figures are not compared with ours.
+On the second drawing (`make compare` at commit 7e50551) RESET_B to Q was 376.3 and 614.1 ps and the energy 16.93 and 13.79 fJ, with a CLK capacitance of 4.59 and 4.49 fF. In the new drawing the cell's own inverter charges clkn alone, and CLK gates four latch devices besides that inverter, 2.86 um of gate in all (the netlist that `make views` extracted at commit ccbab7e).
+
+The four `[[spec]]` rows, the least period among them (section Least period of a loop), were met at both corners in each of the three `signoff run` runs above. Their worst ratios (0.667, 0.750, 0.386 and 0.780) are those of the tables. Design review P2 quotes figures of the first drawing from a bench outside the project. That bench cannot be rerun, so its figures are not compared with ours.
+
+## Least period of a loop
+
+The bench above times each cell alone, so we also time a loop whose clock period the cell sets. Two copies of the cell share one clock. The first Q drives the second D, and the second Q drives the first D through the kit's sg13g2_inv_1, so from reset the pair counts 00, 10, 11, 01. Each Q is loaded only by the pin that it drives. The loop of sg13g2_dfrbpq_1 is built the same way.
+
+- `make period` (`atchain/period.py`, deck `benches/compare/loop.sp`) runs the loop in ngspice on the extracted netlists, with an 18.6 ps clock slew, for eight rising edges. Both Q are sampled at the start of each rising clock ramp and one period after the last edge. The loop passes when at every sample both Q are within 10% of the swing of the rail that the count expects. The search runs from 100 to 2000 ps on a 2 ps grid, starting at 1000 ps, and ends when a passing and a failing period lie one step apart. A period that passes below one that fails is never taken. The loop energy is the supply energy per cycle over eight cycles at 1000 ps, where the loop must count. Under `signoff run` the same code is the bench `period`, and the row `at_dffr_1_least_period` holds its ratio to at most 1.0.
+- `make sta` (`atchain/sta.py`) times the same loop in OpenSTA with each cell's own Liberty (ours from `lib/`, the kit's and the inverter's from the PDK) and 18.6 ps on the clock. It bisects on whole picoseconds for the shortest period at which no setup, hold, pulse-width or period check is violated, and names the check that fails 1 ps below it. The clock port is given the clock's transition as well, because OpenSTA 3.1.0 reads a pulse-width table at the pin's graph slew, which `set_clock_transition` leaves at zero. `signoff run` refused this loop as a `[[spec]]` row at commit a40a147, because such a bench must read the extracted netlist and the loop reads the Liberty alone. `tests/test_least_period.py` holds its period to at most the kit's instead.
+
+From `make period` and `make sta` at commit ccbab7e:
+
+| Figure | Corner | at_dffr_1 | sg13g2_dfrbpq_1 | Ratio |
+|---|---|---|---|---|
+| least period, extracted loop | typ_1p20V_25C | 262.0 ps | 336.0 ps | 0.780 |
+| least period, OpenSTA | typ_1p20V_25C | 243.0 ps | 298.0 ps | 0.815 |
+| loop energy per cycle | typ_1p20V_25C | 38.50 fJ | 77.29 fJ | 0.498 |
+| least period, extracted loop | slow_1p08V_125C | 418.0 ps | 550.0 ps | 0.760 |
+| least period, OpenSTA | slow_1p08V_125C | 392.0 ps | 478.0 ps | 0.820 |
+| loop energy per cycle | slow_1p08V_125C | 31.58 fJ | 62.30 fJ | 0.507 |
+
+Every OpenSTA period, ours and the kit's, is set by setup of the first flip-flop's D. `make sta` read the committed Liberty, last written at commit f2df3e8, and `make liberty` was not run for this note. The figures equal those of the at_dffr_1 datasheet. `make period` took 19.0 s (18.5 to 22.6 s) and `make sta` 0.9 s (0.8 to 1.1 s), the median and range of three runs each under `taskset -c 4,5`.
+
+OpenSTA's least period of our loop is shorter than the extracted loop's, by 19 ps at typ_1p20V_25C and 26 ps at slow_1p08V_125C. Our setup is the offset at which CLK to Q is pushed out by a quarter of its delay at 18.6 ps (`constraints.PUSHOUT`, characterisation note, section Definitions), while OpenSTA adds the plain CLK to Q. At the least period every flip-flop captures at its setup, so OpenSTA may promise up to one push-out less than the loop keeps. `tests/test_least_period.py` holds the gap to one push-out, which `.venv/bin/python -m pytest -q -rP tests/test_least_period.py` printed as 23.9 ps at typ_1p20V_25C and 37.9 ps at slow_1p08V_125C at commit ccbab7e. Note that the test reads the committed datasheet, not `build/`.
 
 ## Cross-checks
 
 | Figure | Second simulation or calculation | Test |
 |---|---|---|
 | CLK to Q at 18.6 ps and 1 fF, both edges | the typical Liberty's `cell_rise` and `cell_fall` at (0.0186 ns, 0.001 pF), within 2 ps | `test_clk_to_q_against_liberty` |
-| energy, typical corner | a hand calculation from the clock nets' capacitance, within 20% | `test_energy_against_hand_calculation` |
+| energy, typical corner | a hand calculation from the capacitance that the cell's clock inverter charges, within 20% | `test_energy_against_hand_calculation` |
 | energy, typical corner | the typical Liberty's `internal_power` of CLK, a rising and a falling edge at 18.6 ps with Q held, within 5% | `test_energy_against_liberty` |
 | RESET_B to Q at 18.6 ps and 1 fF, CLK held low and held high | the characteriser's `control_sides` copies of the same two side states (D high), run by the test, within 2 ps | `test_reset_q_against_the_characteriser` |
 | CLK, D and RESET_B capacitance, typical corner | the typical Liberty's `capacitance` of each pin, from the characteriser's pins deck, within 5% | `test_pin_capacitance_against_liberty` |
 | leakage, typical corner | the mean of the typical Liberty's four `leakage_power` states with RESET_B high and D equal to Q, within 5% | `test_leakage_against_liberty` |
 
-The tests print the figures that they compare. At commit 6d159b9, `.venv/bin/python -m pytest -q -rP tests/test_compare.py -k against` gave these on the second drawing:
+The tests print the figures that they compare. At commit ccbab7e, `.venv/bin/python -m pytest -q -rP tests/test_compare.py -k against` passed all nine cases and printed these:
 
 | Cross-check | Bench at 1 fF | Second figure |
 |---|---|---|
-| CLK to Q, Q rising | 104.42 ps | 104.32 ps (`cell_rise`) |
-| CLK to Q, Q falling | 104.07 ps | 104.08 ps (`cell_fall`) |
-| energy | 16.93 fJ | 18.92 fJ (hand calculation) |
-| energy | 16.93 fJ | 17.25 fJ (`internal_power`) |
+| CLK to Q, Q rising | 74.67 ps | 74.42 ps (`cell_rise`) |
+| CLK to Q, Q falling | 95.80 ps | 95.78 ps (`cell_fall`) |
+| RESET_B to Q, CLK held low | 78.05 ps | 78.02 ps (`control_sides` copy) |
+| RESET_B to Q, CLK held high | 75.19 ps | 75.19 ps (`control_sides` copy) |
+| energy | 8.20 fJ | 9.46 fJ (hand calculation) |
+| energy | 8.20 fJ | 8.12 fJ (`internal_power`) |
+| CLK capacitance | 6.663 fF | 6.663 fF (`capacitance`) |
+| D capacitance | 7.239 fF | 7.295 fF (`capacitance`) |
+| RESET_B capacitance | 3.636 fF | 3.708 fF (`capacitance`) |
 
-At commit 9f32aca the same command gave these for RESET_B, with the rows above unchanged:
+The leakage case prints no figures. The Liberty figures are those of the committed typical Liberty, last written at commit f2df3e8.
 
-| Cross-check | Bench at 1 fF | Second figure |
-|---|---|---|
-| RESET_B to Q, CLK held low | 341.65 ps | 341.52 ps (`control_sides` copy) |
-| RESET_B to Q, CLK held high | 219.87 ps | 219.81 ps (`control_sides` copy) |
-| RESET_B capacitance | 3.134 fF | 3.133 fF (`capacitance`) |
+The hand calculation takes the capacitance that the cell's own clock inverter charges from VDD once a cycle, times VDD squared. Only clkn counts, because that inverter drives no other net:
 
-The hand calculation takes the capacitance that the clock inverters charge from VDD once a cycle, times VDD squared:
+- The wiring capacitors of `build/extracted/at_dffr_1.spice` that touch clkn. At each rising edge of clkn, a capacitor to a quiet net takes one swing. A capacitor to CLK takes two, because CLK falls at that edge.
+- The gates on clkn (the master's n input gate and the p device of its feedback, the slave's p gate and the n device of its feedback), by width, at the charge over swing of a 1 um device of each type that the test simulates (`tests/cases/compare/devices.sp`).
+- The drain junctions of the clock inverter's two devices, each simulated alone with the same geometry and its channel off.
 
-- the wiring capacitors of `build/extracted/at_dffr_1.spice` that touch clkn or clkp. At each rising edge of clkn or clkp, a capacitor to a quiet net takes one swing, to a net that falls two swings, and to a net that rises none. The coupling between clkn and clkp therefore counts twice for each of them, the one from clkn to CLK twice, and the one from clkp to CLK not at all,
-- the gates on clkn and clkp, by width, at the charge over swing of a 1 um device of each type that the test simulates (`tests/cases/compare/devices.sp`),
-- the drain junctions of the two clock inverters, each device simulated alone with the same geometry and its channel off.
+The gates that CLK drives directly (the clock inverter, the master's p input gate and the n device of its feedback, and the slave's n gate and the p device of its feedback) are charged by the clock's driver, not by VDD, so they count in the CLK capacitance and not here.
 
-The gates that CLK drives directly (the CLK inverter, and in at_dffr_1 the slave's n gate and the p device of its feedback) are charged by the clock's driver, not by VDD, so they count in the CLK capacitance and not here.
-
-For the second drawing the same run printed 7.20 fF of wiring, 4.54 fF of gates and 1.40 fF of junctions, whose sum times 1.44 V² is the 18.92 fJ above. Because Q is steady, the load takes no charge, and the cross-check uses the 1 fF run.
+The same run printed 2.70 fF of wiring, 2.92 fF of gates and 0.95 fF of junctions, whose sum times 1.44 V² is the 9.46 fJ above, 15% over the bench. Because Q is steady, the load takes no charge, and the cross-check uses the 1 fF run.
