@@ -682,7 +682,6 @@ def test_pulse_width_search_takes_the_worst_variant(threshold, monkeypatch):
     assert [outcome.values[other] for other in constraints.points(table)[1:]] == [501, 4180]
 
 
-
 # PULSE-WIDTH TABLES
 
 def pulse_table(name="min_pulse_width_CLK_rise"):
