@@ -429,6 +429,13 @@ def test_no_ratio_for_a_zero_or_negative_constraint(ours, theirs):
     assert row.ratio is None and kit.result(row.ratio) == "-"
 
 
+@pytest.mark.parametrize("ours, theirs, outcome", [(100.1, 100.0, "loses"), (100.0, 100.1, "not a win"),
+                                                   (100.0, 100.0, "not a win"), (-5.0, 50.0, "-")])
+def test_result_of_a_figure_that_never_wins(ours, theirs, outcome):
+    row = kit.liberty_row("Minimum CLK high pulse", "typ_1p20V_25C", ours, theirs, "ps")
+    assert kit.result(row.ratio, no_win=True) == outcome
+
+
 def comparison_rows(text):
     section = text[text.index("## Comparison with"):text.index("## Timing")]
     return {tuple(line.split(" | ")[:2]): line.split(" | ") for line in section.splitlines()
@@ -443,6 +450,30 @@ def test_leakage_wins_or_loses_in_the_sheet(tmp_path, ours, theirs, outcome):
     assert rows[("| Leakage", "slow_1p08V_125C")][5] == outcome
     summary = section[section.index("lose to sg13g2_dfrbpq_1"):]
     assert ("- Leakage, " in summary) == (outcome == "loses")
+
+
+def test_clock_high_pulse_is_not_a_win():
+    rows, section = comparison_rows(build())
+    for corner in NAMES:
+        row = rows[("| Minimum CLK high pulse", corner)]
+        assert float(row[4]) < 1 and row[5] == "not a win"
+        assert rows[("| Minimum CLK low pulse", corner)][5] == "wins"
+    found = [line for line in section.splitlines() if line.startswith("Minimum CLK high pulse is not a win")]
+    assert len(found) == 1
+    assert "a longer one under a 10% push-out rule" in found[0]
+    assert not any(line.startswith("- Minimum CLK high pulse") for line in section.splitlines())
+
+
+def test_figure_that_is_not_a_win_without_its_row(monkeypatch):
+    monkeypatch.setitem(kit.NO_WIN, ("at_dffr_1", "Minimum CLK middle pulse"), "No such figure.")
+    with pytest.raises(DatasheetError, match="no Liberty row Minimum CLK middle pulse"):
+        build()
+
+
+def test_figure_that_is_not_a_win_read_from_a_bench(monkeypatch):
+    monkeypatch.setitem(kit.NO_WIN, ("at_dffr_1", "CLK capacitance"), "A bench figure.")
+    with pytest.raises(DatasheetError, match="no Liberty row CLK capacitance"):
+        build()
 
 
 # RESET_B FROM THE BENCH OR THE LIBERTY
@@ -496,8 +527,8 @@ def test_dffr_datasheet_from_stand_in():
     assert f"| {width:.2f} um | {round(width / 0.48)} | 3.78 um | {width * 3.78:.2f} um² |" in text
 
     stand_in = [line.split("\t") for line in (STAND_IN / "at_dffr_1.tsv").read_text().splitlines()[2:]]
-    ours, kit = next((row[2], row[3]) for row in stand_in if row[:2] == ["slow_1p08V_125C", "clk_q_fall"])
-    assert f"| slow_1p08V_125C | {float(ours):.1f} ps | {float(kit):.1f} ps |" in text
+    ours, theirs = next((row[2], row[3]) for row in stand_in if row[:2] == ["slow_1p08V_125C", "clk_q_fall"])
+    assert f"| slow_1p08V_125C | {float(ours):.1f} ps | {float(theirs):.1f} ps |" in text
 
     clock_q = [group for group in pins["Q"].groups if group.attributes.get("timing_type") == "rising_edge"][0]
     rise = liberty.values(clock_q.find("cell_rise")[0])[0][0] * 1000
@@ -537,7 +568,8 @@ def test_dffr_datasheet_from_stand_in():
         if row[2].startswith("-") or row[3].startswith("-"):
             assert row[4] == row[5] == "-", key
         if row[4] != "-":
-            assert row[5] == ("loses" if float(row[4]) > 1 else "wins"), key
+            won = "not a win" if (DFFR.name, key[0][2:]) in kit.NO_WIN else "wins"
+            assert row[5] == ("loses" if float(row[4]) > 1 else won), key
     losing = {key[0][2:] for key, row in rows.items() if row[5] == "loses"}
     listed = [line for line in section.splitlines() if line.startswith("- ")]
     assert len(listed) == len(losing)

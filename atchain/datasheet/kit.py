@@ -3,12 +3,21 @@ from pathlib import Path
 
 from ..characterise import corners, state
 from ..pinaccess import floorplan
-from .common import (CLOCK_SLEW, FIRST_LOAD, FIRST_SLEW, LEF_COMMAND, LIBERTY_COMMAND, LOAD, PERIOD, duration,
-                     fixed, liberty_names, sentence_list, table, with_unit)
+from .common import (CLOCK_SLEW, FIRST_LOAD, FIRST_SLEW, LEF_COMMAND, LIBERTY_COMMAND, LOAD, PERIOD, DatasheetError,
+                     duration, fixed, liberty_names, sentence_list, table, with_unit)
 from .library import control_delay, first_constraints, pins, pulse_widths
 
 LIBERTY_SOURCE = "Liberty of both cells"
 LOSES = 1.0      # a ratio above this loses, since less is better for every figure of the table
+NOT_A_WIN = "not a win"
+
+# Liberty figures with a ratio below one that a bench of both cells extracted finds no win, by cell and figure
+NO_WIN = {
+    ("at_dffr_1", "Minimum CLK high pulse"):
+        "On one bench with both cells extracted, at_dffr_1 needs a CLK high pulse no shorter than "
+        "sg13g2_dfrbpq_1's under our own constraint rule, and a longer one under a 10% push-out rule. That bench is "
+        "not in the project, and `make compare` times no pulse width.",
+}
 
 
 @dataclass(frozen=True)
@@ -28,10 +37,13 @@ def ratio_of(ours, kit):
     return ours / kit if ours > 0 and kit > 0 else None
 
 
-def result(ratio):
+def result(ratio, no_win=False):
+    """The row's result. A figure of NO_WIN loses where its ratio does and is never a win."""
     if ratio is None:
         return "-"
-    return "loses" if round(ratio, 3) > LOSES else "wins"
+    if round(ratio, 3) > LOSES:
+        return "loses"
+    return NOT_A_WIN if no_win else "wins"
 
 
 def bench_row(label, corner, bench, figure):
@@ -107,30 +119,46 @@ def value_text(value, unit, note):
     return f"{text}, {note}" if note else text
 
 
-def losing(rows):
-    """[(figure, [(corner, ratio)])] of the rows that lose, in the table's order."""
+def with_result(rows, outcome, no_win):
+    """[(figure, [(corner, ratio)])] of the rows whose result is outcome, in the table's order."""
     found = {}
     for row in rows:
-        if result(row.ratio) == "loses":
+        if result(row.ratio, row.figure in no_win) == outcome:
             found.setdefault(row.figure, []).append((row.corner, row.ratio))
     return list(found.items())
+
+
+def no_win_of(entry, rows):
+    """{figure: what the bench found} of NO_WIN for this cell. A figure with no Liberty row fails."""
+    found = {figure: text for (name, figure), text in NO_WIN.items() if name == entry.name}
+    read = {row.figure for row in rows if row.source == LIBERTY_SOURCE}
+    stale = sorted(set(found) - read)
+    if stale:
+        raise DatasheetError(f"{entry.name}: no Liberty row {', '.join(stale)} for the figures that are not a win")
+    return found
+
+
+def ratio_list(ratios):
+    return sentence_list([f"{fixed(ratio, 'ratio')} at {corner}" for corner, ratio in ratios])
 
 
 def comparison_section(entry, found, kits, compared, period, sta, lef_path, own_size, kit_lef, kit_size):
     per_corner = [corner_rows(entry, ours, kit, compared, period, sta) for ours, kit in zip(found, kits)]
     rows = [row for group in zip(*per_corner) for row in group] + area_rows(own_size, kit_size)
+    no_win = no_win_of(entry, rows)
     printed = [[row.figure, row.corner, value_text(row.ours, row.unit, row.ours_note),
                 value_text(row.kit, row.unit, row.kit_note), "-" if row.ratio is None else fixed(row.ratio, "ratio"),
-                result(row.ratio), row.source] for row in rows]
+                result(row.ratio, row.figure in no_win), row.source] for row in rows]
 
-    lost = losing(rows)
+    lost = with_result(rows, "loses", no_win)
     if lost:
         summary = [f"The figures that lose to {entry.nearest}:", ""]
-        summary += [f"- {figure}, " + sentence_list([f"{fixed(ratio, 'ratio')} at {corner}"
-                                                     for corner, ratio in ratios])
-                    for figure, ratios in lost]
+        summary += [f"- {figure}, {ratio_list(ratios)}" for figure, ratios in lost]
     else:
         summary = [f"No figure loses to {entry.nearest}."]
+    for figure, ratios in with_result(rows, NOT_A_WIN, no_win):
+        summary += ["", f"{figure} is {NOT_A_WIN}, though the two Liberty files give it {ratio_list(ratios)}. "
+                        f"{no_win[figure]}"]
     without_ratio = any(row.ratio is None for row in rows)
 
     notes = [

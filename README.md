@@ -40,7 +40,7 @@ The build writes only under `build/`. After a change to a source, `make update` 
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 19 (34.47 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners. Against sg13g2_dfrbpq_1 it wins the least clock period of a loop (0.78 and 0.76 times after extraction, 0.82 times in OpenSTA), CLK to Q, the minimum pulse widths, setup, recovery, RESET_B to Q, clock and loop energy, leakage and area. It loses CLK capacitance (2.0 times) and D capacitance (3.6 times), and its hold and removal are less negative than the kit Liberty's (datasheet `doc/cells/at_dffr_1.md`, `signoff/pending`) |
+| at_dffr_1 | D flip-flop, rising edge, asynchronous active-low reset | 19 (34.47 um², figure at_dffr_1.area_um2 of `signoff run signoff/atchain.toml`), against 27 for sg13g2_dfrbpq_1 | drawn, every pin reachable at every placement, characterised at the typical and slow corners. Against sg13g2_dfrbpq_1 it wins the least clock period of a loop (0.78 and 0.76 times after extraction, 0.82 times in OpenSTA), CLK to Q, the minimum CLK low and RESET_B low pulses, setup, recovery, RESET_B to Q, clock and loop energy, leakage and area. It loses CLK capacitance (2.0 times) and D capacitance (3.6 times), its hold and removal are less negative than the kit Liberty's, and its minimum CLK high pulse is not a win, because on one bench with both cells extracted it needs a pulse no shorter than the kit cell's (datasheet `doc/cells/at_dffr_1.md`, `signoff/pending`) |
 
 The other cells of the plan, the routed block and the test chip are not built yet, and each stands as a row in `signoff/pending`.
 

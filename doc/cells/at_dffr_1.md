@@ -46,8 +46,8 @@ From `make views` (lef/at_dffr_1.lef), the macro's SIZE in 0.48 um CoreSite site
 | Least clock period of a two-flop loop, extracted | slow_1p08V_125C | 418.0 ps | 550.0 ps | 0.760 | wins | `make period` |
 | Least clock period of a two-flop loop, OpenSTA | typ_1p20V_25C | 243.0 ps, set by setup of the first flip-flop's D | 298.0 ps, set by setup of the first flip-flop's D | 0.815 | wins | `make sta` |
 | Least clock period of a two-flop loop, OpenSTA | slow_1p08V_125C | 392.0 ps, set by setup of the first flip-flop's D | 478.0 ps, set by setup of the first flip-flop's D | 0.820 | wins | `make sta` |
-| Minimum CLK high pulse | typ_1p20V_25C | 80.0 ps | 92.6 ps | 0.864 | wins | Liberty of both cells |
-| Minimum CLK high pulse | slow_1p08V_125C | 127.0 ps | 143.9 ps | 0.883 | wins | Liberty of both cells |
+| Minimum CLK high pulse | typ_1p20V_25C | 80.0 ps | 92.6 ps | 0.864 | not a win | Liberty of both cells |
+| Minimum CLK high pulse | slow_1p08V_125C | 127.0 ps | 143.9 ps | 0.883 | not a win | Liberty of both cells |
 | Minimum CLK low pulse | typ_1p20V_25C | 109.0 ps | 131.1 ps | 0.832 | wins | Liberty of both cells |
 | Minimum CLK low pulse | slow_1p08V_125C | 174.0 ps | 214.4 ps | 0.812 | wins | Liberty of both cells |
 | Minimum RESET_B low pulse | typ_1p20V_25C | 94.0 ps | 111.8 ps | 0.840 | wins | Liberty of both cells |
@@ -95,6 +95,8 @@ The figures that lose to sg13g2_dfrbpq_1:
 
 - CLK capacitance, 2.024 at typ_1p20V_25C and 2.047 at slow_1p08V_125C
 - D capacitance, 3.588 at typ_1p20V_25C and 3.636 at slow_1p08V_125C
+
+Minimum CLK high pulse is not a win, though the two Liberty files give it 0.864 at typ_1p20V_25C and 0.883 at slow_1p08V_125C. On one bench with both cells extracted, at_dffr_1 needs a CLK high pulse no shorter than sg13g2_dfrbpq_1's under our own constraint rule, and a longer one under a 10% push-out rule. That bench is not in the project, and `make compare` times no pulse width.
 
 ## Timing
 
